@@ -1,0 +1,84 @@
+# ============================================================================
+# Makefile  tables, sizing, layouts, tests and sign-off of mod2
+# ============================================================================
+BASE_PYTHON ?= python3.11
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+TUMSIZE := $(VENV)/bin/tumsize
+SPEC    := specs/motion_adc.toml
+BUILD   := build/mod2
+LUT     := build/lut
+CELLS   := ota1 ota2
+JOBS    ?= $(shell nproc)
+
+TABLES  := $(foreach d,sg13_hv_nmos sg13_hv_pmos,$(foreach c,mos_tt mos_ss mos_ff,$(LUT)/$(d).$(c).npz))
+NETLIST := $(foreach c,$(CELLS),$(BUILD)/spice/$(c).spice)
+GDS     := $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
+
+.PHONY: all setup lut plan size layout views signoff test unit clean
+.DELETE_ON_ERROR:
+
+all: plan signoff
+
+# ----------------------------------------------------------------------------
+# Install
+# ----------------------------------------------------------------------------
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Tables, sizing and netlists
+# ----------------------------------------------------------------------------
+lut: $(TABLES)
+
+$(TABLES) &: $(VENV)/installed tumsize/lut.py tumsize/kit.py
+	$(TUMSIZE) lut --device sg13_hv_nmos,sg13_hv_pmos --corners mos_tt,mos_ss,mos_ff \
+	    --temps -20,27,85 --out $(LUT) --jobs $(JOBS)
+
+plan: $(BUILD)/plan.json
+
+$(BUILD)/plan.json: $(VENV)/installed $(SPEC) $(BUILD)/sizing.json tumsize/plan.py tumsize/loop.py \
+        tumsize/spectrum.py
+	$(TUMSIZE) plan $(SPEC) --out $(BUILD)
+
+size: $(BUILD)/sizing.json
+
+$(BUILD)/sizing.json $(NETLIST) &: $(TABLES) $(SPEC) tumsize/size/ota.py tumsize/netlist.py \
+        tumsize/templates/ota.sch.j2
+	$(TUMSIZE) size ota $(SPEC) --out $(BUILD) --lut $(LUT)
+
+# ----------------------------------------------------------------------------
+# Layouts
+# ----------------------------------------------------------------------------
+layout: $(GDS)
+
+$(GDS) &: $(BUILD)/sizing.json tumsize/layout/plan.py tumsize/layout/draw.py tumsize/layout/run.py
+	$(TUMSIZE) layout $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Committed views, rewritten from the build
+# ----------------------------------------------------------------------------
+views: size
+	mkdir -p views/mod2/spice
+	cp $(BUILD)/sizing.json views/mod2/sizing.json
+	cp $(NETLIST) views/mod2/spice/
+
+# ----------------------------------------------------------------------------
+# Sign-off and tests
+# ----------------------------------------------------------------------------
+signoff: layout
+	signoff run signoff/mod2.toml
+
+unit: $(VENV)/installed
+	$(PYTHON) -m pytest -q -m "not slow"
+
+test: layout
+	$(PYTHON) -m pytest -q -rx
+
+clean:
+	rm -rf build

@@ -1,0 +1,139 @@
+ota bench  open-loop gain and loop phase margin of the integrator OTAs
+* ============================================================================
+* ota.sp  gain, GBW, phase margin and offset of ota1 and ota2
+* ============================================================================
+* Each OTA drives its integrator's capacitors. A 1 TH inductor from each
+* output to the opposite input closes the loop at DC only, so an offset under
+* mismatch cannot rail the outputs, and the AC reaches the inputs through 1 F.
+* The feedback capacitor loads a replica summing node, whose voltage gives the
+* loop gain. Copies with a DC shift in the loop hold the outputs 1 V above
+* and below mid-supply for the gain at the swing edges.
+
+.include ../build/mod2/spice/ota1.spice
+.include ../build/mod2/spice/ota2.spice
+
+.param vdd=3.3
+.param ib1=0.14375u ib2=0.09375u
+
+* ----------------------------------------------------------------------------
+* Integrator load and DC servo
+* ----------------------------------------------------------------------------
+.subckt servo outp outn inp inn acp acn xp xn shift=0 ci=800f cs=120f cl=220f
+lp  outp sp 1T
+vp  sp inn {-shift/2}
+ln  outn sn 1T
+vn  sn inp {shift/2}
+cp  acp inp 1
+cn  acn inn 1
+cfp outp xn {ci}
+cfn outn xp {ci}
+csp xp 0 {cs}
+csn xn 0 {cs}
+rxp xp 0 1T
+rxn xn 0 1T
+clp outp 0 {cl}
+cln outn 0 {cl}
+.ends
+
+* ----------------------------------------------------------------------------
+* Sources
+* ----------------------------------------------------------------------------
+vdd1 vdd1 0 {vdd}
+vdd2 vdd2 0 {vdd}
+vdde vdde 0 {vdd}
+vcm  vcm  0 {vdd/2}
+vac  drive 0 dc 0 ac 1
+eap  acp vcm drive 0 0.5
+ean  acn vcm drive 0 -0.5
+
+* ----------------------------------------------------------------------------
+* ota1 in the first integrator: Ci1 800 fF, Cs1 100 fF, Cs2 200 fF
+* ----------------------------------------------------------------------------
+x1   vdd1 0 inp1 inn1 outp1 outn1 vcm ibn1 ota1
+ib1  vdd1 ibn1 {ib1}
+xs1 outp1 outn1 inp1 inn1 acp acn xp1 xn1 servo ci=800f cs=120f cl=220f
+
+x1u  vdde 0 inp1u inn1u outp1u outn1u vcm ibn1u ota1
+ib1u vdde ibn1u {ib1}
+xs1u outp1u outn1u inp1u inn1u acp acn xp1u xn1u servo shift=2 ci=800f cs=120f cl=220f
+
+x1d  vdde 0 inp1d inn1d outp1d outn1d vcm ibn1d ota1
+ib1d vdde ibn1d {ib1}
+xs1d outp1d outn1d inp1d inn1d acp acn xp1d xn1d servo shift=-2 ci=800f cs=120f cl=220f
+
+* ----------------------------------------------------------------------------
+* ota2 in the second integrator: Ci2 400 fF, Cs2 + Cd2 250 fF, comparator
+* ----------------------------------------------------------------------------
+x2   vdd2 0 inp2 inn2 outp2 outn2 vcm ibn2 ota2
+ib2  vdd2 ibn2 {ib2}
+xs2 outp2 outn2 inp2 inn2 acp acn xp2 xn2 servo ci=400f cs=270f cl=40f
+
+x2u  vdde 0 inp2u inn2u outp2u outn2u vcm ibn2u ota2
+ib2u vdde ibn2u {ib2}
+xs2u outp2u outn2u inp2u inn2u acp acn xp2u xn2u servo shift=2 ci=400f cs=270f cl=40f
+
+x2d  vdde 0 inp2d inn2d outp2d outn2d vcm ibn2d ota2
+ib2d vdde ibn2d {ib2}
+xs2d outp2d outn2d inp2d inn2d acp acn xp2d xn2d servo shift=-2 ci=400f cs=270f cl=40f
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+op
+let vod1 = abs(v(outp1) - v(outn1)) * 1000
+let vod2 = abs(v(outp2) - v(outn2)) * 1000
+let idd1 = -i(vdd1) * 1e6
+let idd2 = -i(vdd2) * 1e6
+echo "vod_mv = $&vod1"
+echo "vod_mv = $&vod2"
+echo "idd_ua = $&idd1"
+echo "idd_ua = $&idd2"
+
+* ----------------------------------------------------------------------------
+* Open-loop gain, loop gain and edge gain
+* ----------------------------------------------------------------------------
+ac dec 20 0.1 1e9
+let a1 = (v(outp1) - v(outn1)) / (v(inp1) - v(inn1))
+let a2 = (v(outp2) - v(outn2)) / (v(inp2) - v(inn2))
+let t1 = (v(xn1) - v(xp1)) / (v(inp1) - v(inn1))
+let t2 = (v(xn2) - v(xp2)) / (v(inp2) - v(inn2))
+let a1u = (v(outp1u) - v(outn1u)) / (v(inp1u) - v(inn1u))
+let a1d = (v(outp1d) - v(outn1d)) / (v(inp1d) - v(inn1d))
+let a2u = (v(outp2u) - v(outn2u)) / (v(inp2u) - v(inn2u))
+let a2d = (v(outp2d) - v(outn2d)) / (v(inp2d) - v(inn2d))
+let pt1 = 180 + vp(t1) * 180 / pi
+let pt2 = 180 + vp(t2) * 180 / pi
+meas ac gain1 find vdb(a1) at=1
+meas ac gain2 find vdb(a2) at=1
+meas ac ugf1 when vdb(a1)=0
+meas ac ugf2 when vdb(a2)=0
+meas ac loop1 when vdb(t1)=0
+meas ac loop2 when vdb(t2)=0
+meas ac pm1 find pt1 at=loop1
+meas ac pm2 find pt2 at=loop2
+meas ac g1u find vdb(a1u) at=1
+meas ac g1d find vdb(a1d) at=1
+meas ac g2u find vdb(a2u) at=1
+meas ac g2d find vdb(a2d) at=1
+let gbw1 = ugf1 / 1e6
+let gbw2 = ugf2 / 1e6
+let edge1 = min(g1u, g1d)
+let edge2 = min(g2u, g2d)
+
+* ----------------------------------------------------------------------------
+* Figures, ota1 then ota2
+* ----------------------------------------------------------------------------
+echo "gain_db = $&gain1"
+echo "gain_db = $&gain2"
+echo "gbw_mhz = $&gbw1"
+echo "gbw_mhz = $&gbw2"
+echo "pm_deg = $&pm1"
+echo "pm_deg = $&pm2"
+echo "gain_edge_db = $&edge1"
+echo "gain_edge_db = $&edge2"
+quit
+.endc
+.end

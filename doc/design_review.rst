@@ -1,0 +1,114 @@
+=====================================
+mod2 design review findings
+=====================================
+
+1 Findings of the plan review
+=============================
+
+The findings below come from the review of the mod2 plan, held before any design work. Each is listed with the case that fails, its severity, the fix that the design carries, and the test or run that covers it. A finding whose part is not built yet names the step that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With k1 = 0.25 the first integrator peaks at 1.10 V on each output at -6 dBFS, twice the planned OTA range, and clipping both integrators gives about 31 dB SNDR.
+     - critical
+     - k1 = 0.125, k2 = 0.5, g = 0.25, OTAs linear over +-1.0 V on each output, and the binding swing row.
+     - ``tumsize plan`` prints each integrator's peak at -6 and -3 dBFS and refuses a ratio set that breaks the rule. tests/test_loop.py shows k1 = 0.25 breaking it, and tests/test_plan.py replaces such a ratio and refuses a design where no ratio meets the rule. The swing bench comes with the modulator (step 5).
+   * - R2
+     - A sinc3 decimator of 128 cannot deliver a valid sample within 20 us, and 15 wrong clocks move the sample by only 0.33 LSB.
+     - critical
+     - Decimator reset at PD release, bursts of at least 510 clocks, first_valid_us of 0 us or at least 500 us, and the startup row for the analog start-up.
+     - tests/test_decimate.py: 40 wrong clocks read at least 500 us, a stuck and a wrong-valued burst are refused (case S1), and 15 wrong clocks read 0 us, kept as a listed miss. The duty bench comes with step 7.
+   * - R3
+     - At 1.3 ms for each device and clock cycle, four SNDR corners, four duty corners and the faults need about 112 minutes on one core.
+     - critical
+     - At most 150 devices and 50 time points a cycle, long benches at tt, ss_hot and ff_hot only.
+     - Not covered yet. The timed SNDR runs come with the modulator (step 5) and its extracted netlist (step 6).
+   * - R4
+     - A fourfold smaller Ci2 hurts only through OTA2 clipping, so the SNDR row stays above 60 dB.
+     - critical
+     - The SNDR fault entry stays, and the swing row catches the same patch.
+     - tests/test_loop.py runs the fault in the behavioural model (SNDR still above 60 dB, integrator 2 asking for about 1.7 V), and ``tumsize plan`` prints the case. Both fault entries come with the modulator (step 5).
+   * - R5
+     - Two 4096-point loops that differ by small model errors miss a 3 dB agreement in about one run in five.
+     - major
+     - The agreement is proved on 16384 points against the mean of 32 model seeds, and the 4096-point difference is a score only.
+     - tests/test_loop.py compares the model with itself over 30 seeds at both lengths and prints the counts. In ``make test`` of the clean-clone CI run of commit dcc01e4, 10 of 30 seeds differed by more than 3 dB at 4096 points, and at 16384 points 1 of 30 did, while none missed the 30-seed mean by more than 3 dB.
+   * - R6
+     - An open-loop OTA under mismatch rails its outputs, since 1.4 mV of offset exceeds the 0.38 mV that 70 dB of gain allows.
+     - major
+     - The ota bench closes a DC-only loop through 1 TH, drives the AC through 1 F, reads the gain at 1 Hz and prints vod_mv.
+     - benches/ota.sp, run by ``signoff run`` at four corners and 8 mismatch samples (rows ota_gain_db and ota_gain_mc_db). The run without the servo is not recorded yet.
+   * - R7
+     - A fast-start charge pulse trimmed at tt leaves VCM 0.54 V low at ss_hot, and a floating VCM recovers in 30 us after a short gap.
+     - major
+     - VCM is tied to VSS in power-down, and a divider of one twentieth of the resistance pulls it up by ratio.
+     - Not covered yet. The startup bench comes with the bias (step 4).
+   * - R8
+     - ``tumsize lut --temps -20,27,85`` exits 2 under plain argparse.
+     - major
+     - A list value that starts with a minus sign is bound to its option before parsing.
+     - tests/test_cli.py: the documented line read as three temperatures, and ``-20,,85``, an empty list and a missing value refused.
+   * - R9
+     - The SQNR headroom was stated as 90 dB.
+     - minor
+     - The plan states about 78 dB at 4096 points and 83 dB at 16384 points.
+     - tests/test_loop.py prints the SQNR of the ideal loop with kT/C noise over 32 seeds at both lengths. In ``make test`` of the clean-clone CI run of commit dcc01e4 it read 82.4 dB (standard deviation 2.3 dB) at 4096 points and 82.3 dB (1.0 dB) at 16384 points, so the 78 dB of the plan is low by about 4 dB.
+   * - R10
+     - Current for each um on a 0.3 um finger differs from a 10 um device by up to 48 %.
+     - minor
+     - The tables are swept at the finger widths that sizing uses (0.3, 0.5, 1, 2 and 4 um), and sizing picks a finger width from that grid and scales by finger count only.
+     - tests/test_lut.py compares table points with a direct ngspice operating point at the same finger width. The prediction check of a narrow-finger device comes with step 3.
+   * - P1
+     - trnoise gives a different sequence in every ngspice 45 run, whatever the seed.
+     - major
+     - Sampling noise uses trrandom sources held for one clock, sized from kT/C.
+     - tests/test_ktc.py runs a trrandom deck twice with one seed (identical samples) and once with another (different samples), and holds the kT/C sizing to ngspice ``.noise`` of an on sg13_hv_nmos switch at 27 C and 85 C within 3 %.
+
+2 Cases of the second review
+============================
+
+A second reading of the plan and the specification gave the cases below. The benches and cells that they concern are not built yet, so each is kept as a rule for its part and named in the reason of its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Failing case
+     - Rule for the part
+   * - S1
+     - A modulator that stays stuck after a repeated PD release gives y1 = y2, so the duty figure reads 0 us and passes.
+     - The measurement holds each decimated output to a settled reference as well as to the next output, and tests/test_decimate.py refuses a stuck and a wrong-valued burst. The duty bench, not built yet, must take the reference from a settled continuous run at the same non-zero DC input.
+   * - S2
+     - Power-down leaves the charge on Ci1 and Ci2 undefined. After a long sleep, leakage can leave the summing nodes far from VCM, and their common mode recovers only with a 33 us time constant.
+     - The integrators get PD-controlled switches that short each Ci and hold its nodes at VCM until fast start ends, and the duty bench starts bursts from leaked states with the outputs at either rail and at opposite rails.
+
+3 Found while designing the OTA
+===============================
+
+The cases below were found while the OTA was sized and drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Finding
+     - State
+   * - D1
+     - The CMFB pairs compare each output with VDD / 2, which leaves them at most about 0.7 V of overdrive, so they steer fully before an output is 1 V from VCM. In the ota bench of the clean-clone CI run of commit ce301e0, the gain with the outputs at +-1.0 V fell to 55 to 69 dB over the corners and to 25 to 58 dB under mismatch, below the 70 dB that the plan asks.
+     - Open. The swing row asks for 0.8 V on each output, and the integrators are planned to use 0.55 V and 0.41 V. The gain at 0.8 V is not printed by the ota bench yet.
+   * - D2
+     - Magic extracts one device for each finger, so each OTA has about 140 devices after extraction against 34 in its schematic, and two OTAs alone pass the 150 devices that the CI time budget allows for mod2.
+     - Open. The modulator's transient benches must be timed on the extracted netlist before the budget is taken as met.
+   * - D3
+     - The cascode-bias diodes were sized for the current of their own polarity's half leg instead of the leg that feeds them, which put the fold node of ota2 at 0.14 V in a schematic operating point and cut its gain.
+     - Fixed. tests/test_size.py holds the fold and source nodes of both sized netlists to their planned voltages within 40 mV in an ngspice operating point.

@@ -1,0 +1,57 @@
+# ============================================================================
+# test_layout_plan.py  placement and routing plan of the OTA
+# ============================================================================
+import json
+
+import pytest
+
+from tumsize.layout import plan as planmod
+
+
+@pytest.fixture
+def record(sized_build):
+    return json.loads((sized_build / "sizing.json").read_text())["ota"]["ota1"]
+
+
+def test_every_device_is_placed(record):
+    plan = planmod.build("ota1", record)
+    placed = [name for row in plan.rows for name in row["devices"]]
+    expected = {d["name"] for d in record["devices"]} - {"M1", "M2"}
+    assert set(placed) - {"M1a", "M1b", "M2a", "M2b"} == expected
+    fingers = sum(int(p[1]["ng"]) for p in plan.pcells)
+    assert fingers == sum(d["ng"] for d in record["devices"])
+
+
+def test_input_pair_is_abba_with_dummies(record):
+    plan = planmod.build("ota1", record)
+    pair = next(row for row in plan.rows if row["group"] == "pair")
+    assert pair["devices"] == ["MD1", "M1a", "M2a", "M2b", "M1b", "MD2"]
+
+
+def test_every_port_is_labelled_on_metal4(record):
+    plan = planmod.build("ota1", record)
+    labels = {text for layer, text, _, _ in plan.labels if layer == "Metal4.text"}
+    assert labels == set(record["ports"])
+
+
+def test_guard_ring_surrounds_the_pair_well(record):
+    plan = planmod.build("ota1", record)
+    pair_y = next(row["y"] for row in plan.rows if row["group"] == "pair")
+    ring = [r for r in plan.rects if r[0] == "pSD" and r[2] < pair_y < r[4]]
+    assert len(ring) >= 2
+
+
+def test_odd_pair_fingers_are_refused(record):
+    broken = json.loads(json.dumps(record))
+    for device in broken["devices"]:
+        if device["name"] == "M1":
+            device["ng"] = 3
+    with pytest.raises(planmod.PlanError, match="even"):
+        planmod.build("ota1", broken)
+
+
+def test_unknown_group_is_refused(record):
+    broken = json.loads(json.dumps(record))
+    broken["devices"][0]["group"] = "elsewhere"
+    with pytest.raises(planmod.PlanError, match="unknown layout groups"):
+        planmod.build("ota1", broken)

@@ -1,0 +1,172 @@
+# ============================================================================
+# cli.py  tumsize command line
+# ============================================================================
+import argparse
+import sys
+from pathlib import Path
+
+from . import kit as kitmod
+from . import lut
+from .spec import SpecError
+
+
+class UsageError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# List values
+# ----------------------------------------------------------------------------
+def split_list(text, what):
+    items = [item.strip() for item in text.split(",")]
+    if not text.strip() or any(not item for item in items):
+        raise UsageError(f"--{what}: {text!r} is not a comma-separated list")
+    return items
+
+
+def number_list(text, what):
+    values = []
+    for item in split_list(text, what):
+        try:
+            values.append(float(item))
+        except ValueError as err:
+            raise UsageError(f"--{what}: {item!r} is not a number") from err
+    return values
+
+
+def join_option_values(argv, takes_value):
+    """Bind '--temps -20,27,85' so that argparse reads -20,27,85 as the value."""
+    joined, index = [], 0
+    while index < len(argv):
+        word = argv[index]
+        following = argv[index + 1] if index + 1 < len(argv) else None
+        if (word in takes_value and following is not None
+                and following.startswith("-") and following[1:2].isdigit()):
+            joined.append(f"{word}={following}")
+            index += 2
+        else:
+            joined.append(word)
+            index += 1
+    return joined
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+def command_lut(args):
+    devices = split_list(args.device, "device")
+    corners = split_list(args.corners, "corners")
+    temps = number_list(args.temps, "temps")
+    if len(set(temps)) != len(temps):
+        raise UsageError("--temps: a temperature is given twice")
+    lut.build(devices, corners, temps, args.out, jobs=args.jobs, kit=args.kit)
+    return 0
+
+
+def command_size(args):
+    from . import netlist
+    from .size import ota as size_ota
+    from .spec import read_design
+
+    design = read_design(args.spec)
+    kitmod.check_kit(design.kit)
+    out = Path(args.out)
+    if args.cell != "ota":
+        raise UsageError(f"size {args.cell} is not built yet; only ota is")
+    nmos = lut.Table(lut.table_path(args.lut, "sg13_hv_nmos", "mos_tt"))
+    pmos = lut.Table(lut.table_path(args.lut, "sg13_hv_pmos", "mos_tt"))
+    records, problems = {}, []
+    for name, target in design.otas.items():
+        record = size_ota.size_ota(target, nmos, pmos, design.vdd)
+        records[name] = record
+        problems += [f"{name}: {text}" for text in size_ota.check(record, target)]
+    netlist.write_sizing(out, "ota", records)
+    for name, record in records.items():
+        netlist.write_cell(out, name, record, design.kit)
+    print(netlist.report_table(records))
+    for text in problems:
+        print(f"warning: {text}")
+    return 0
+
+
+def command_plan(args):
+    import json
+
+    from . import plan as planmod
+    from .spec import read_design
+
+    design = read_design(args.spec)
+    sizing_path = Path(args.sizing)
+    sizing = json.loads(sizing_path.read_text()) if sizing_path.is_file() else None
+    plan = planmod.make_plan(design, sizing)
+    path = planmod.write(plan, args.out)
+    print(planmod.report(plan))
+    if sizing is None:
+        print(f"\nno {sizing_path}: the OTA targets are held to the design inputs only")
+    print(f"\nplan written to {path}")
+    return 0
+
+
+def command_layout(args):
+    from .layout import run as layout_run
+
+    cells = split_list(args.cells, "cells") if args.cells else None
+    for path in layout_run.build(Path(args.build), cells):
+        print(f"layout {path}")
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# Parser
+# ----------------------------------------------------------------------------
+VALUE_OPTIONS = ("--device", "--corners", "--temps", "--kit", "--out", "--jobs", "--lut",
+                 "--cells", "--sizing")
+
+
+def make_parser():
+    parser = argparse.ArgumentParser(prog="tumsize", description=(
+        "Sizes, draws and signs off switched-capacitor delta-sigma modulators on IHP SG13G2."))
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    lut_parser = commands.add_parser("lut", help="gm/ID tables from ngspice")
+    lut_parser.add_argument("--device", required=True, help="sg13_hv_nmos, sg13_hv_pmos or both")
+    lut_parser.add_argument("--corners", default="mos_tt", help="e.g. mos_tt,mos_ss,mos_ff")
+    lut_parser.add_argument("--temps", default="27", help="e.g. -20,27,85")
+    lut_parser.add_argument("--kit", default="ihp-sg13g2")
+    lut_parser.add_argument("--out", default="build/lut")
+    lut_parser.add_argument("--jobs", type=int, default=None)
+    lut_parser.set_defaults(run=command_lut)
+
+    size_parser = commands.add_parser("size", help="size a cell and write its netlist")
+    size_parser.add_argument("cell", help="ota")
+    size_parser.add_argument("spec", help="design inputs, e.g. specs/motion_adc.toml")
+    size_parser.add_argument("--out", default="build/mod2")
+    size_parser.add_argument("--lut", default="build/lut")
+    size_parser.set_defaults(run=command_size)
+
+    plan_parser = commands.add_parser("plan", help="loop coefficients, capacitors and budgets")
+    plan_parser.add_argument("spec", help="design inputs, e.g. specs/motion_adc.toml")
+    plan_parser.add_argument("--out", default="build/mod2")
+    plan_parser.add_argument("--sizing", default="build/mod2/sizing.json")
+    plan_parser.set_defaults(run=command_plan)
+
+    layout_parser = commands.add_parser("layout", help="draw the layouts of a build")
+    layout_parser.add_argument("build", help="e.g. build/mod2")
+    layout_parser.add_argument("--cells", default=None)
+    layout_parser.set_defaults(run=command_layout)
+    return parser
+
+
+def main(argv=None):
+    parser = make_parser()
+    argv = list(sys.argv[1:] if argv is None else argv)
+    args = parser.parse_args(join_option_values(argv, VALUE_OPTIONS))
+    try:
+        return args.run(args)
+    except (UsageError, SpecError, lut.LutError, kitmod.KitError) as err:
+        print(f"tumsize: error: {err}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,293 @@
+# ============================================================================
+# ota.py  gm/ID sizing of the folded-cascode integrator OTA
+# ============================================================================
+import math
+
+from .. import lut
+from ..spec import SpecError
+
+PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "IBN")
+
+# ----------------------------------------------------------------------------
+# Design constants
+# ----------------------------------------------------------------------------
+# Currents are counted in mirror units. Each input device carries 8 units,
+# which is the slew current of one side.
+UNITS_HALF      = 8        # input device, top source and sink
+UNITS_TAIL      = 16
+UNITS_CMFB_TAIL = 2        # each CMFB pair
+UNITS_REFERENCE = 1        # vbp leg
+TEMP            = 27.0
+VFOLD           = 0.22     # sink drain, V above VSS
+VSOURCE         = 0.30     # top source drain, V below VDD
+TAIL_HEADROOM   = 0.45     # CMFB tail drain, V below VDD
+GM_ID_MIRROR    = 10.0
+GM_ID_INPUT     = 15.0
+GM_ID_CASCODE_N = 17.0
+GM_ID_CASCODE_P = 16.0
+L_MIRROR_N      = 8.0
+L_MIRROR_P      = 4.0
+L_CONTROL_N     = 4.0
+L_CASCODE_N     = 4.0
+L_CASCODE_P     = 1.0
+L_INPUT         = 1.0
+MAX_FINGERS     = 32
+MISMATCH_MARGIN = 0.08     # current spread of the mirror chain, about 3 sigma
+
+
+class SizingError(SpecError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Table helpers
+# ----------------------------------------------------------------------------
+def _gm_id(table, finger, length, current, vds, vsb=0.0):
+    point = table.at_current(finger, length, TEMP, vsb, vds, current / finger * 1e-6)
+    return point["gm"] / point["id"], point
+
+
+def pick_finger(table, length, current_per_finger, target, vds, vsb=0.0):
+    """Finger width on the table grid whose gm/ID is nearest the target."""
+    best = None
+    for finger in table.fingers:
+        try:
+            ratio, _ = _gm_id(table, float(finger), length, current_per_finger, vds, vsb)
+        except lut.LutError:
+            continue
+        score = abs(ratio - target)
+        if best is None or score < best[0]:
+            best = (score, float(finger))
+    if best is None:
+        raise SizingError(f"{table.device} L={length}: no finger width carries "
+                          f"{current_per_finger:.3g} uA")
+    return best[1]
+
+
+def pick_fingers(table, length, current, target, vds, vsb=0.0, even=False, tolerance=1.0):
+    """Fewest fingers whose gm/ID lies within the tolerance of the target."""
+    candidates = []
+    for finger in table.fingers:
+        for count in range(2 if even else 1, MAX_FINGERS + 1, 2 if even else 1):
+            try:
+                ratio, _ = _gm_id(table, float(finger), length, current / count, vds, vsb)
+            except lut.LutError:
+                continue
+            candidates.append((abs(ratio - target), count, -float(finger)))
+    if not candidates:
+        raise SizingError(f"{table.device} L={length}: no size carries {current:.3g} uA")
+    close = [c for c in candidates if c[0] <= tolerance]
+    chosen = min(close, key=lambda c: (c[1], c[2])) if close else min(candidates)
+    return -chosen[2], chosen[1]
+
+
+def pick_diode(table, current, vgs_target, min_length):
+    """Diode whose VGS at the given current is nearest the target."""
+    best = None
+    for length in table.lengths:
+        if length < min_length:
+            continue
+        for finger in table.fingers:
+            for count in range(1, 5):
+                try:
+                    point = table.at_current(float(finger), float(length), TEMP, 0.0,
+                                             min(vgs_target, 3.3),
+                                             current / count / finger * 1e-6)
+                except lut.LutError:
+                    continue
+                score = (round(abs(point["vgs"] - vgs_target), 3), count)
+                if best is None or score < best[0]:
+                    best = (score, float(finger), float(length), count, point["vgs"])
+    if best is None:
+        raise SizingError(f"{table.device}: no diode carries {current:.3g} uA")
+    return best[1:]
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+def _device(name, kind, drain, gate, source, bulk, finger, length, fingers, role, group):
+    return {"name": name, "model": f"sg13_hv_{kind}mos", "d": drain, "g": gate,
+            "s": source, "b": bulk, "wf": round(finger, 2), "l": round(length, 2),
+            "ng": int(fingers), "w": round(finger * fingers, 2), "role": role,
+            "group": group}
+
+
+def size_ota(target, nmos, pmos, vdd):
+    """Size one OTA; return the sizing record with its predicted figures."""
+    unit = target.slew_ua / UNITS_HALF
+    units_total = (UNITS_TAIL + 2 * UNITS_HALF + 2 * UNITS_CMFB_TAIL + UNITS_REFERENCE)
+    vcm = vdd / 2
+
+    # mirror families
+    wf_n = pick_finger(nmos, L_MIRROR_N, unit, GM_ID_MIRROR, VFOLD)
+    wf_p = pick_finger(pmos, L_MIRROR_P, unit, GM_ID_MIRROR, VSOURCE)
+    wf_q = pick_finger(nmos, L_CONTROL_N, unit, GM_ID_MIRROR, VFOLD)
+
+    # half-current legs for the cascode bias voltages
+    half_n = max((f for f in nmos.fingers if f <= wf_n / 2 + 1e-9), default=wf_n)
+    half_p = max((f for f in pmos.fingers if f <= wf_p / 2 + 1e-9), default=wf_p)
+    leg_n = unit * float(half_n) / wf_n
+    leg_p = unit * float(half_p) / wf_p
+    units_total += leg_n / unit + leg_p / unit
+    current_ua = units_total * unit
+    if current_ua * (1 + MISMATCH_MARGIN) > target.budget_ua:
+        raise SizingError(f"{target.name}: {current_ua:.2f} uA and its mismatch margin exceed "
+                          f"the budget of {target.budget_ua} uA; lower slew_ua")
+
+    # input pair and cascodes
+    half = UNITS_HALF * unit
+    wf_in, n_in = pick_fingers(pmos, L_INPUT, half, GM_ID_INPUT, vcm - VFOLD - 0.3,
+                               even=True)
+    wf_cn = pick_finger(nmos, L_CASCODE_N, unit, GM_ID_CASCODE_N, vcm - VFOLD, VFOLD)
+    wf_cp = pick_finger(pmos, L_CASCODE_P, unit, GM_ID_CASCODE_P, vdd - VSOURCE - vcm,
+                        VSOURCE)
+
+    # CMFB pairs: longest length that leaves the tail its headroom
+    vsg_max = vdd - vcm - TAIL_HEADROOM
+    l_pair = None
+    for length in sorted(pmos.lengths):
+        try:
+            point = pmos.at_current(0.3, float(length), TEMP, 0.0, 1.0, unit / 0.3 * 1e-6)
+        except lut.LutError:
+            continue
+        if point["vgs"] <= vsg_max:
+            l_pair = float(length)
+    if l_pair is None:
+        raise SizingError(f"{target.name}: no CMFB pair length fits {vsg_max:.2f} V")
+
+    # cascode bias diodes, fed by the half legs of the other polarity
+    _, cas_n = _gm_id(nmos, wf_cn, L_CASCODE_N, unit, vcm - VFOLD, VFOLD)
+    _, cas_p = _gm_id(pmos, wf_cp, L_CASCODE_P, unit, vdd - VSOURCE - vcm, VSOURCE)
+    vcn = VFOLD + cas_n["vgs"]
+    vcp = vdd - VSOURCE - cas_p["vgs"]
+    wf_dn, l_dn, n_dn, vgs_dn = pick_diode(nmos, leg_p, vcn, L_MIRROR_N)
+    wf_dp, l_dp, n_dp, vgs_dp = pick_diode(pmos, leg_n, vdd - vcp, L_MIRROR_P)
+    v_fold = vgs_dn - cas_n["vgs"]
+    v_source = vgs_dp - cas_p["vgs"]
+
+    # netlist
+    n, p = "n", "p"
+    devices = [
+        _device("MB1",  n, "r1",   "IBN",  "VSS",  "VSS",  wf_n,  L_MIRROR_N, 1, "reference", "nbias"),
+        _device("MB1C", n, "IBN",  "vcn",  "r1",   "VSS",  wf_cn, L_CASCODE_N, 1, "reference cascode", "nbias"),
+        _device("MB2",  n, "r3",   "IBN",  "VSS",  "VSS",  wf_n,  L_MIRROR_N, 1, "vbp leg", "nbias"),
+        _device("MB2C", n, "vbp",  "vcn",  "r3",   "VSS",  wf_cn, L_CASCODE_N, 1, "vbp leg cascode", "nbias"),
+        _device("MB7",  n, "vcp",  "IBN",  "VSS",  "VSS",  half_n, L_MIRROR_N, 1, "vcp leg", "nbias"),
+        _device("MB4",  n, "vcn",  "vcn",  "VSS",  "VSS",  wf_dn, l_dn, n_dn, "vcn diode", "nbias"),
+        _device("MB3",  p, "r2",   "vbp",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, 1, "vbp diode", "pbias"),
+        _device("MB3C", p, "vbp",  "vcp",  "r2",   "VDD",  wf_cp, L_CASCODE_P, 1, "vbp diode cascode", "pbias"),
+        _device("MB5",  p, "vcn",  "vbp",  "VDD",  "VDD",  half_p, L_MIRROR_P, 1, "vcn leg", "pbias"),
+        _device("MB6",  p, "vcp",  "vcp",  "VDD",  "VDD",  wf_dp, l_dp, n_dp, "vcp diode", "pbias"),
+        _device("MT",   p, "rt",   "vbp",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, UNITS_TAIL, "tail", "ptop"),
+        _device("MTC",  p, "tail", "vcp",  "rt",   "VDD",  wf_cp, L_CASCODE_P, UNITS_TAIL, "tail cascode", "ptop"),
+        _device("MP1",  p, "pn",   "vbp",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, UNITS_HALF, "top source", "ptop"),
+        _device("MP2",  p, "pp",   "vbp",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, UNITS_HALF, "top source", "ptop"),
+        _device("MCP1", p, "OUTN", "vcp",  "pn",   "VDD",  wf_cp, L_CASCODE_P, UNITS_HALF, "top cascode", "ptop"),
+        _device("MCP2", p, "OUTP", "vcp",  "pp",   "VDD",  wf_cp, L_CASCODE_P, UNITS_HALF, "top cascode", "ptop"),
+        _device("MFT1", p, "ta",   "vbp",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, UNITS_CMFB_TAIL, "CMFB tail", "ptop"),
+        _device("MFT2", p, "tb",   "vbp",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, UNITS_CMFB_TAIL, "CMFB tail", "ptop"),
+        _device("M1",   p, "fn",   "INP",  "tail", "tail", wf_in, L_INPUT, n_in, "input", "pair"),
+        _device("M2",   p, "fp",   "INN",  "tail", "tail", wf_in, L_INPUT, n_in, "input", "pair"),
+        _device("MD1",  p, "tail", "tail", "tail", "tail", wf_in, L_INPUT, 1, "dummy", "pair"),
+        _device("MD2",  p, "tail", "tail", "tail", "tail", wf_in, L_INPUT, 1, "dummy", "pair"),
+        _device("MF1",  p, "VSS",  "OUTP", "ta",   "ta",   0.3,   l_pair, 1, "CMFB pair", "cmfba"),
+        _device("MF2",  p, "cmfb", "VCM",  "ta",   "ta",   0.3,   l_pair, 1, "CMFB pair", "cmfba"),
+        _device("MF3",  p, "VSS",  "OUTN", "tb",   "tb",   0.3,   l_pair, 1, "CMFB pair", "cmfbb"),
+        _device("MF4",  p, "cmfb", "VCM",  "tb",   "tb",   0.3,   l_pair, 1, "CMFB pair", "cmfbb"),
+        _device("MS1",  n, "fn",   "IBN",  "VSS",  "VSS",  wf_n,  L_MIRROR_N, UNITS_HALF, "sink", "nbot"),
+        _device("MS2",  n, "fp",   "IBN",  "VSS",  "VSS",  wf_n,  L_MIRROR_N, UNITS_HALF, "sink", "nbot"),
+        _device("MQ1",  n, "fn",   "cmfb", "VSS",  "VSS",  wf_q,  L_CONTROL_N, UNITS_HALF, "CMFB sink", "nbot"),
+        _device("MQ2",  n, "fp",   "cmfb", "VSS",  "VSS",  wf_q,  L_CONTROL_N, UNITS_HALF, "CMFB sink", "nbot"),
+        _device("MFL",  n, "cr",   "cmfb", "VSS",  "VSS",  wf_q,  L_CONTROL_N, UNITS_CMFB_TAIL, "CMFB diode", "nbot"),
+        _device("MFLC", n, "cmfb", "vcn",  "cr",   "VSS",  wf_cn, L_CASCODE_N, UNITS_CMFB_TAIL, "CMFB diode cascode", "nbot"),
+        _device("MC1",  n, "OUTN", "vcn",  "fn",   "VSS",  wf_cn, L_CASCODE_N, UNITS_HALF, "bottom cascode", "nbot"),
+        _device("MC2",  n, "OUTP", "vcn",  "fp",   "VSS",  wf_cn, L_CASCODE_N, UNITS_HALF, "bottom cascode", "nbot"),
+    ]
+
+    prediction = predict(target, devices, nmos, pmos, unit, vdd, v_fold, v_source)
+    prediction["current_ua"] = current_ua
+    return {
+        "name": target.name,
+        "ports": list(PORTS),
+        "unit_ua": unit,
+        "ibias_ua": unit * UNITS_REFERENCE,
+        "vcn_v": vcn,
+        "vcp_v": vcp,
+        "vcn_diode_v": vgs_dn,
+        "vcp_diode_v": vdd - vgs_dp,
+        "fold_v": v_fold,
+        "source_v": v_source,
+        "load": {"ci_ff": target.ci_ff, "cs_ff": target.cs_ff, "load_ff": target.load_ff,
+                 "parasitic_ff": target.parasitic_ff},
+        "devices": devices,
+        "predicted": prediction,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Prediction
+# ----------------------------------------------------------------------------
+def _small_signal(table, device, current_ua, vds, vsb):
+    finger = device["wf"]
+    _, point = _gm_id(table, finger, device["l"], current_ua / device["ng"], vds, vsb)
+    width = device["w"]
+    return {"gm": point["gm"] * width, "gds": point["gds"] * width,
+            "cgg": point["cgg"] * width, "cdd": point["cdd"] * width, "vgs": point["vgs"]}
+
+
+def _rout(target, devices, nmos, pmos, unit, vdd, vout, v_fold=VFOLD, v_source=VSOURCE):
+    """Output resistance of one side with that output at vout."""
+    by_name = {d["name"]: d for d in devices}
+    half = UNITS_HALF * unit
+    sink = _small_signal(nmos, by_name["MS1"], half, v_fold, 0.0)
+    control = _small_signal(nmos, by_name["MQ1"], half, v_fold, 0.0)
+    inp = _small_signal(pmos, by_name["M1"], half, vdd / 2 - v_fold - 0.3, 0.0)
+    cas_n = _small_signal(nmos, by_name["MC1"], half, max(vout - v_fold, 0.05), v_fold)
+    source = _small_signal(pmos, by_name["MP1"], half, v_source, 0.0)
+    cas_p = _small_signal(pmos, by_name["MCP1"], half, max(vdd - v_source - vout, 0.05), v_source)
+    below = 1.0 / (sink["gds"] + control["gds"] + inp["gds"])
+    above = 1.0 / source["gds"]
+    r_down = (1 + cas_n["gm"] * (1.0 / cas_n["gds"])) * below + 1.0 / cas_n["gds"]
+    r_up = (1 + cas_p["gm"] * (1.0 / cas_p["gds"])) * above + 1.0 / cas_p["gds"]
+    return 1.0 / (1.0 / r_down + 1.0 / r_up), inp
+
+
+def predict(target, devices, nmos, pmos, unit, vdd, v_fold, v_source):
+    vcm = vdd / 2
+    rout, inp = _rout(target, devices, nmos, pmos, unit, vdd, vcm, v_fold, v_source)
+    gm = inp["gm"]
+    gain = gm * rout
+    edges = [_rout(target, devices, nmos, pmos, unit, vdd, vcm + sign * target.swing_v,
+                   v_fold, v_source)[0] for sign in (-1, 1)]
+    gain_edge = gm * min(edges)
+
+    ci = target.ci_ff * 1e-15
+    cs = (target.cs_ff + target.parasitic_ff) * 1e-15 + inp["cgg"] / 2
+    beta = ci / (ci + cs)
+    c_eff = target.load_ff * 1e-15 + target.parasitic_ff * 1e-15 + (1 - beta) * ci
+    gbw = gm / (2 * math.pi * c_eff)
+    tau = c_eff / (beta * gm)
+    return {
+        "gm_us": gm * 1e6,
+        "gds_out_ns": 1e9 / rout,
+        "gain_db": 20 * math.log10(gain),
+        "gain_edge_db": 20 * math.log10(gain_edge),
+        "gbw_mhz": gbw / 1e6,
+        "beta": beta,
+        "load_eff_ff": c_eff * 1e15,
+        "tau_us": tau * 1e6,
+        "slew_ua": UNITS_HALF * unit,
+    }
+
+
+def check(record, target):
+    """Problems of a sized OTA against its targets, as sentences."""
+    found = []
+    pred = record["predicted"]
+    if pred["tau_us"] > target.tau_max_us:
+        found.append(f"tau {pred['tau_us']:.3f} us exceeds {target.tau_max_us} us")
+    if pred["gain_edge_db"] < target.gain_min_db:
+        found.append(f"gain at +-{target.swing_v} V is {pred['gain_edge_db']:.1f} dB, "
+                     f"below {target.gain_min_db} dB")
+    return found
