@@ -40,7 +40,7 @@ The findings below come from the review of the mod2 plan, held before any design
      - Two 4096-point loops that differ by small model errors miss a 3 dB agreement in about one run in five.
      - major
      - The agreement is proved on 16384 points against the mean of 32 model seeds, and the 4096-point difference is a score only.
-     - tests/test_loop.py compares the model with itself over 30 seeds at both lengths and prints the counts. In ``make test`` of the clean-clone CI run of commit dcc01e4, 10 of 30 seeds differed by more than 3 dB at 4096 points, and at 16384 points 1 of 30 did, while none missed the 30-seed mean by more than 3 dB.
+     - tests/test_loop.py compares the model with itself over 30 seeds at both lengths and prints the counts. In ``make test`` of the clean-clone CI run of commit 1dd1bf6, 10 of 30 seeds differed by more than 3 dB at 4096 points, and at 16384 points 1 of 30 did, while none missed the 30-seed mean by more than 3 dB.
    * - R6
      - An open-loop OTA under mismatch rails its outputs, since 1.4 mV of offset exceeds the 0.38 mV that 70 dB of gain allows.
      - major
@@ -60,7 +60,7 @@ The findings below come from the review of the mod2 plan, held before any design
      - The SQNR headroom was stated as 90 dB.
      - minor
      - The plan states about 78 dB at 4096 points and 83 dB at 16384 points.
-     - tests/test_loop.py prints the SQNR of the ideal loop with kT/C noise over 32 seeds at both lengths. In ``make test`` of the clean-clone CI run of commit dcc01e4 it read 82.4 dB (standard deviation 2.3 dB) at 4096 points and 82.3 dB (1.0 dB) at 16384 points, so the 78 dB of the plan is low by about 4 dB.
+     - tests/test_loop.py prints the SQNR of the ideal loop with kT/C noise over 32 seeds at both lengths. In ``make test`` of the clean-clone CI run of commit 1dd1bf6 it read 82.4 dB (standard deviation 2.3 dB) at 4096 points and 82.3 dB (1.0 dB) at 16384 points, so the 78 dB of the plan is low by about 4 dB.
    * - R10
      - Current for each um on a 0.3 um finger differs from a 10 um device by up to 48 %.
      - minor
@@ -104,7 +104,7 @@ The cases below were found while the OTA was sized and drawn.
      - Finding
      - State
    * - D1
-     - The CMFB pairs compare each output with VDD / 2, which leaves them at most about 0.7 V of overdrive, so they steer fully before an output is 1 V from VCM. In the ota bench of the clean-clone CI run of commit ce301e0, the gain with the outputs at +-1.0 V fell to 55 to 69 dB over the corners and to 25 to 58 dB under mismatch, below the 70 dB that the plan asks.
+     - The CMFB pairs compare each output with VDD / 2, which leaves them at most about 0.7 V of overdrive, so they steer fully before an output is 1 V from VCM. In the ota bench of the clean-clone CI run of commit 1dd1bf6, the gain with the outputs at +-1.0 V fell to 55 to 69 dB over the corners and to 25 to 58 dB under mismatch, below the 70 dB that the plan asks.
      - Open. The swing row asks for 0.8 V on each output, and the integrators are planned to use 0.55 V and 0.41 V. The gain at 0.8 V is not printed by the ota bench yet.
    * - D2
      - Magic extracts one device for each finger, so each OTA has about 140 devices after extraction against 34 in its schematic, and two OTAs alone pass the 150 devices that the CI time budget allows for mod2.

@@ -74,7 +74,7 @@ Every finger width comes from the grid of the gm/ID tables (0.3, 0.5, 1, 2 and 4
 3 Characterisation
 ==================
 
-The figures below were printed by benches/ota.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit ce301e0, on the netlists that ``signoff`` extracted from the layouts, and read from build/signoff/mod2/spec/ota/*/run.log. Gain is read at 1 Hz, GBW is the unity-gain frequency of the open-loop gain in the integrator's load, and the phase margin is that of the loop gain through the feedback capacitor. The edge gain is the lower of the gains with the outputs held 1 V above and 1 V below VDD / 2. The current includes the bias current fed into IBN.
+The figures below were printed by benches/ota.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 1dd1bf6, on the netlists that ``signoff`` extracted from the layouts, and read from build/signoff/mod2/spec/ota/*/run.log. Gain is read at 1 Hz, GBW is the unity-gain frequency of the open-loop gain in the integrator's load, and the phase margin is that of the loop gain through the feedback capacitor. The edge gain is the lower of the gains with the outputs held 1 V above and 1 V below VDD / 2. The current includes the bias current fed into IBN.
 
 .. list-table::
    :header-rows: 1
@@ -150,4 +150,4 @@ Over the 8 mismatch samples at tt the gain stayed between 87.3 and 88.3 dB for o
 
 The gain of at least 70 dB across +-1.0 V on each output, which the plan asks of the OTA, is not met. The CMFB pairs steer fully before the outputs reach 1 V from VCM, because VDD / 2 leaves a PMOS pair about 0.7 V of overdrive at most. Once both pairs are steered, any current imbalance moves the output common mode until one output stack runs out of headroom. Mismatch makes it worse, since it adds the imbalance that the saturated CMFB cannot correct.
 
-The extracted netlist holds one device for each finger, 140 for ota1 and 148 for ota2, against 34 in the schematic (the netlists that ``signoff`` extracted in the clean-clone CI run of commit dcc01e4). One run of the ota bench, with six OTA copies, took 26 s on one core on those extracted netlists and 6 s on the schematic netlists, each timed once with ngspice after that run.
+The extracted netlist holds one device for each finger, 140 for ota1 and 148 for ota2, against 34 in the schematic (the netlists that ``signoff`` extracted in the clean-clone CI run of commit 1dd1bf6). One run of the ota bench at tt, with six OTA copies, took 22.5 s on one core on those extracted netlists and 3.8 s on the schematic netlists, each timed once with ngspice 45 on the deck that ``signoff`` wrote in that run. On the schematic netlists the same deck printed a GBW of 7.75 and 8.07 MHz and a phase margin of 74.4 and 76.8 deg, so extraction costs about a fifth of the GBW and 6 deg of phase margin.
