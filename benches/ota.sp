@@ -6,8 +6,10 @@ ota bench  open-loop gain and loop phase margin of the integrator OTAs
 * output to the opposite input closes the loop at DC only, so an offset under
 * mismatch cannot rail the outputs, and the AC reaches the inputs through 1 F.
 * The feedback capacitor loads a replica summing node, whose voltage gives the
-* loop gain. Copies with a DC shift in the loop hold the outputs 1 V above
-* and below mid-supply for the gain at the swing edges.
+* loop gain. Copies with a DC shift in the loop hold the outputs 0.66 V above
+* and below mid-supply (the larger integrator peak of the plan at -3 dBFS),
+* 0.8 V (the most that the swing row lets an integrator use) and 1 V (the
+* range that the plan asks of the OTA), for the gain there.
 
 .include ../build/mod2/spice/ota1.spice
 .include ../build/mod2/spice/ota2.spice
@@ -61,6 +63,22 @@ x1d  vdde 0 inp1d inn1d outp1d outn1d vcm ibn1d ota1
 ib1d vdde ibn1d {ib1}
 xs1d outp1d outn1d inp1d inn1d acp acn xp1d xn1d servo shift=-2 ci=800f cs=120f cl=220f
 
+x1s  vdde 0 inp1s inn1s outp1s outn1s vcm ibn1s ota1
+ib1s vdde ibn1s {ib1}
+xs1s outp1s outn1s inp1s inn1s acp acn xp1s xn1s servo shift=1.6 ci=800f cs=120f cl=220f
+
+x1t  vdde 0 inp1t inn1t outp1t outn1t vcm ibn1t ota1
+ib1t vdde ibn1t {ib1}
+xs1t outp1t outn1t inp1t inn1t acp acn xp1t xn1t servo shift=-1.6 ci=800f cs=120f cl=220f
+
+x1p  vdde 0 inp1p inn1p outp1p outn1p vcm ibn1p ota1
+ib1p vdde ibn1p {ib1}
+xs1p outp1p outn1p inp1p inn1p acp acn xp1p xn1p servo shift=1.32 ci=800f cs=120f cl=220f
+
+x1q  vdde 0 inp1q inn1q outp1q outn1q vcm ibn1q ota1
+ib1q vdde ibn1q {ib1}
+xs1q outp1q outn1q inp1q inn1q acp acn xp1q xn1q servo shift=-1.32 ci=800f cs=120f cl=220f
+
 * ----------------------------------------------------------------------------
 * ota2 in the second integrator: Ci2 400 fF, Cs2 + Cd2 250 fF, comparator
 * ----------------------------------------------------------------------------
@@ -75,6 +93,22 @@ xs2u outp2u outn2u inp2u inn2u acp acn xp2u xn2u servo shift=2 ci=400f cs=270f c
 x2d  vdde 0 inp2d inn2d outp2d outn2d vcm ibn2d ota2
 ib2d vdde ibn2d {ib2}
 xs2d outp2d outn2d inp2d inn2d acp acn xp2d xn2d servo shift=-2 ci=400f cs=270f cl=40f
+
+x2s  vdde 0 inp2s inn2s outp2s outn2s vcm ibn2s ota2
+ib2s vdde ibn2s {ib2}
+xs2s outp2s outn2s inp2s inn2s acp acn xp2s xn2s servo shift=1.6 ci=400f cs=270f cl=40f
+
+x2t  vdde 0 inp2t inn2t outp2t outn2t vcm ibn2t ota2
+ib2t vdde ibn2t {ib2}
+xs2t outp2t outn2t inp2t inn2t acp acn xp2t xn2t servo shift=-1.6 ci=400f cs=270f cl=40f
+
+x2p  vdde 0 inp2p inn2p outp2p outn2p vcm ibn2p ota2
+ib2p vdde ibn2p {ib2}
+xs2p outp2p outn2p inp2p inn2p acp acn xp2p xn2p servo shift=1.32 ci=400f cs=270f cl=40f
+
+x2q  vdde 0 inp2q inn2q outp2q outn2q vcm ibn2q ota2
+ib2q vdde ibn2q {ib2}
+xs2q outp2q outn2q inp2q inn2q acp acn xp2q xn2q servo shift=-1.32 ci=400f cs=270f cl=40f
 
 .control
 set num_threads=1
@@ -93,7 +127,7 @@ echo "idd_ua = $&idd1"
 echo "idd_ua = $&idd2"
 
 * ----------------------------------------------------------------------------
-* Open-loop gain, loop gain and edge gain
+* Open-loop gain, loop gain and the gain at the swing points
 * ----------------------------------------------------------------------------
 ac dec 20 0.1 1e9
 let a1 = (v(outp1) - v(outn1)) / (v(inp1) - v(inn1))
@@ -104,6 +138,14 @@ let a1u = (v(outp1u) - v(outn1u)) / (v(inp1u) - v(inn1u))
 let a1d = (v(outp1d) - v(outn1d)) / (v(inp1d) - v(inn1d))
 let a2u = (v(outp2u) - v(outn2u)) / (v(inp2u) - v(inn2u))
 let a2d = (v(outp2d) - v(outn2d)) / (v(inp2d) - v(inn2d))
+let a1s = (v(outp1s) - v(outn1s)) / (v(inp1s) - v(inn1s))
+let a1t = (v(outp1t) - v(outn1t)) / (v(inp1t) - v(inn1t))
+let a2s = (v(outp2s) - v(outn2s)) / (v(inp2s) - v(inn2s))
+let a2t = (v(outp2t) - v(outn2t)) / (v(inp2t) - v(inn2t))
+let a1p = (v(outp1p) - v(outn1p)) / (v(inp1p) - v(inn1p))
+let a1q = (v(outp1q) - v(outn1q)) / (v(inp1q) - v(inn1q))
+let a2p = (v(outp2p) - v(outn2p)) / (v(inp2p) - v(inn2p))
+let a2q = (v(outp2q) - v(outn2q)) / (v(inp2q) - v(inn2q))
 let pt1 = 180 + vp(t1) * 180 / pi
 let pt2 = 180 + vp(t2) * 180 / pi
 meas ac gain1 find vdb(a1) at=1
@@ -118,10 +160,22 @@ meas ac g1u find vdb(a1u) at=1
 meas ac g1d find vdb(a1d) at=1
 meas ac g2u find vdb(a2u) at=1
 meas ac g2d find vdb(a2d) at=1
+meas ac g1s find vdb(a1s) at=1
+meas ac g1t find vdb(a1t) at=1
+meas ac g2s find vdb(a2s) at=1
+meas ac g2t find vdb(a2t) at=1
+meas ac g1p find vdb(a1p) at=1
+meas ac g1q find vdb(a1q) at=1
+meas ac g2p find vdb(a2p) at=1
+meas ac g2q find vdb(a2q) at=1
 let gbw1 = ugf1 / 1e6
 let gbw2 = ugf2 / 1e6
 let edge1 = min(g1u, g1d)
 let edge2 = min(g2u, g2d)
+let swing1 = min(g1s, g1t)
+let swing2 = min(g2s, g2t)
+let peak1 = min(g1p, g1q)
+let peak2 = min(g2p, g2q)
 
 * ----------------------------------------------------------------------------
 * Figures, ota1 then ota2
@@ -132,8 +186,12 @@ echo "gbw_mhz = $&gbw1"
 echo "gbw_mhz = $&gbw2"
 echo "pm_deg = $&pm1"
 echo "pm_deg = $&pm2"
+echo "gain_peak_db = $&peak1"
+echo "gain_peak_db = $&peak2"
 echo "gain_edge_db = $&edge1"
 echo "gain_edge_db = $&edge2"
+echo "gain_swing_db = $&swing1"
+echo "gain_swing_db = $&swing2"
 quit
 .endc
 .end
