@@ -114,6 +114,7 @@ ln outn inp 1T
 .control
 op
 print v(xd.fn) v(xd.pn) v(outp)
+print -i(vdd)
 quit
 .endc
 .end
@@ -140,3 +141,8 @@ def test_fold_and_source_nodes_sit_where_sized(tmp_path, sized_build, design, na
     assert values["xd.fn"] == pytest.approx(record["fold_v"], abs=0.04)
     assert design.vdd - values["xd.pn"] == pytest.approx(record["source_v"], abs=0.04)
     assert values["outp"] == pytest.approx(design.vdd / 2, abs=0.05)
+    # the composite references carry one unit each, so the supply current is
+    # the sized one; a reference at half or twice its unit moves it by 3 % or more
+    supply = float(re.search(r"-i\(vdd\)\s*=\s*(\S+)", text).group(1)) * 1e6
+    sized = record["predicted"]["current_ua"] + record["ibias_ua"]
+    assert supply == pytest.approx(sized, rel=0.03)

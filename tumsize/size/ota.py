@@ -113,6 +113,22 @@ def _device(name, kind, drain, gate, source, bulk, finger, length, fingers, role
             "group": group}
 
 
+def _reference(name, kind, drain, gate, source, bulk, finger, length, role, group):
+    """Mirror reference of two parallel branches of two unit fingers in series.
+
+    It carries one unit, as one finger does, on four times the gate area, so
+    its share of the current spread under mismatch is halved.
+    """
+    devices = []
+    for branch in ("A", "B"):
+        mid = f"{name.lower()}{branch.lower()}"
+        devices.append(_device(f"{name}{branch}1", kind, drain, gate, mid, bulk, finger, length,
+                               1, role, group))
+        devices.append(_device(f"{name}{branch}2", kind, mid, gate, source, bulk, finger, length,
+                               1, role, group))
+    return devices
+
+
 def size_ota(target, nmos, pmos, vdd):
     """Size one OTA; return the sizing record with its predicted figures."""
     unit = target.slew_ua / UNITS_HALF
@@ -169,13 +185,13 @@ def size_ota(target, nmos, pmos, vdd):
     # netlist
     n, p = "n", "p"
     devices = [
-        _device("MB1",  n, "r1",   "IBN",  "VSS",  "VSS",  wf_n,  L_MIRROR_N, 1, "reference", "nbias"),
+        *_reference("MB1", n, "r1", "IBN", "VSS", "VSS", wf_n, L_MIRROR_N, "reference", "nbias"),
         _device("MB1C", n, "IBN",  "vcn",  "r1",   "VSS",  wf_cn, L_CASCODE_N, 1, "reference cascode", "nbias"),
-        _device("MB2",  n, "r3",   "IBN",  "VSS",  "VSS",  wf_n,  L_MIRROR_N, 1, "vbp leg", "nbias"),
+        *_reference("MB2", n, "r3", "IBN", "VSS", "VSS", wf_n, L_MIRROR_N, "vbp leg", "nbias"),
         _device("MB2C", n, "vbp",  "vcn",  "r3",   "VSS",  wf_cn, L_CASCODE_N, 1, "vbp leg cascode", "nbias"),
         _device("MB7",  n, "vcp",  "IBN",  "VSS",  "VSS",  half_n, L_MIRROR_N, 1, "vcp leg", "nbias"),
         _device("MB4",  n, "vcn",  "vcn",  "VSS",  "VSS",  wf_dn, l_dn, n_dn, "vcn diode", "nbias"),
-        _device("MB3",  p, "r2",   "vbp",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, 1, "vbp diode", "pbias"),
+        *_reference("MB3", p, "r2", "vbp", "VDD", "VDD", wf_p, L_MIRROR_P, "vbp diode", "pbias"),
         _device("MB3C", p, "vbp",  "vcp",  "r2",   "VDD",  wf_cp, L_CASCODE_P, 1, "vbp diode cascode", "pbias"),
         _device("MB5",  p, "vcn",  "vbp",  "VDD",  "VDD",  half_p, L_MIRROR_P, 1, "vcn leg", "pbias"),
         _device("MB6",  p, "vcp",  "vcp",  "VDD",  "VDD",  wf_dp, l_dp, n_dp, "vcp diode", "pbias"),
