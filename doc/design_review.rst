@@ -104,11 +104,17 @@ The cases below were found while the OTA was sized and drawn.
      - Finding
      - State
    * - D1
-     - The CMFB pairs compare each output with VDD / 2, which leaves them at most about 0.7 V of overdrive, so they steer fully before an output is 1 V from VCM. In the ota bench of the clean-clone CI run of commit 1dd1bf6, the gain with the outputs at +-1.0 V fell to 55 to 69 dB over the corners and to 25 to 58 dB under mismatch, below the 70 dB that the plan asks.
-     - Open. The swing row asks for 0.8 V on each output, and the integrators are planned to use 0.55 V and 0.41 V. The gain at 0.8 V is not printed by the ota bench yet.
+     - The CMFB pairs compare each output with VDD / 2. A PMOS pair steers fully once the input facing the rising output reaches its threshold while the VCM side carries the whole tail, so its range is at most VDD - VCM - 0.2 V - Vth, about 0.82 V at tt, whatever its length or degeneration. Past that the common mode drifts with any current imbalance. In the ota bench of the clean-clone CI run of commit 315d93e, the gain with the outputs at +-1.0 V fell to 55 to 66 dB over the corners and to 31 to 57 dB under mismatch, and at +-0.8 V to 66 dB under mismatch.
+     - Open, and out of reach with this kind of CMFB at 3.3 V; the 1.0 V target goes back to the plan. The ota bench prints the gain at the -3 dBFS peak of the plan (0.66 V), where it stayed at least 73.7 dB over the corners and 8 mismatch samples of that run, and at 0.8 V and 1.0 V.
    * - D2
-     - Magic extracts one device for each finger, so each OTA has about 140 devices after extraction against 34 in its schematic, and two OTAs alone pass the 150 devices that the CI time budget allows for mod2.
+     - Magic extracts one device for each finger, so each OTA has about 150 devices after extraction against 43 in its schematic, and two OTAs alone pass the 150 devices that the CI time budget allows for mod2.
      - Open. The modulator's transient benches must be timed on the extracted netlist before the budget is taken as met.
    * - D3
      - The cascode-bias diodes were sized for the current of their own polarity's half leg instead of the leg that feeds them, which put the fold node of ota2 at 0.14 V in a schematic operating point and cut its gain.
      - Fixed. tests/test_size.py holds the fold and source nodes of both sized netlists to their planned voltages within 40 mV in an ngspice operating point.
+   * - D4
+     - The mirror references were single unit fingers, and their mismatch moved every current of the OTA together. In the clean-clone CI run of commit 2c5a669, ota2 drew 4.13 uA, bias included, in one of 8 mismatch samples, above its budget of 4 uA, while the sizing allowed 8 % for about three standard deviations of the spread.
+     - Fixed. Each reference is four unit fingers, two in series on each of two branches: one unit on four times the area. In the run of commit 315d93e the currents stayed at most 5.77 uA for ota1 and 3.83 uA for ota2 over the 8 samples. tests/test_size.py holds the supply current of each sized netlist to the sized current within 3 % in an ngspice operating point.
+   * - D5
+     - Each OTA layout takes about 16000 um2 (16511 and 16112 um2 in the run of commit 315d93e), against about 3000 um2 for each OTA in the area estimate of the plan. The long mirror devices, the row-per-group floorplan and the routing channels take the space.
+     - Open. With both OTAs at about a third of the 100000 um2 core limit, the floorplan must be packed before the modulator layout (step 6).

@@ -52,6 +52,9 @@ Every finger width comes from the grid of the gm/ID tables (0.3, 0.5, 1, 2 and 4
    * - PMOS mirror (MB3, MT, MP, MFT)
      - 4 um
      - finger width nearest gm/ID 10 at one unit
+   * - References (MB1, MB2, MB3)
+     - as their mirror
+     - two branches of two unit fingers in series: one unit on four times the gate area
    * - CMFB sink family (MQ, MFL)
      - 4 um
      - finger width nearest gm/ID 10 at one unit
@@ -74,7 +77,7 @@ Every finger width comes from the grid of the gm/ID tables (0.3, 0.5, 1, 2 and 4
 3 Characterisation
 ==================
 
-The figures below were printed by benches/ota.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 1dd1bf6, on the netlists that ``signoff`` extracted from the layouts, and read from build/signoff/mod2/spec/ota/*/run.log. Gain is read at 1 Hz, GBW is the unity-gain frequency of the open-loop gain in the integrator's load, and the phase margin is that of the loop gain through the feedback capacitor. The edge gain is the lower of the gains with the outputs held 1 V above and 1 V below VDD / 2. The current includes the bias current fed into IBN.
+The figures below were printed by benches/ota.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 315d93e, on the netlists that ``signoff`` extracted from the layouts, and read from build/signoff/mod2/spec/ota/*/run.log. Gain is read at 1 Hz, GBW is the unity-gain frequency of the open-loop gain in the integrator's load, and the phase margin is that of the loop gain through the feedback capacitor. The gain at a swing point is the lower of the gains with both outputs held that far above and below VDD / 2: 0.66 V is the larger integrator peak of the plan at -3 dBFS, 0.8 V the most that the swing row lets an integrator use, and 1.0 V the range that the plan asks of the OTA. The current includes the bias current fed into IBN.
 
 .. list-table::
    :header-rows: 1
@@ -85,69 +88,93 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
      - GBW MHz
      - PM deg
      - Current uA
-     - Edge gain dB
+     - Gain at 0.66 V dB
+     - Gain at 0.8 V dB
+     - Gain at 1.0 V dB
    * - tt
      - ota1
      - 87.9
-     - 6.10
+     - 6.00
      - 68.5
-     - 5.62
-     - 67.9
+     - 5.57
+     - 81.7
+     - 75.3
+     - 63.6
    * - tt
      - ota2
-     - 83.1
-     - 5.67
+     - 83.2
+     - 5.56
      - 72.1
-     - 3.72
-     - 66.4
+     - 3.69
+     - 78.3
+     - 73.5
+     - 63.1
    * - ss_hot
      - ota1
      - 85.9
-     - 5.21
+     - 5.13
      - 70.0
-     - 5.62
-     - 55.4
+     - 5.57
+     - 79.3
+     - 72.2
+     - 54.8
    * - ss_hot
      - ota2
      - 79.9
-     - 4.79
-     - 73.6
-     - 3.72
-     - 56.4
+     - 4.69
+     - 73.7
+     - 3.69
+     - 75.3
+     - 69.9
+     - 56.1
    * - ss_cold
      - ota1
      - 88.7
-     - 6.74
+     - 6.63
      - 67.4
-     - 5.62
-     - 67.5
+     - 5.57
+     - 81.8
+     - 73.2
+     - 61.5
    * - ss_cold
      - ota2
      - 84.8
-     - 6.32
+     - 6.20
      - 71.0
-     - 3.72
-     - 66.1
+     - 3.69
+     - 79.2
+     - 71.8
+     - 61.4
    * - ff_hot
      - ota1
      - 86.1
-     - 5.39
+     - 5.31
      - 69.5
-     - 5.62
-     - 69.0
+     - 5.57
+     - 80.6
+     - 76.8
+     - 65.5
    * - ff_hot
      - ota2
-     - 80.3
-     - 4.94
-     - 73.2
-     - 3.72
-     - 67.1
+     - 80.4
+     - 4.85
+     - 73.3
+     - 3.69
+     - 76.3
+     - 73.6
+     - 64.6
 
-Over the 8 mismatch samples at tt the gain stayed between 87.3 and 88.3 dB for ota1 and between 81.1 and 83.5 dB for ota2, the output offset below 7.4 mV, and the current at most 6.04 uA for ota1 and 3.94 uA for ota2, bias included. The edge gain fell to between 25 and 58 dB.
+Over the 8 mismatch samples at tt, ota1 held a gain of 87.0 to 88.8 dB and ota2 81.6 to 83.9 dB, with output offsets up to 6.9 mV. The current stayed between 5.38 and 5.77 uA for ota1 and between 3.55 and 3.83 uA for ota2, bias included, inside the budgets of 6 and 4 uA. The gain stayed at least 73.7 dB at 0.66 V and fell to 65.6 dB at 0.8 V and to 30.6 dB at 1.0 V.
 
 4 Limits
 ========
 
-The gain of at least 70 dB across +-1.0 V on each output, which the plan asks of the OTA, is not met. The CMFB pairs steer fully before the outputs reach 1 V from VCM, because VDD / 2 leaves a PMOS pair about 0.7 V of overdrive at most. Once both pairs are steered, any current imbalance moves the output common mode until one output stack runs out of headroom. Mismatch makes it worse, since it adds the imbalance that the saturated CMFB cannot correct.
+The gain of at least 70 dB across +-1.0 V on each output, which the plan asks of the OTA, is not met, and this CMFB cannot meet it at 3.3 V. The common-mode sense gain is the sum of the transconductances of the two pairs, one at +dV and one at -dV from balance, and it falls to nothing once a pair steers fully. From there on, any current imbalance moves the output common mode until one output stack runs out of headroom, and mismatch supplies that imbalance.
 
-The extracted netlist holds one device for each finger, 140 for ota1 and 148 for ota2, against 34 in the schematic (the netlists that ``signoff`` extracted in the clean-clone CI run of commit 1dd1bf6). One run of the ota bench at tt, with six OTA copies, took 22.5 s on one core on those extracted netlists and 3.8 s on the schematic netlists, each timed once with ngspice 45 on the deck that ``signoff`` wrote in that run. On the schematic netlists the same deck printed a GBW of 7.75 and 8.07 MHz and a phase margin of 74.4 and 76.8 deg, so extraction costs about a fifth of the GBW and 6 deg of phase margin.
+A PMOS pair steers fully when the device that faces the rising output reaches its threshold while the VCM-side device carries the whole tail, so its range is VSG(whole tail) - Vth. The tail node then sits at VCM + VSG(whole tail), and the tail source needs about 0.2 V to stay a current source, so the range is at most VDD - VCM - 0.2 V - Vth. Source degeneration does not help, since its drop raises the same tail node. With Vth near 0.63 V (a square-law fit to the PMOS table points of the CMFB device, 0.3 um finger and 10 um length, at tt and 27 C: VSG 1.18 V at one unit and 1.41 V at two), the range ends near 0.82 V from VCM at tt, and lower at ss_hot, where VSG at the whole tail is 1.53 V. A range of 1.0 V needs another kind of common-mode sense, switched-capacitor for instance, and the continuous CMFB is a choice of the plan, so the 1.0 V target stays open (design review D1).
+
+The integrators use at most 0.66 V at -3 dBFS, where the gain stayed at least 73.7 dB over the corners and the mismatch samples of the run above, and the swing row holds them to 0.8 V.
+
+The references of the mirrors are four unit fingers each, two in series on each of two branches. Single-finger references set the current spread under mismatch: in the clean-clone CI run of commit 2c5a669, ota2 drew 4.13 uA, bias included, in one of 8 samples, above its budget of 4 uA (design review D4).
+
+The extracted netlist holds one device for each finger, 149 for ota1 and 157 for ota2, against 43 in the schematic (the netlists that ``signoff`` extracted in the clean-clone CI run of commit 315d93e). Each OTA layout takes about 16000 um2 in that run, against the 3000 um2 for each OTA that the plan estimates (design review D5). One run of the ota bench at tt, with fourteen OTA copies, took 62 s on one core on the extracted netlists of the run of commit 2c5a669, timed once with ngspice 45 on the deck that ``signoff`` wrote. With six copies, in the run of commit 1dd1bf6, it took 22.5 s on the extracted netlists and 3.8 s on the schematic netlists, and on the schematic netlists it printed a GBW of 7.75 and 8.07 MHz and a phase margin of 74.4 and 76.8 deg, so extraction costs about a fifth of the GBW and 6 deg of phase margin.
