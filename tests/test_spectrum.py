@@ -100,12 +100,31 @@ def test_coherent_bin():
         spectrum.coherent_bin(313.0, 256e3, 4096)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a tone 0.02 bin off the given bin is "
-                   "measured instead of refused, since only the peak bin is checked")
 def test_tone_slightly_off_its_bin_is_refused():
     record = 0.5 * np.sin(2 * np.pi * 5.02 * np.arange(N) / N) + flat_noise(N, 1e-5)
-    with pytest.raises(spectrum.SpectrumError):
+    with pytest.raises(spectrum.SpectrumError, match="side bins"):
         spectrum.sndr(record, BIN, OSR)
+
+
+def test_tone_just_past_side_bin_match_is_refused():
+    # 0.006 bin off: the side-bin amplitudes differ by 1.8 %, and 1 % with the
+    # noise allowance (raised by the tone's own leakage) comes to 1.7 %
+    record = 0.5 * np.sin(2 * np.pi * 5.006 * np.arange(N) / N) + flat_noise(N, 1e-7)
+    with pytest.raises(spectrum.SpectrumError, match="side bins"):
+        spectrum.sndr(record, BIN, OSR)
+
+
+def test_tone_just_inside_side_bin_match_is_measured():
+    # 0.005 bin off: the side-bin amplitudes differ by 1.5 %, just inside the
+    # allowance; its leakage already holds the SNDR near 60 dB
+    record = 0.5 * np.sin(2 * np.pi * 5.005 * np.arange(N) / N) + flat_noise(N, 1e-7)
+    assert spectrum.sndr(record, BIN, OSR).sndr_db > 50
+
+
+def test_small_coherent_tone_in_noise_is_measured():
+    # -60 dBFS: noise moves the side bins by a few per cent, inside the noise allowance
+    record = 1e-3 * sine(1.0) + flat_noise(N, 2e-5)
+    assert spectrum.sndr(record, BIN, OSR).sndr_db > 20
 
 
 # ----------------------------------------------------------------------------

@@ -12,6 +12,8 @@ LENGTHS     = (4096, 16384)
 DC_BINS     = 2            # DC and the Hann leakage beside it
 SIGNAL_SPAN = 1            # Hann main lobe of a coherent tone
 HARMONICS   = 9
+SIDE_MATCH  = 0.01         # Hann side bins of a coherent tone, amplitude
+SIDE_NOISE  = 6.0          # noise allowance on them, in noise rms of one bin
 
 
 class SpectrumError(Exception):
@@ -94,6 +96,7 @@ def sndr(samples, signal_bin, osr, full_scale=1.0, length=None):
     if quiet == 0 or p_noise <= 0:
         raise SpectrumError("no in-band bin is free of the tone and its harmonics")
     noise_per_bin = p_noise / quiet
+    _check_side_bins(power, signal_bin, noise_per_bin)
     p_noise_total = noise_per_bin * np.count_nonzero(in_band & ~signal)
     thd = p_harmonics - noise_per_bin * np.count_nonzero(harmonic)
     return Sndr(
@@ -102,6 +105,17 @@ def sndr(samples, signal_bin, osr, full_scale=1.0, length=None):
         thd_db=10 * math.log10(max(thd, 1e-30) / p_signal),
         signal_dbfs=10 * math.log10(p_signal / norm / (full_scale ** 2 / 2)),
         band_bins=int(np.count_nonzero(in_band)))
+
+
+def _check_side_bins(power, signal_bin, noise_per_bin):
+    """Refuse a tone off its bin: Hann puts equal halves on both sides of a whole bin."""
+    low, high = math.sqrt(power[signal_bin - 1]), math.sqrt(power[signal_bin + 1])
+    allowed = SIDE_MATCH * max(low, high) + SIDE_NOISE * math.sqrt(noise_per_bin)
+    if abs(low - high) > allowed:
+        raise SpectrumError(f"the Hann side bins of the tone differ by "
+                            f"{abs(low - high) / max(low, high) * 100:.1f} %, more than "
+                            f"{allowed / max(low, high) * 100:.1f} %; the tone is not on "
+                            f"bin {signal_bin}")
 
 
 # ----------------------------------------------------------------------------

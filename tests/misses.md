@@ -5,4 +5,3 @@ The tests below fail and stay in the suite, marked as expected failures, so that
 | Test | Miss |
 |---|---|
 | tests/test_decimate.py::test_fifteen_wrong_clocks_are_seen | 15 wrong clocks after a release move the first decimated output by 0.25 LSB in the test, so the first valid sample reads 0 us (design review R2). |
-| tests/test_spectrum.py::test_tone_slightly_off_its_bin_is_refused | A tone 0.02 bin off the given bin is measured instead of refused, because only the location of the peak bin is checked. A bench must hold its tone to a whole bin with `spectrum.coherent_bin`. |
