@@ -77,7 +77,7 @@ Every finger width comes from the grid of the gm/ID tables (0.3, 0.5, 1, 2 and 4
 3 Characterisation
 ==================
 
-The figures below were printed by benches/ota.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 315d93e, on the netlists that ``signoff`` extracted from the layouts, and read from build/signoff/mod2/spec/ota/*/run.log. Gain is read at 1 Hz, GBW is the unity-gain frequency of the open-loop gain in the integrator's load, and the phase margin is that of the loop gain through the feedback capacitor. The gain at a swing point is the lower of the gains with both outputs held that far above and below VDD / 2: 0.66 V is the larger integrator peak of the plan at -3 dBFS, 0.8 V the most that the swing row lets an integrator use, and 1.0 V the range that the plan asks of the OTA. The current includes the bias current fed into IBN.
+The figures below were printed by benches/ota.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 315d93e, on the netlists that ``signoff`` extracted from the layouts, and read from ``build/signoff/mod2/spec/ota/*/run.log``. Gain is read at 1 Hz, GBW is the unity-gain frequency of the open-loop gain in the integrator's load, and the phase margin is that of the loop gain through the feedback capacitor. The gain at a swing point is the lower of the gains with both outputs held that far above and below VDD / 2: 0.66 V is the larger integrator peak of the plan at -3 dBFS, 0.8 V the most that the swing row lets an integrator use, and 1.0 V the range that the plan asks of the OTA. The current includes the bias current fed into IBN.
 
 .. list-table::
    :header-rows: 1
