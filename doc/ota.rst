@@ -108,14 +108,14 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
      - 3.69
      - 78.3
      - 73.5
-     - 63.1
+     - 63.0
    * - ss_hot
      - ota1
      - 85.9
      - 5.13
-     - 70.0
+     - 69.9
      - 5.57
-     - 79.3
+     - 79.2
      - 72.2
      - 54.8
    * - ss_hot
@@ -134,7 +134,7 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
      - 67.4
      - 5.57
      - 81.8
-     - 73.2
+     - 73.1
      - 61.5
    * - ss_cold
      - ota2
@@ -148,7 +148,7 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
    * - ff_hot
      - ota1
      - 86.1
-     - 5.31
+     - 5.30
      - 69.5
      - 5.57
      - 80.6
