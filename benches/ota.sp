@@ -38,6 +38,21 @@ cln outn 0 {cl}
 .ends
 
 * ----------------------------------------------------------------------------
+* Swing copies: an OTA, its bias current and its integrator's servo
+* ----------------------------------------------------------------------------
+.subckt stage1 vdd vcm acp acn outp outn inp inn xp xn shift=0
+x   vdd 0 inp inn outp outn vcm ibn ota1
+ib  vdd ibn {ib1}
+xs  outp outn inp inn acp acn xp xn servo shift={shift} ci=800f cs=120f cl=220f
+.ends
+
+.subckt stage2 vdd vcm acp acn outp outn inp inn xp xn shift=0
+x   vdd 0 inp inn outp outn vcm ibn ota2
+ib  vdd ibn {ib2}
+xs  outp outn inp inn acp acn xp xn servo shift={shift} ci=400f cs=270f cl=40f
+.ends
+
+* ----------------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------------
 vdd1 vdd1 0 {vdd}
@@ -55,29 +70,12 @@ x1   vdd1 0 inp1 inn1 outp1 outn1 vcm ibn1 ota1
 ib1  vdd1 ibn1 {ib1}
 xs1 outp1 outn1 inp1 inn1 acp acn xp1 xn1 servo ci=800f cs=120f cl=220f
 
-x1u  vdde 0 inp1u inn1u outp1u outn1u vcm ibn1u ota1
-ib1u vdde ibn1u {ib1}
-xs1u outp1u outn1u inp1u inn1u acp acn xp1u xn1u servo shift=2 ci=800f cs=120f cl=220f
-
-x1d  vdde 0 inp1d inn1d outp1d outn1d vcm ibn1d ota1
-ib1d vdde ibn1d {ib1}
-xs1d outp1d outn1d inp1d inn1d acp acn xp1d xn1d servo shift=-2 ci=800f cs=120f cl=220f
-
-x1s  vdde 0 inp1s inn1s outp1s outn1s vcm ibn1s ota1
-ib1s vdde ibn1s {ib1}
-xs1s outp1s outn1s inp1s inn1s acp acn xp1s xn1s servo shift=1.6 ci=800f cs=120f cl=220f
-
-x1t  vdde 0 inp1t inn1t outp1t outn1t vcm ibn1t ota1
-ib1t vdde ibn1t {ib1}
-xs1t outp1t outn1t inp1t inn1t acp acn xp1t xn1t servo shift=-1.6 ci=800f cs=120f cl=220f
-
-x1p  vdde 0 inp1p inn1p outp1p outn1p vcm ibn1p ota1
-ib1p vdde ibn1p {ib1}
-xs1p outp1p outn1p inp1p inn1p acp acn xp1p xn1p servo shift=1.32 ci=800f cs=120f cl=220f
-
-x1q  vdde 0 inp1q inn1q outp1q outn1q vcm ibn1q ota1
-ib1q vdde ibn1q {ib1}
-xs1q outp1q outn1q inp1q inn1q acp acn xp1q xn1q servo shift=-1.32 ci=800f cs=120f cl=220f
+x1u vdde vcm acp acn outp1u outn1u inp1u inn1u xp1u xn1u stage1 shift=2
+x1d vdde vcm acp acn outp1d outn1d inp1d inn1d xp1d xn1d stage1 shift=-2
+x1s vdde vcm acp acn outp1s outn1s inp1s inn1s xp1s xn1s stage1 shift=1.6
+x1t vdde vcm acp acn outp1t outn1t inp1t inn1t xp1t xn1t stage1 shift=-1.6
+x1p vdde vcm acp acn outp1p outn1p inp1p inn1p xp1p xn1p stage1 shift=1.32
+x1q vdde vcm acp acn outp1q outn1q inp1q inn1q xp1q xn1q stage1 shift=-1.32
 
 * ----------------------------------------------------------------------------
 * ota2 in the second integrator: Ci2 400 fF, Cs2 + Cd2 250 fF, comparator
@@ -86,29 +84,12 @@ x2   vdd2 0 inp2 inn2 outp2 outn2 vcm ibn2 ota2
 ib2  vdd2 ibn2 {ib2}
 xs2 outp2 outn2 inp2 inn2 acp acn xp2 xn2 servo ci=400f cs=270f cl=40f
 
-x2u  vdde 0 inp2u inn2u outp2u outn2u vcm ibn2u ota2
-ib2u vdde ibn2u {ib2}
-xs2u outp2u outn2u inp2u inn2u acp acn xp2u xn2u servo shift=2 ci=400f cs=270f cl=40f
-
-x2d  vdde 0 inp2d inn2d outp2d outn2d vcm ibn2d ota2
-ib2d vdde ibn2d {ib2}
-xs2d outp2d outn2d inp2d inn2d acp acn xp2d xn2d servo shift=-2 ci=400f cs=270f cl=40f
-
-x2s  vdde 0 inp2s inn2s outp2s outn2s vcm ibn2s ota2
-ib2s vdde ibn2s {ib2}
-xs2s outp2s outn2s inp2s inn2s acp acn xp2s xn2s servo shift=1.6 ci=400f cs=270f cl=40f
-
-x2t  vdde 0 inp2t inn2t outp2t outn2t vcm ibn2t ota2
-ib2t vdde ibn2t {ib2}
-xs2t outp2t outn2t inp2t inn2t acp acn xp2t xn2t servo shift=-1.6 ci=400f cs=270f cl=40f
-
-x2p  vdde 0 inp2p inn2p outp2p outn2p vcm ibn2p ota2
-ib2p vdde ibn2p {ib2}
-xs2p outp2p outn2p inp2p inn2p acp acn xp2p xn2p servo shift=1.32 ci=400f cs=270f cl=40f
-
-x2q  vdde 0 inp2q inn2q outp2q outn2q vcm ibn2q ota2
-ib2q vdde ibn2q {ib2}
-xs2q outp2q outn2q inp2q inn2q acp acn xp2q xn2q servo shift=-1.32 ci=400f cs=270f cl=40f
+x2u vdde vcm acp acn outp2u outn2u inp2u inn2u xp2u xn2u stage2 shift=2
+x2d vdde vcm acp acn outp2d outn2d inp2d inn2d xp2d xn2d stage2 shift=-2
+x2s vdde vcm acp acn outp2s outn2s inp2s inn2s xp2s xn2s stage2 shift=1.6
+x2t vdde vcm acp acn outp2t outn2t inp2t inn2t xp2t xn2t stage2 shift=-1.6
+x2p vdde vcm acp acn outp2p outn2p inp2p inn2p xp2p xn2p stage2 shift=1.32
+x2q vdde vcm acp acn outp2q outn2q inp2q inn2q xp2q xn2q stage2 shift=-1.32
 
 .control
 set num_threads=1
