@@ -171,7 +171,7 @@ Over the 8 mismatch samples at tt, ota1 held a gain of 87.0 to 88.8 dB and ota2 
 
 The gain of at least 70 dB across +-1.0 V on each output, which the plan asks of the OTA, is not met, and this CMFB cannot meet it at 3.3 V. The common-mode sense gain is the sum of the transconductances of the two pairs, one at +dV and one at -dV from balance, and it falls to nothing once a pair steers fully. From there on, any current imbalance moves the output common mode until one output stack runs out of headroom, and mismatch supplies that imbalance.
 
-A PMOS pair steers fully when the device that faces the rising output reaches its threshold while the VCM-side device carries the whole tail, so its range is VSG(whole tail) - Vth. The tail node then sits at VCM + VSG(whole tail), and the tail source needs about 0.2 V to stay a current source, so the range is at most VDD - VCM - 0.2 V - Vth. Source degeneration does not help, since its drop raises the same tail node. With Vth near 0.63 V (a square-law fit to the PMOS table points of the CMFB device, 0.3 um finger and 10 um length, at tt and 27 C: VSG 1.18 V at one unit and 1.41 V at two), the range ends near 0.82 V from VCM at tt, and lower at ss_hot, where VSG at the whole tail is 1.53 V. A range of 1.0 V needs another kind of common-mode sense, switched-capacitor for instance, and the continuous CMFB is a choice of the plan, so the 1.0 V target stays open (design review D1).
+A PMOS pair steers fully when the device that faces the rising output reaches its threshold while the VCM-side device carries the whole tail, so its range is VSG(whole tail) - Vth. The tail node then sits at VCM + VSG(whole tail), and the tail source needs about 0.2 V to stay a current source, so the range is at most VDD - VCM - 0.2 V - Vth. Source degeneration does not help, since its drop raises the same tail node. With Vth near 0.63 V (a square-law fit to the points of the sg13_hv_pmos table that ``make lut`` builds in the clean-clone CI run of commit 315d93e, for the CMFB device, 0.3 um finger and 10 um length, at tt and 27 C: VSG 1.18 V at one unit and 1.41 V at two), the range ends near 0.82 V from VCM at tt, and lower at ss_hot, where VSG at the whole tail is 1.53 V. A range of 1.0 V needs another kind of common-mode sense, switched-capacitor for instance, and the continuous CMFB is a choice of the plan, so the 1.0 V target stays open (design review D1).
 
 The integrators use at most 0.66 V at -3 dBFS, where the gain stayed at least 73.7 dB over the corners and the mismatch samples of the run above, and the swing row holds them to 0.8 V.
 
