@@ -10,12 +10,16 @@ BUILD   := build/mod2
 LUT     := build/lut
 CELLS   := ota1 ota2
 JOBS    ?= $(shell nproc)
+KPEX_PYTHON  ?= python3.12
+KPEX_VERSION := 0.11.1
+KPEX    := build/kpex/bin/kpex
 
 TABLES  := $(foreach d,sg13_hv_nmos sg13_hv_pmos,$(foreach c,mos_tt mos_ss mos_ff,$(LUT)/$(d).$(c).npz))
 NETLIST := $(foreach c,$(CELLS),$(BUILD)/spice/$(c).spice)
 GDS     := $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
+EXTRACTED := $(foreach c,$(CELLS),$(BUILD)/extracted/$(c).spice)
 
-.PHONY: all setup lut plan size layout views signoff test unit clean
+.PHONY: all setup lut plan size layout extract extraction-rc views signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: plan signoff
@@ -23,13 +27,19 @@ all: plan signoff
 # ----------------------------------------------------------------------------
 # Install
 # ----------------------------------------------------------------------------
-setup: $(VENV)/installed
+setup: $(VENV)/installed $(KPEX)
 
 $(VENV)/installed: pyproject.toml
 	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
 	$(PYTHON) -m pip install -q -e '.[test]'
 	touch $@
+
+# klayout-pex needs Python 3.12, so it has an environment of its own
+$(KPEX):
+	$(KPEX_PYTHON) -m venv build/kpex
+	build/kpex/bin/python -m pip install -q --upgrade pip
+	build/kpex/bin/python -m pip install -q klayout-pex==$(KPEX_VERSION)
 
 # ----------------------------------------------------------------------------
 # Tables, sizing and netlists
@@ -61,6 +71,14 @@ $(GDS) &: $(BUILD)/sizing.json tumsize/layout/plan.py tumsize/layout/draw.py tum
 	$(TUMSIZE) layout $(BUILD)
 
 # ----------------------------------------------------------------------------
+# Extraction, fingers merged
+# ----------------------------------------------------------------------------
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(NETLIST) $(KPEX) tumsize/extract.py
+	$(TUMSIZE) extract $(BUILD) --kpex $(KPEX) --jobs $(JOBS)
+
+# ----------------------------------------------------------------------------
 # Committed views, rewritten from the build
 # ----------------------------------------------------------------------------
 views: size
@@ -71,14 +89,18 @@ views: size
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
-signoff: layout
+signoff: extract
 	signoff run signoff/mod2.toml
 
 unit: $(VENV)/installed
-	$(PYTHON) -m pytest -q -m "not slow"
+	$(PYTHON) -m pytest -q -m "not slow and not rc"
 
-test: layout
-	$(PYTHON) -m pytest -q -rx
+test: extract
+	$(PYTHON) -m pytest -q -rx -m "not rc"
+
+# one resistive extraction of ota1 against the stack engine's R report
+extraction-rc: extract
+	$(PYTHON) -m pytest -q -s -m rc tests/test_extraction_rc.py
 
 clean:
 	rm -rf build

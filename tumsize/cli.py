@@ -7,6 +7,9 @@ from pathlib import Path
 
 from . import kit as kitmod
 from . import lut
+from .extract import ExtractError
+from .layout.run import LayoutError
+from .netlist import NetlistError
 from .spec import SpecError
 
 
@@ -116,11 +119,31 @@ def command_layout(args):
     return 0
 
 
+def command_extract(args):
+    from . import extract
+    from .layout import run as layout_run
+    from .netlist import read_sizing
+
+    build = Path(args.build)
+    cells = (split_list(args.cells, "cells") if args.cells
+             else list(layout_run.cells_of(read_sizing(build))))
+    out = Path(args.out) if args.out else build / "extracted"
+    summaries = extract.extract(cells, build, out, engine=args.engine, kpex=args.kpex,
+                                jobs=args.jobs)
+    print(extract.summary_table(summaries))
+    for item in summaries:
+        if not item["matched"]:
+            print(f"warning: {item['cell']}: the extracted netlist does not match the "
+                  f"schematic, so its inner nets keep layout names", file=sys.stderr)
+    print(f"netlists written to {out}")
+    return 0
+
+
 # ----------------------------------------------------------------------------
 # Parser
 # ----------------------------------------------------------------------------
 VALUE_OPTIONS = ("--device", "--corners", "--temps", "--kit", "--out", "--jobs", "--lut",
-                 "--cells", "--sizing")
+                 "--cells", "--sizing", "--engine", "--kpex")
 
 
 def make_parser():
@@ -154,6 +177,15 @@ def make_parser():
     layout_parser.add_argument("build", help="e.g. build/mod2")
     layout_parser.add_argument("--cells", default=None)
     layout_parser.set_defaults(run=command_layout)
+
+    extract_parser = commands.add_parser("extract", help="wiring capacitance, fingers merged")
+    extract_parser.add_argument("build", help="e.g. build/mod2")
+    extract_parser.add_argument("--engine", choices=("kpex", "stack"), default="kpex")
+    extract_parser.add_argument("--cells", default=None)
+    extract_parser.add_argument("--out", default=None, help="default BUILD/extracted")
+    extract_parser.add_argument("--kpex", default="build/kpex/bin/kpex")
+    extract_parser.add_argument("--jobs", type=int, default=None)
+    extract_parser.set_defaults(run=command_extract)
     return parser
 
 
@@ -163,7 +195,8 @@ def main(argv=None):
     args = parser.parse_args(join_option_values(argv, VALUE_OPTIONS))
     try:
         return args.run(args)
-    except (UsageError, SpecError, lut.LutError, kitmod.KitError) as err:
+    except (UsageError, SpecError, lut.LutError, kitmod.KitError, ExtractError,
+            NetlistError, LayoutError) as err:
         print(f"tumsize: error: {err}", file=sys.stderr)
         return 1
 

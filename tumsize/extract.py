@@ -1,0 +1,484 @@
+# ============================================================================
+# extract.py  own parasitic extraction with fingers merged
+# ============================================================================
+import json
+import os
+import re
+import shutil
+import subprocess
+from collections import OrderedDict
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit as kitmod
+
+KPEX_TIMEOUT = 900
+MOS_MODELS   = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+SUMMED       = ("w", "as", "ad", "ps", "pd")
+ENGINES      = ("kpex", "stack")
+
+
+class ExtractError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# SPICE values
+# ----------------------------------------------------------------------------
+SUFFIXES = (("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3),
+            ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15),
+            ("a", 1e-18))
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)$")
+
+
+def spice_value(text):
+    found = NUMBER.match(text.strip().lower())
+    if not found:
+        raise ExtractError(f"{text!r} is not a SPICE number")
+    number, suffix = float(found.group(1)), found.group(2)
+    for name, scale in SUFFIXES:
+        if suffix.startswith(name):
+            return number * scale
+    if suffix:
+        raise ExtractError(f"{text!r} has an unknown scale {suffix!r}")
+    return number
+
+
+def spice_number(value, unit=""):
+    """Short engineering form, e.g. 2.5e-6 gives 2.5u."""
+    if value == 0:
+        return "0"
+    for name, scale in (("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12),
+                        ("f", 1e-15), ("a", 1e-18)):
+        if abs(value) >= scale * 0.9999995:
+            return f"{value / scale:.6g}{name}{unit}"
+    return f"{value:.6g}"
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+@dataclass
+class Device:
+    name: str
+    nets: list              # d g s b for MOS, in file order otherwise
+    model: str
+    params: dict = field(default_factory=dict)
+
+    @property
+    def is_mos(self):
+        return self.model.lower() in MOS_MODELS
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)   # (name, net, net, farad)
+    resistors: list = field(default_factory=list)    # (name, net, net, ohm)
+
+    def mos(self):
+        return [device for device in self.devices if device.is_mos]
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ExtractError("continuation line before any statement")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def net_name(word):
+    return word.replace("\\", "")
+
+
+def read_netlist(text, origin="netlist"):
+    """One flat subcircuit of MOS devices, kit devices, capacitors and resistors."""
+    circuits, current = [], None
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None or len(words) < 2:
+                raise ExtractError(f"{origin}: nested or empty .subckt: {line}")
+            current = Circuit(words[1], [net_name(word) for word in words[2:]])
+        elif head == ".ends":
+            if current is None:
+                raise ExtractError(f"{origin}: .ends without .subckt")
+            circuits.append(current)
+            current = None
+        elif head.startswith("."):
+            continue
+        elif current is None:
+            raise ExtractError(f"{origin}: element outside a subcircuit: {line}")
+        elif head[0] in "xm":
+            current.devices.append(read_device(words, origin))
+        elif head[0] in "cr":
+            if len(words) < 4 or "=" in words[3]:
+                raise ExtractError(f"{origin}: cannot read {line!r}")
+            item = (words[0], net_name(words[1]), net_name(words[2]), spice_value(words[3]))
+            (current.capacitors if head[0] == "c" else current.resistors).append(item)
+        else:
+            raise ExtractError(f"{origin}: unknown element {line!r}")
+    if current is not None:
+        raise ExtractError(f"{origin}: .subckt {current.name} has no .ends")
+    if len(circuits) != 1:
+        raise ExtractError(f"{origin}: {len(circuits)} subcircuits, expected one flat cell")
+    if not circuits[0].devices:
+        raise ExtractError(f"{origin}: subcircuit {circuits[0].name} holds no device")
+    return circuits[0]
+
+
+def read_device(words, origin):
+    positional = [word for word in words[1:] if "=" not in word]
+    params = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            if not key or not value:
+                raise ExtractError(f"{origin}: cannot read parameter {word!r} of {words[0]}")
+            params[key.lower()] = spice_value(value)
+    if len(positional) < 2:
+        raise ExtractError(f"{origin}: {words[0]} has no nets or model")
+    device = Device(words[0], [net_name(word) for word in positional[:-1]], positional[-1],
+                    params)
+    if device.is_mos:
+        if len(device.nets) != 4:
+            raise ExtractError(f"{origin}: {words[0]} has {len(device.nets)} terminals, not 4")
+        for key in ("w", "l"):
+            if key not in params or params[key] <= 0:
+                raise ExtractError(f"{origin}: {words[0]} has no positive {key}")
+    return device
+
+
+def read_netlist_file(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"no netlist {path}")
+    text = path.read_text()
+    if not text.strip():
+        raise ExtractError(f"{path} is empty")
+    return read_netlist(text, str(path))
+
+
+# ----------------------------------------------------------------------------
+# Finger merge
+# ----------------------------------------------------------------------------
+def merge_key(device):
+    drain, gate, source, bulk = device.nets
+    others = tuple(sorted((key, round(value, 15)) for key, value in device.params.items()
+                          if key not in SUMMED + ("l", "ng")))
+    return (device.model.lower(), round(device.params["l"] * 1e9), gate, bulk,
+            frozenset((drain, source)), others)
+
+
+def is_shorted_dummy(device):
+    return device.is_mos and len(set(device.nets)) == 1
+
+
+def merge(circuit):
+    """Parallel fingers of one model, length, gate, bulk and source-drain pair as one device."""
+    if circuit.resistors:
+        touched = {net for device in circuit.mos() for net in device.nets}
+        on_terminal = [name for name, first, second, _ in circuit.resistors
+                       if first in touched or second in touched]
+        what = (f"resistors on device terminals ({', '.join(on_terminal[:4])})"
+                if on_terminal else "resistors")
+        raise ExtractError(f"{circuit.name}: the netlist holds {what}; only a capacitance-only "
+                           f"extraction is merged")
+    groups = OrderedDict()
+    kept = []
+    for device in circuit.devices:
+        if is_shorted_dummy(device):
+            continue
+        if not device.is_mos:
+            kept.append(device)
+            continue
+        groups.setdefault(merge_key(device), []).append(device)
+
+    merged = []
+    for members in groups.values():
+        first = members[0]
+        drain, gate, source, bulk = first.nets
+        params = {key: value for key, value in first.params.items() if key not in SUMMED}
+        params["ng"] = 0
+        totals = dict.fromkeys(SUMMED, 0.0)
+        for device in members:
+            swapped = device.nets[0] != drain
+            pairs = {"w": "w", "as": "ad" if swapped else "as", "ad": "as" if swapped else "ad",
+                     "ps": "pd" if swapped else "ps", "pd": "ps" if swapped else "pd"}
+            for key, source_key in pairs.items():
+                totals[key] += device.params.get(source_key, 0.0)
+            params["ng"] += int(round(device.params.get("ng", 1)))
+        params.update({key: value for key, value in totals.items() if value > 0})
+        merged.append(Device(first.name, [drain, gate, source, bulk], first.model, params))
+    return Circuit(circuit.name, list(circuit.ports), merged + kept,
+                   merge_capacitors(circuit.capacitors), [])
+
+
+def merge_capacitors(capacitors):
+    """Parallel capacitors summed; one between the two ends of a net dropped."""
+    totals = OrderedDict()
+    for _, first, second, value in capacitors:
+        if first == second:
+            continue
+        key = tuple(sorted((first, second)))
+        totals[key] = totals.get(key, 0.0) + value
+    return [(f"C{index}", first, second, value)
+            for index, ((first, second), value) in enumerate(totals.items(), start=1)]
+
+
+# ----------------------------------------------------------------------------
+# Net and device names from the schematic
+# ----------------------------------------------------------------------------
+def to_klayout(circuit, klayout_db):
+    netlist = klayout_db.Netlist()
+    classes = {}
+    top = klayout_db.Circuit()
+    top.name = circuit.name
+    netlist.add(top)
+    nets = {}
+
+    def net(name):
+        if name not in nets:
+            nets[name] = top.create_net(name)
+        return nets[name]
+
+    for port in circuit.ports:
+        pin = top.create_pin(port)
+        top.connect_pin(pin, net(port))
+    for device in circuit.mos():
+        model = device.model.lower()
+        if model not in classes:
+            device_class = klayout_db.DeviceClassMOS4Transistor()
+            device_class.name = model
+            compare = klayout_db.EqualDeviceParameters(device_class.PARAM_W, 0.0, 0.01)
+            compare += klayout_db.EqualDeviceParameters(device_class.PARAM_L, 0.0, 0.01)
+            device_class.equal_parameters = compare
+            netlist.add(device_class)
+            classes[model] = device_class
+        device_class = classes[model]
+        instance = top.create_device(device_class, device.name)
+        instance.set_parameter(device_class.PARAM_W, device.params["w"] * 1e6)
+        instance.set_parameter(device_class.PARAM_L, device.params["l"] * 1e6)
+        for terminal, name in zip(("D", "G", "S", "B"), device.nets):
+            instance.connect_terminal(terminal, net(name))
+    return netlist
+
+
+def schematic_names(layout, schematic):
+    """Map layout nets and devices to the schematic's names; (nets, devices, matched)."""
+    import klayout.db as klayout_db
+
+    if sorted(layout.ports) != sorted(schematic.ports):
+        raise ExtractError(f"{layout.name}: ports {layout.ports} are not the schematic's "
+                           f"{schematic.ports}")
+    first = to_klayout(layout, klayout_db)
+    second = to_klayout(merge(schematic), klayout_db)
+    comparer = klayout_db.NetlistComparer()
+    xref = klayout_db.NetlistCrossReference()
+    matched = comparer.compare(first, second, xref)
+    nets, devices = {}, {}
+    for pair in xref.each_circuit_pair():
+        for net_pair in xref.each_net_pair(pair):
+            if net_pair.first() is not None and net_pair.second() is not None:
+                nets[net_pair.first().name] = net_pair.second().name
+        for device_pair in xref.each_device_pair(pair):
+            if device_pair.first() is not None and device_pair.second() is not None:
+                devices[device_pair.first().name] = device_pair.second().name
+    return nets, devices, matched
+
+
+def rename(circuit, nets, devices):
+    used = set(nets.values()) | set(circuit.ports)
+    fresh = {}
+
+    def name(old):
+        if old in circuit.ports:
+            return old
+        if old in nets:
+            return nets[old]
+        if old not in fresh:
+            candidate = re.sub(r"[^A-Za-z0-9_]", "", old) or "n"
+            candidate = candidate if candidate[0].isalpha() else f"n{candidate}"
+            while candidate in used:
+                candidate += "_x"
+            used.add(candidate)
+            fresh[old] = candidate
+        return fresh[old]
+
+    renamed = Circuit(circuit.name, list(circuit.ports))
+    for index, device in enumerate(circuit.devices, start=1):
+        label = devices.get(device.name) or f"{device.name[0].upper()}{index}"
+        label = label if label[0].upper() == "X" else f"X{label}"
+        renamed.devices.append(Device(label, [name(net) for net in device.nets],
+                                      device.model, dict(device.params)))
+    renamed.capacitors = [(label, name(first), name(second), value)
+                          for label, first, second, value in circuit.capacitors]
+    return renamed
+
+
+# ----------------------------------------------------------------------------
+# Writing
+# ----------------------------------------------------------------------------
+PARAM_ORDER = ("w", "l", "ng", "as", "ad", "ps", "pd")
+UNITS = {"w": "u", "l": "u", "as": "p", "ad": "p", "ps": "u", "pd": "u"}
+SCALES = {"w": 1e-6, "l": 1e-6, "as": 1e-12, "ad": 1e-12, "ps": 1e-6, "pd": 1e-6}
+
+
+def param_text(key, value):
+    if key == "ng":
+        return f"ng={int(value)}"
+    if key in UNITS:
+        return f"{key}={value / SCALES[key]:.6g}{UNITS[key]}"
+    return f"{key}={value:.6g}"
+
+
+def write_netlist(circuit, heading):
+    lines = [f"* {heading}", f".subckt {circuit.name} {' '.join(circuit.ports)}"]
+    for device in circuit.devices:
+        params = dict(device.params)
+        if device.is_mos:
+            # Wiring next to the gate is extracted, so the kit's pre-layout
+            # allowance for it is turned off, as in Magic's netlists.
+            params["pre_layout"] = 0
+        keys = [key for key in PARAM_ORDER if key in params]
+        keys += sorted(key for key in params if key not in PARAM_ORDER)
+        words = [device.name, *device.nets, device.model] + [param_text(key, params[key])
+                                                              for key in keys]
+        lines.append(" ".join(words))
+    for label, first, second, value in circuit.capacitors:
+        lines.append(f"{label} {first} {second} {spice_number(value)}")
+    lines.append(f".ends {circuit.name}")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Engines
+# ----------------------------------------------------------------------------
+def kpex_command(kpex, gds, schematic, cell, run_dir, mode="CC"):
+    return [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--2.5D", "--mode", mode,
+            "--gds", str(gds), "--schematic", str(schematic), "--cell", cell,
+            "--out-dir", str(run_dir / "kpex"), "--threads", "1",
+            "--out-netlist", str(run_dir / f"{cell}.kpex.spice"),
+            "--out-result", str(run_dir / "result.json")]
+
+
+def run_kpex(kpex, gds, schematic, cell, run_dir, mode="CC"):
+    kpex = Path(kpex).resolve()
+    if not kpex.is_file():
+        raise ExtractError(f"klayout-pex is not installed at {kpex}; run make setup")
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(kitmod.pdk_root())
+    env["PDK"] = "ihp-sg13g2"
+    env["OMP_NUM_THREADS"] = "1"
+    log = run_dir / "kpex.log"
+    try:
+        proc = subprocess.run(kpex_command(kpex, gds, schematic, cell, run_dir, mode), env=env,
+                              cwd=run_dir, capture_output=True, text=True, timeout=KPEX_TIMEOUT)
+    except subprocess.TimeoutExpired as err:
+        raise ExtractError(f"klayout-pex timed out on {gds}") from err
+    log.write_text(proc.stdout + proc.stderr)
+    netlist = run_dir / f"{cell}.kpex.spice"
+    if proc.returncode != 0 or not netlist.is_file():
+        tail = (proc.stderr or proc.stdout).strip().splitlines()[-5:]
+        raise ExtractError(f"klayout-pex failed on {gds} (exit {proc.returncode}, log {log}): "
+                           + " / ".join(tail))
+    return netlist.read_text()
+
+
+def run_stack(gds, cell, ports):
+    from . import stack
+
+    try:
+        return stack.extract(gds, cell, ports)
+    except stack.StackError as err:
+        raise ExtractError(f"stack engine failed on {gds}: {err}") from err
+
+
+def write_stack_report(result, nets, path):
+    """The stack engine's R and C of each net, under the schematic's net names."""
+    from . import stack
+
+    result.nets = [dict(item, net=nets.get(item["net"], item["net"])) for item in result.nets]
+    path.write_text(stack.report(result) + "\n")
+    return result.nets
+
+
+# ----------------------------------------------------------------------------
+# One cell
+# ----------------------------------------------------------------------------
+HEADINGS = {
+    "kpex": "{cell}.spice  extracted by klayout-pex 2.5D (CC), fingers merged by tumsize extract",
+    "stack": "{cell}.spice  extracted by the tumsize stack engine, fingers merged",
+}
+
+
+def extract_cell(cell, gds, schematic, out, engine="kpex", kpex=None):
+    out = Path(out)
+    run_dir = (out / "runs" / f"{cell}.{engine}").resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    for path, what in ((gds, "layout"), (schematic, "schematic")):
+        if not Path(path).is_file():
+            raise ExtractError(f"no {what} {path} for {cell}")
+    reference = read_netlist_file(schematic)
+    stacked = None
+    if engine == "kpex":
+        text = run_kpex(kpex, Path(gds).resolve(), Path(schematic).resolve(), cell, run_dir)
+    elif engine == "stack":
+        stacked = run_stack(Path(gds).resolve(), cell, reference.ports)
+        text = stacked.netlist
+    else:
+        raise ExtractError(f"unknown engine {engine!r}; known: {', '.join(ENGINES)}")
+    raw = read_netlist(text, f"{engine} netlist of {cell}")
+    merged = merge(raw)
+    nets, devices, matched = schematic_names(merged, reference)
+    final = rename(merged, nets, devices)
+    wires = write_stack_report(stacked, nets, out / f"{cell}.rc.txt") if stacked else None
+    summary = {
+        "cell": cell, "engine": engine, "matched": bool(matched),
+        "instances_extracted": len(raw.devices), "instances_merged": len(final.devices),
+        "instances_schematic": len(reference.devices),
+        "capacitors": len(final.capacitors),
+        "wiring_ff": round(sum(value for *_, value in final.capacitors) * 1e15, 3),
+    }
+    if wires is not None:
+        summary["wires"] = wires
+    path = out / f"{cell}.spice"
+    path.write_text(write_netlist(final, HEADINGS[engine].format(cell=cell)))
+    (out / f"{cell}.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return summary
+
+
+def extract(cells, build, out, engine="kpex", kpex=None, jobs=None):
+    build, out = Path(build), Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    jobs = max(1, min(jobs or os.cpu_count() or 1, len(cells)))
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = {cell: pool.submit(extract_cell, cell, build / "gds" / f"{cell}.gds",
+                                     build / "spice" / f"{cell}.spice", out, engine, kpex)
+                   for cell in cells}
+        return [futures[cell].result() for cell in cells]
+
+
+def summary_table(summaries):
+    rows = [("cell", "engine", "schematic", "extracted", "merged", "wiring fF", "matched")]
+    for item in summaries:
+        rows.append((item["cell"], item["engine"], str(item["instances_schematic"]),
+                     str(item["instances_extracted"]), str(item["instances_merged"]),
+                     f"{item['wiring_ff']:.1f}", "yes" if item["matched"] else "NO"))
+    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
+    return "\n".join("  ".join(text.rjust(width) for text, width in zip(row, widths))
+                     for row in rows)
