@@ -108,7 +108,7 @@ The cases below were found while the OTA was sized and drawn.
      - Open, and out of reach with this kind of CMFB at 3.3 V; the 1.0 V target goes back to the plan. The ota bench prints the gain at the -3 dBFS peak of the plan (0.66 V), where it stayed at least 73.7 dB over the corners and 8 mismatch samples of that run, and at 0.8 V and 1.0 V.
    * - D2
      - Magic extracts one device for each finger, so each OTA has about 150 devices after extraction against 43 in its schematic, and two OTAs alone pass the 150 devices that the CI time budget allows for mod2.
-     - Open. The modulator's transient benches must be timed on the extracted netlist before the budget is taken as met.
+     - Fixed for the OTAs by the own extraction, which merges the fingers of each device (doc/extraction.rst): 41 instances for each OTA in the clean-clone CI run of commit 32e49c1, where Magic gave 149 and 157. The modulator's transient benches must still be timed on the extracted netlist before the budget is taken as met.
    * - D3
      - The cascode-bias diodes were sized for the current of their own polarity's half leg instead of the leg that feeds them, which put the fold node of ota2 at 0.14 V in a schematic operating point and cut its gain.
      - Fixed. tests/test_size.py holds the fold and source nodes of both sized netlists to their planned voltages within 40 mV in an ngspice operating point.
@@ -118,3 +118,43 @@ The cases below were found while the OTA was sized and drawn.
    * - D5
      - Each OTA layout takes about 16000 um2 (16511 and 16112 um2 in the run of commit 315d93e), against about 3000 um2 for each OTA in the area estimate of the plan. The long mirror devices, the row-per-group floorplan and the routing channels take the space.
      - Open. With both OTAs at about a third of the 100000 um2 core limit, the floorplan must be packed before the modulator layout (step 6).
+
+4 Findings of the review of the plan changes
+============================================
+
+A later review read the changed plan for the own extraction, the OTA range and the CI budget. Each finding is listed with its fix and the test or run that covers it, or the step that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The two OTAs take 84 merged instances, and the least that the other circuits need brings mod2 to about 197 instances, which costs about 62 minutes of CI on 2 cores at the measured 1.45 ms for each instance and cycle.
+     - major
+     - The budget counts instances from the drawn cells, the OTAs give their bias generators to the bias cell, and the three ways of closing the gap are chosen by the first timed SNDR run of mod2.
+     - In part. tests/test_extraction_compare.py counts the instances of each cell before and after the merge (41 for each OTA in the clean-clone CI run of commit 32e49c1). The bias cell takes the OTA bias in step 5, and the timed SNDR run comes with step 6.
+   * - F2
+     - A time-point setting accepted on a 0.5 dB SNDR agreement passes or fails by chance, since one flipped decision makes the two runs independent.
+     - major
+     - The setting is accepted when the integrator outputs at every sampling instant agree within 0.1 % of full scale with a 70-point run under a forced DAC sequence.
+     - Not covered yet. The comparison is run at tt in step 6.
+   * - F3
+     - A resistive netlist from the fall-back engine keeps one instance a finger, about 600 for mod2, and CI would take about 147 minutes on 2 cores.
+     - major
+     - The stack engine writes a capacitance-only netlist with merged fingers and reports the R and R C product of each net.
+     - tests/test_stack.py and tests/test_extract.py. ``make extraction-rc`` at commit 32e49c1 compared the report with a resistive run of ota1: largest R C 2.66 ns, 83 times below the settling constant, and 0.39 deg of phase margin lost against a bound of 0.53 deg (doc/extraction.rst, section 4).
+   * - F4
+     - Mismatch took up to 9 dB off the gain at 0.8 V at tt, and ss_hot, the lowest corner, was never run with mismatch.
+     - major
+     - Own rows hold the gain at 0.8 V to 60 dB and at 0.66 V to 70 dB at every corner, and with 8 mismatch samples at tt and at ss_hot.
+     - The rows ota_gain_swing_db, ota_gain_peak_db and their sample rows in signoff/mod2.toml, met in the clean-clone CI run of commit 32e49c1 (figures in doc/ota.rst).
+   * - F5
+     - With only the top of the fast-start divider switched, its lower half holds VCM at 0.15 V after the pulse, and the no_fast_start fault would fail for the wrong reason.
+     - critical
+     - Both ends of the fast divider are switched, and the switch resistance counts in the ratio and the time constant.
+     - Not covered yet. The startup bench at every corner, with VCM probed, comes with the bias cell (step 5).

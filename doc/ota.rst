@@ -77,7 +77,7 @@ Every finger width comes from the grid of the gm/ID tables (0.3, 0.5, 1, 2 and 4
 3 Characterisation
 ==================
 
-The figures below were printed by benches/ota.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 315d93e, on the netlists that ``signoff`` extracted from the layouts, and read from ``build/signoff/mod2/spec/ota/*/run.log``. Gain is read at 1 Hz, GBW is the unity-gain frequency of the open-loop gain in the integrator's load, and the phase margin is that of the loop gain through the feedback capacitor. The gain at a swing point is the lower of the gains with both outputs held that far above and below VDD / 2: 0.66 V is the larger integrator peak of the plan at -3 dBFS, 0.8 V the most that the swing row lets an integrator use, and 1.0 V the range that the plan asks of the OTA. The current includes the bias current fed into IBN.
+The figures below were printed by benches/ota.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 32e49c1, on the netlists of the own extraction with merged fingers (doc/extraction.rst), and read from ``build/signoff/mod2/spec/ota/*/run.log``. Gain is read at 1 Hz, GBW is the unity-gain frequency of the open-loop gain in the integrator's load, and the phase margin is that of the loop gain through the feedback capacitor. The gain at a swing point is the lower of the gains with both outputs held that far above and below VDD / 2: 0.66 V is the larger integrator peak of the plan at -3 dBFS, 0.8 V the most that the swing row lets an integrator use, and 1.0 V the range that the plan first asked of the OTA. The current includes the bias current fed into IBN.
 
 .. list-table::
    :header-rows: 1
@@ -94,8 +94,8 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
    * - tt
      - ota1
      - 87.9
-     - 6.00
-     - 68.5
+     - 6.29
+     - 69.5
      - 5.57
      - 81.7
      - 75.3
@@ -103,17 +103,17 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
    * - tt
      - ota2
      - 83.2
-     - 5.56
-     - 72.1
+     - 5.93
+     - 72.8
      - 3.69
      - 78.3
      - 73.5
-     - 63.0
+     - 63.1
    * - ss_hot
      - ota1
      - 85.9
-     - 5.13
-     - 69.9
+     - 5.38
+     - 70.9
      - 5.57
      - 79.2
      - 72.2
@@ -121,8 +121,8 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
    * - ss_hot
      - ota2
      - 79.9
-     - 4.69
-     - 73.7
+     - 5.00
+     - 74.3
      - 3.69
      - 75.3
      - 69.9
@@ -130,8 +130,8 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
    * - ss_cold
      - ota1
      - 88.7
-     - 6.63
-     - 67.4
+     - 6.95
+     - 68.4
      - 5.57
      - 81.8
      - 73.1
@@ -139,8 +139,8 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
    * - ss_cold
      - ota2
      - 84.8
-     - 6.20
-     - 71.0
+     - 6.62
+     - 71.7
      - 3.69
      - 79.2
      - 71.8
@@ -148,8 +148,8 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
    * - ff_hot
      - ota1
      - 86.1
-     - 5.30
-     - 69.5
+     - 5.56
+     - 70.5
      - 5.57
      - 80.6
      - 76.8
@@ -157,14 +157,55 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
    * - ff_hot
      - ota2
      - 80.4
-     - 4.85
-     - 73.3
+     - 5.17
+     - 73.9
      - 3.69
      - 76.3
      - 73.6
      - 64.6
 
-Over the 8 mismatch samples at tt, ota1 held a gain of 87.0 to 88.8 dB and ota2 81.6 to 83.9 dB, with output offsets up to 6.9 mV. The current stayed between 5.38 and 5.77 uA for ota1 and between 3.55 and 3.83 uA for ota2, bias included, inside the budgets of 6 and 4 uA. The gain stayed at least 73.7 dB at 0.66 V and fell to 65.6 dB at 0.8 V and to 30.6 dB at 1.0 V.
+The mismatch figures of the same run are listed in the following table, as the least and greatest over 8 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - Gain dB
+     - Gain at 0.66 V dB
+     - Gain at 0.8 V dB
+     - Current uA
+     - Output offset mV
+   * - tt
+     - ota1
+     - 86.9 to 88.1
+     - 75.6 to 82.2
+     - 70.3 to 78.4
+     - 5.41 to 5.66
+     - 0.43 to 5.95
+   * - tt
+     - ota2
+     - 82.8 to 83.9
+     - 72.2 to 78.5
+     - 64.2 to 76.5
+     - 3.49 to 3.81
+     - 0.85 to 5.25
+   * - ss_hot
+     - ota1
+     - 84.6 to 86.2
+     - 75.1 to 79.7
+     - 68.7 to 72.9
+     - 5.43 to 5.65
+     - 0.55 to 6.07
+   * - ss_hot
+     - ota2
+     - 79.5 to 80.8
+     - 71.6 to 75.4
+     - 63.8 to 74.1
+     - 3.52 to 3.79
+     - 0.88 to 5.20
+
+The own rows hold the gain at 0.8 V to at least 60 dB and at 0.66 V to at least 70 dB, at every corner and in the samples at tt and at ss_hot, and all of them were met in this run (least 63.8 and 71.6 dB, both ota2 at ss_hot). The currents stay inside the budgets of 6 and 4 uA. A merged instance draws its mismatch once for the whole device where Magic's netlist draws it once a finger, so single samples differ from those of the runs on Magic's netlists, and the spread is the same in distribution only. On Magic's netlists, in the clean-clone CI run of commit 315d93e, the gain at 0.8 V at tt fell to 65.6 dB under mismatch.
 
 4 Limits
 ========
@@ -177,4 +218,4 @@ The integrators use at most 0.66 V at -3 dBFS, where the gain stayed at least 73
 
 The references of the mirrors are four unit fingers each, two in series on each of two branches. Single-finger references set the current spread under mismatch: in the clean-clone CI run of commit 2c5a669, ota2 drew 4.13 uA, bias included, in one of 8 samples, above its budget of 4 uA (design review D4).
 
-The extracted netlist holds one device for each finger, 149 for ota1 and 157 for ota2, against 43 in the schematic (the netlists that ``signoff`` extracted in the clean-clone CI run of commit 315d93e). Each OTA layout takes about 16000 um2 in that run, against the 3000 um2 for each OTA that the plan estimates (design review D5). One run of the ota bench at tt, with fourteen OTA copies, took 62 s on one core on the extracted netlists of the run of commit 2c5a669, timed once with ngspice 45 on the deck that ``signoff`` wrote. With six copies, in the run of commit 1dd1bf6, it took 22.5 s on the extracted netlists and 3.8 s on the schematic netlists, and on the schematic netlists it printed a GBW of 7.75 and 8.07 MHz and a phase margin of 74.4 and 76.8 deg, so extraction costs about a fifth of the GBW and 6 deg of phase margin.
+Magic's netlist holds one device for each finger, 149 for ota1 and 157 for ota2, against 43 in the schematic, and the own extraction merges them to 41 (the two shorted dummies left out). Each OTA layout takes about 16000 um2 (16511 and 16112 um2 in the run of commit 32e49c1), against the 3000 um2 for each OTA that the plan estimates (design review D5). One run of the ota bench at tt, with fourteen OTA copies, took 65.7 s on one core on Magic's netlists, 15.5 s on the merged ones and 13.6 s on the schematic netlists, timed once at commit 32e49c1. In the same timing runs the schematic netlists gave a GBW of 7.70 and 8.02 MHz and a phase margin of 74.5 and 76.9 deg, against 6.29 and 5.93 MHz and 69.5 and 72.8 deg on the merged ones, so extraction costs a fifth to a quarter of the GBW and 4 to 5 deg of phase margin.
