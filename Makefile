@@ -4,11 +4,12 @@
 BASE_PYTHON ?= python3.11
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-TUMSIZE := $(VENV)/bin/tumsize
+# run as a module, so that a patched copy of the tree runs its own code
+TUMSIZE := $(PYTHON) -m tumsize.cli
 SPEC    := specs/motion_adc.toml
 BUILD   := build/mod2
 LUT     := build/lut
-CELLS   := ota1 ota2
+CELLS   := ota1 ota2 comparator
 JOBS    ?= $(shell nproc)
 KPEX_PYTHON  ?= python3.12
 KPEX_VERSION := 0.11.1
@@ -19,7 +20,8 @@ NETLIST := $(foreach c,$(CELLS),$(BUILD)/spice/$(c).spice)
 GDS     := $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 EXTRACTED := $(foreach c,$(CELLS),$(BUILD)/extracted/$(c).spice)
 
-.PHONY: all setup lut plan size layout extract extraction-rc views signoff test unit clean
+.PHONY: all setup lut plan size prediction layout extract extraction-rc views signoff test \
+        unit clean
 .DELETE_ON_ERROR:
 
 all: plan signoff
@@ -58,9 +60,14 @@ $(BUILD)/plan.json: $(VENV)/installed $(SPEC) $(BUILD)/sizing.json tumsize/plan.
 
 size: $(BUILD)/sizing.json
 
-$(BUILD)/sizing.json $(NETLIST) &: $(TABLES) $(SPEC) tumsize/size/ota.py tumsize/netlist.py \
-        tumsize/templates/ota.sch.j2
+$(BUILD)/sizing.json $(NETLIST) &: $(TABLES) $(SPEC) tumsize/size/ota.py \
+        tumsize/size/comparator.py tumsize/netlist.py tumsize/templates/cell.sch.j2
 	$(TUMSIZE) size ota $(SPEC) --out $(BUILD) --lut $(LUT)
+	$(TUMSIZE) size comparator $(SPEC) --out $(BUILD) --lut $(LUT)
+
+# sizing predictions against an ngspice operating point at tt
+prediction: size
+	$(TUMSIZE) predict $(BUILD)
 
 # ----------------------------------------------------------------------------
 # Layouts

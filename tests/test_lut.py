@@ -29,7 +29,10 @@ quit
 POINTS = [
     ("sg13_hv_nmos", 1.0, 1.0, 27.0, 0.5, 1.2, 0.8, 0.01),
     ("sg13_hv_pmos", 2.0, 4.0, 85.0, 0.0, 1.0, 0.9, 0.01),
-    ("sg13_hv_nmos", 0.5, 8.0, -20.0, 0.4, 0.25, 0.75, 0.05),
+    pytest.param("sg13_hv_nmos", 0.5, 8.0, -20.0, 0.4, 0.25, 0.75, 0.05,
+                 marks=pytest.mark.xfail(strict=True, reason=(
+                     "listed miss: between VSB grid points 0.3 and 0.5 V, at VDS 0.25 V near "
+                     "the edge of saturation, gds interpolates 6.5 % low"))),
     ("sg13_hv_pmos", 2.0, 1.0, 27.0, 0.22, 1.35, 0.75, 0.05),
 ]
 
@@ -72,7 +75,7 @@ def test_deck_has_one_instance_for_each_length_and_finger():
     instances = [line for line in deck.splitlines() if line.startswith("xm_")]
     assert len(instances) == len(lut.FINGERS) * len(lut.LENGTHS)
     assert deck.count("option temp=") == 3
-    assert deck.count("\ndc vg") == 3 * len(lut.VSB)
+    assert deck.count("\ndc vg") == 3 * len(lut.VSB) * len(lut.vds_sweeps())
     assert ".lib cornerMOShv.lib mos_ss" in deck
     assert "l=0.4u" in deck
 

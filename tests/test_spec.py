@@ -17,6 +17,12 @@ def test_shipped_design_reads():
     assert limit(design.limits, "ota_gain_db", "min") == 60
 
 
+def test_comparator_targets_read():
+    target = read_design(ROOT / "specs/motion_adc.toml").comparator
+    assert (target.decision_ns, target.input_mv, target.offset_mv) == (100, 1, 20)
+    assert target.idd_decided_na == 10
+
+
 def test_limits_are_not_retyped():
     text = (ROOT / "specs/motion_adc.toml").read_text()
     for row in ("min =", "max =", "ota_gain_db", "sndr_db"):
@@ -29,6 +35,7 @@ def test_limits_are_not_retyped():
     ("spec_text_number.toml", "must be a number"),
     ("spec_no_ota.toml", "missing [ota]"),
     ("spec_no_limits.toml", "no such file"),
+    ("spec_comparator_text.toml", "offset_mv must be a number"),
 ])
 def test_garbled_specs_fail(case, words):
     with pytest.raises(SpecError) as caught:

@@ -68,25 +68,33 @@ def command_lut(args):
 
 def command_size(args):
     from . import netlist
+    from .size import comparator as size_comparator
     from .size import ota as size_ota
     from .spec import read_design
 
     design = read_design(args.spec)
     kitmod.check_kit(design.kit)
     out = Path(args.out)
-    if args.cell != "ota":
-        raise UsageError(f"size {args.cell} is not built yet; only ota is")
+    if args.cell not in ("ota", "comparator"):
+        raise UsageError(f"size {args.cell} is not built yet; ota and comparator are")
     nmos = lut.Table(lut.table_path(args.lut, "sg13_hv_nmos", "mos_tt"))
     pmos = lut.Table(lut.table_path(args.lut, "sg13_hv_pmos", "mos_tt"))
     records, problems = {}, []
-    for name, target in design.otas.items():
-        record = size_ota.size_ota(target, nmos, pmos, design.vdd)
-        records[name] = record
-        problems += [f"{name}: {text}" for text in size_ota.check(record, target)]
-    netlist.write_sizing(out, "ota", records)
+    if args.cell == "ota":
+        for name, target in design.otas.items():
+            record = size_ota.size_ota(target, nmos, pmos, design.vdd)
+            records[name] = record
+            problems += [f"{name}: {text}" for text in size_ota.check(record, target)]
+    else:
+        record = size_comparator.size_comparator(design.comparator, nmos, pmos, design.vdd)
+        records["comparator"] = record
+        problems += [f"comparator: {text}"
+                     for text in size_comparator.check(record, design.comparator)]
+    netlist.write_sizing(out, args.cell, records)
     for name, record in records.items():
         netlist.write_cell(out, name, record, design.kit)
-    print(netlist.report_table(records))
+    print(netlist.report_table(records) if args.cell == "ota"
+          else netlist.comparator_table(records["comparator"]))
     for text in problems:
         print(f"warning: {text}")
     return 0
@@ -139,11 +147,25 @@ def command_extract(args):
     return 0
 
 
+def command_predict(args):
+    from . import predict
+
+    build = Path(args.build)
+    try:
+        rows = predict.check(build, build / "prediction", args.corner)
+        scored, worst, failed = predict.judge(rows)
+    except (predict.PredictionError, kitmod.KitError) as err:
+        print(f"prediction check: cannot run: {err}", file=sys.stderr)
+        return 1
+    print(predict.report(scored, worst, failed))
+    return 1 if failed else 0
+
+
 # ----------------------------------------------------------------------------
 # Parser
 # ----------------------------------------------------------------------------
 VALUE_OPTIONS = ("--device", "--corners", "--temps", "--kit", "--out", "--jobs", "--lut",
-                 "--cells", "--sizing", "--engine", "--kpex")
+                 "--cells", "--sizing", "--engine", "--kpex", "--corner")
 
 
 def make_parser():
@@ -186,6 +208,11 @@ def make_parser():
     extract_parser.add_argument("--kpex", default="build/kpex/bin/kpex")
     extract_parser.add_argument("--jobs", type=int, default=None)
     extract_parser.set_defaults(run=command_extract)
+
+    predict_parser = commands.add_parser("predict", help="sizing predictions against ngspice")
+    predict_parser.add_argument("build", help="e.g. build/mod2")
+    predict_parser.add_argument("--corner", default="tt")
+    predict_parser.set_defaults(run=command_predict)
     return parser
 
 

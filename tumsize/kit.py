@@ -72,6 +72,20 @@ def check_kit(kit):
     return kit_dir(kit)
 
 
+def threshold_mismatch(device_name, kit="ihp-sg13g2"):
+    """Threshold mismatch coefficient of a device in V um, from the kit's mismatch file."""
+    import re
+
+    path = kit_dir(kit) / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_mismatch.lib"
+    if not path.is_file():
+        raise KitError(f"no mismatch file {path}")
+    name = device_name.replace("sg13_", "sg13g2_")
+    found = re.search(rf"^\.param\s+{name}_delvto_mm\s*=\s*(\S+)", path.read_text(), re.M)
+    if not found:
+        raise KitError(f"{path} has no threshold mismatch for {device_name}")
+    return float(found.group(1))
+
+
 def xschemrc(kit="ihp-sg13g2"):
     return kit_dir(kit) / "libs.tech" / "xschem" / "xschemrc"
 

@@ -17,6 +17,8 @@ from . import kit as kitmod
 # ----------------------------------------------------------------------------
 VGS_STEP = 0.05
 VDS_STEP = 0.1
+KNEE_VDS = 0.5            # below it VDS is swept in fine steps
+KNEE_STEP = 0.025
 VMAX     = 3.3
 VSB      = (0.0, 0.15, 0.3, 0.5, 0.8, 1.2, 1.8)
 FINGERS  = (0.3, 0.5, 1.0, 2.0, 4.0)          # finger widths, um
@@ -29,9 +31,22 @@ class LutError(Exception):
     pass
 
 
-def grid_axis(step):
-    count = int(round(VMAX / step)) + 1
-    return np.round(np.linspace(0.0, VMAX, count), 6)
+def grid_axis(step, start=0.0, stop=VMAX):
+    count = int(round((stop - start) / step)) + 1
+    return np.round(np.linspace(start, stop, count), 6)
+
+
+def vds_sweeps():
+    """VDS sweeps as (start, stop, step).
+
+    Mirror devices sit near the edge of saturation, where gds falls by a
+    factor of four within 0.1 V, so that range is swept in fine steps.
+    """
+    return [(0.0, KNEE_VDS - KNEE_STEP, KNEE_STEP), (KNEE_VDS, VMAX, VDS_STEP)]
+
+
+def vds_axis():
+    return np.concatenate([grid_axis(step, start, stop) for start, stop, step in vds_sweeps()])
 
 
 def lengths(device):
@@ -73,9 +88,10 @@ def write_deck(device, corner, temps):
         lines.append(f"option temp={temp}")
         for bi, vsb in enumerate(VSB):
             lines.append(f"alter vb dc={-sign * vsb}")
-            lines.append(f"dc vg 0 {sign * VMAX} {sign * VGS_STEP} "
-                         f"vd 0 {sign * VMAX} {sign * VDS_STEP}")
-            lines.append(f"write sweep_{ti}_{bi}.raw")
+            for part, (start, stop, step) in enumerate(vds_sweeps()):
+                lines.append(f"dc vg 0 {sign * VMAX} {sign * VGS_STEP} "
+                             f"vd {sign * start} {sign * stop} {sign * step}")
+                lines.append(f"write sweep_{ti}_{bi}_{part}.raw")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -128,14 +144,17 @@ def build_corner(device_name, corner, temps, out, run_root, kit="ihp-sg13g2"):
     deck.write_text(write_deck(device, corner, temps))
     kitmod.run_ngspice(deck, run_dir, kit)
 
-    vgs, vds = grid_axis(VGS_STEP), grid_axis(VDS_STEP)
+    vgs, vds = grid_axis(VGS_STEP), vds_axis()
     shape = (len(FINGERS), len(LENGTHS), len(temps), len(VSB), len(vgs), len(vds))
     tables = {q: np.empty(shape, dtype=np.float32) for q in QUANTITIES}
     for ti in range(len(temps)):
         for bi in range(len(VSB)):
-            sweep = read_sweep(run_dir / f"sweep_{ti}_{bi}.raw", device, vgs, vds)
-            for quantity, block in sweep.items():
-                tables[quantity][:, :, ti, bi] = block
+            parts = [read_sweep(run_dir / f"sweep_{ti}_{bi}_{part}.raw", device, vgs,
+                                grid_axis(step, start, stop))
+                     for part, (start, stop, step) in enumerate(vds_sweeps())]
+            for quantity in QUANTITIES:
+                tables[quantity][:, :, ti, bi] = np.concatenate(
+                    [sweep[quantity] for sweep in parts], axis=-1)
     for quantity, block in tables.items():
         if not np.all(np.isfinite(block)):
             raise LutError(f"{device_name} {corner}: {quantity} holds NaN or inf")

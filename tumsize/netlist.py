@@ -11,8 +11,8 @@ import jinja2
 
 from . import kit as kitmod
 
-PORT_KINDS = {"INP": "ipin", "INN": "ipin", "VCM": "ipin", "IBN": "ipin",
-              "OUTP": "opin", "OUTN": "opin"}
+PORT_KINDS = {"INP": "ipin", "INN": "ipin", "VCM": "ipin", "IBN": "ipin", "CLK": "ipin",
+              "OUTP": "opin", "OUTN": "opin", "Q": "opin", "QB": "opin"}
 XSCHEM_TIMEOUT = 120
 
 
@@ -56,10 +56,16 @@ def read_sizing(build):
 # ----------------------------------------------------------------------------
 # Schematic and netlist
 # ----------------------------------------------------------------------------
+def title(record):
+    if "unit_ua" in record:
+        return f"folded-cascode integrator OTA, unit {record['unit_ua']:.3f} uA"
+    return "StrongARM comparator with buffered SR latch"
+
+
 def render_schematic(name, record):
     ports = [{"name": port, "kind": PORT_KINDS.get(port, "iopin")} for port in record["ports"]]
-    return environment().get_template("ota.sch.j2").render(
-        name=name, ports=ports, devices=record["devices"], unit_ua=record["unit_ua"])
+    return environment().get_template("cell.sch.j2").render(
+        name=name, ports=ports, devices=record["devices"], title=title(record))
 
 
 def run_xschem(schematic, out_dir, kit="ihp-sg13g2"):
@@ -93,6 +99,14 @@ def clean_netlist(path, record):
     if len(header) != 1 or header[0].split()[2:] != record["ports"]:
         raise NetlistError(f"{path}: subcircuit ports are not {record['ports']}")
     devices = [line for line in lines if line[:1].upper() == "X"]
+    nets = {net for line in devices for net in line.split()[1:5]} | set(record["ports"])
+    folded = {}
+    for net in sorted(nets):
+        folded.setdefault(net.lower(), []).append(net)
+    clashes = [names for names in folded.values() if len(names) > 1]
+    if clashes:
+        # SPICE, ngspice and netgen fold case, so these would be one net
+        raise NetlistError(f"{path}: nets differ only in case: {clashes[0]}")
     if len(devices) != len(record["devices"]):
         raise NetlistError(f"{path}: {len(devices)} devices, expected {len(record['devices'])}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -121,6 +135,20 @@ def report_table(records):
                      f"{pred['gain_db']:.1f}", f"{pred['gain_edge_db']:.1f}",
                      f"{pred['gbw_mhz']:.2f}", f"{pred['tau_us']:.3f}",
                      f"{pred['slew_ua']:.2f}", f"{pred['current_ua']:.2f}"))
+    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
+    return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(row, widths))
+                     for row in rows)
+
+
+def comparator_table(record):
+    pred, point = record["predicted"], record["balanced"]
+    by_name = {device["name"]: device for device in record["devices"]}
+    pair, tail = by_name["M1"], by_name["M0"]
+    rows = [("pair W/L um", "tail W um", "balanced uA", "tau ns", "decision ns",
+             "offset sigma mV"),
+            (f"{pair['w']:g}/{pair['l']:g}", f"{tail['w']:g}", f"{point['current_ua']:.2f}",
+             f"{pred['tau_ns']:.3f}", f"{pred['decision_ns']:.2f}",
+             f"{pred['offset_sigma_mv']:.2f}")]
     widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
     return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(row, widths))
                      for row in rows)

@@ -257,7 +257,22 @@ def make_plan(design, sizing=None):
             "sndr_min_db": float(sndr_of(fault, 4096, design.osr).min())},
     }
     plan["agreement"] = agreement(design, targets, sizing)
+    if design.comparator is not None:
+        plan["comparator"] = comparator_plan(design, ideal)
     return plan
+
+
+def comparator_plan(design, ideal):
+    """Comparator targets, with the SNDR that the loop keeps at the offset limit."""
+    target = design.comparator
+    u = loopmod.tone(4096, SIGNAL_BINS[4096], design.input_dbfs, design.vdd)
+    clean = sndr_of(loopmod.simulate(ideal, u, seeds=SEEDS), 4096, design.osr)
+    shifted = replace(ideal, offset=target.offset_mv * 1e-3)
+    offset = sndr_of(loopmod.simulate(shifted, u, seeds=SEEDS), 4096, design.osr)
+    return {"decision_ns": target.decision_ns, "input_mv": target.input_mv,
+            "offset_mv": target.offset_mv, "idd_decided_na": target.idd_decided_na,
+            "sndr_mean_db": float(clean.mean()), "sndr_mean_at_offset_db": float(offset.mean()),
+            "seeds": len(SEEDS)}
 
 
 def agreement(design, targets, sizing):
@@ -358,6 +373,16 @@ def report(plan):
                                                    "seeds"),
                         [(k, f"{v['noiseless_db']:.1f}", f"{v['mean_db']:.1f}",
                           f"{v['std_db']:.2f}", v["seeds"]) for k, v in plan["sqnr"].items()]))
+    if "comparator" in plan:
+        c = plan["comparator"]
+        parts.append(_table("Comparator targets", ("figure", "target"), [
+            ("decision with 1 mV beyond the offset", f"at most {c['decision_ns']:g} ns"),
+            ("input offset, every mismatch sample", f"at most {c['offset_mv']:g} mV"),
+            ("supply current once decided", f"at most {c['idd_decided_na']:g} nA"),
+            ("alternating inputs of 1 mV beyond the offset", "every one decided")]))
+        parts.append(f"  at an offset of {c['offset_mv']:g} mV the loop model reads "
+                     f"{c['sndr_mean_at_offset_db']:.1f} dB SNDR, against "
+                     f"{c['sndr_mean_db']:.1f} dB without it (mean of {c['seeds']} seeds)")
     f = plan["small_feedback_cap"]
     parts.append(f"Small feedback capacitor (Ci2 = {f['ci2_ff']:g} fF, OTA limited): integrator 2 "
                  f"asks for {f['swing2_unlimited_v']:.2f} V and reaches {f['swing2_v']:.2f} V; "

@@ -27,6 +27,15 @@ class OtaTarget:
 
 
 @dataclass(frozen=True)
+class ComparatorTarget:
+    decision_ns: float      # strobe to latch output, at input_mv
+    input_mv: float         # differential input beyond the offset
+    offset_mv: float        # input offset in every mismatch sample
+    idd_decided_na: float   # supply current once decided
+    sigmas: float           # offset limit over the input pair's spread
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     name: str
@@ -43,6 +52,7 @@ class Design:
     capacitors: dict
     otas: dict
     limits: dict
+    comparator: ComparatorTarget = None
 
 
 # ----------------------------------------------------------------------------
@@ -160,7 +170,19 @@ def read_design(path):
     if not otas:
         raise SpecError(f"{path}: no [ota.NAME] table")
 
+    comparator = None
+    if "comparator" in data:
+        table, where = data["comparator"], f"{path} [comparator]"
+        if not isinstance(table, dict):
+            raise SpecError(f"{where}: must be a table")
+        comparator = ComparatorTarget(
+            decision_ns=_number(table, "decision_ns", where, 1, 1e4),
+            input_mv=_number(table, "input_mv", where, 0.01, 100),
+            offset_mv=_number(table, "offset_mv", where, 0.1, 500),
+            idd_decided_na=_number(table, "idd_decided_na", where, 0.01, 1e6),
+            sigmas=_number(table, "sigmas", where, 1, 20))
+
     return Design(path=path, name=str(conv.get("name", "mod2")), order=order, bits=bits,
                   osr=osr, fs_hz=fs_hz, band_hz=band_hz, input_dbfs=input_dbfs, vdd=vdd,
                   temp_c=tuple(temps), kit=kit, devices=tuple(devices), capacitors=caps,
-                  otas=otas, limits=limits)
+                  otas=otas, limits=limits, comparator=comparator)

@@ -216,8 +216,8 @@ def device(plan, spec, x, y):
 # ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
-GROUP_ORDER = ("nbot", "nbias", "cmfba", "cmfbb", "pair", "pbias", "ptop")
-PMOS_GROUPS = ("cmfba", "cmfbb", "pair", "pbias", "ptop")
+GROUP_ORDER = ("nbot", "nbias", "cmfba", "cmfbb", "pair", "pbias", "ptop",
+               "ntail", "platch", "srn", "srp")
 
 
 def split_pair(devices):
@@ -261,9 +261,14 @@ def rows_of(devices):
     return rows
 
 
+def is_pmos(group, row):
+    models = {spec["model"] for spec in row}
+    if len(models) != 1:
+        raise PlanError(f"row of {group} mixes {sorted(models)}")
+    return models.pop() == "sg13_hv_pmos"
+
+
 def well_net(group, row):
-    if group not in PMOS_GROUPS:
-        return None
     nets = {spec["b"] for spec in row}
     if len(nets) != 1:
         raise PlanError(f"row of {group} mixes well nets {sorted(nets)}")
@@ -281,7 +286,7 @@ def build(name, record):
     channels = []
     activ_boxes = []
     for index, (group, row) in enumerate(rows):
-        pmos = group in PMOS_GROUPS
+        pmos = is_pmos(group, row)
         tap_gap = NTAP_GAP if pmos else PTAP_GAP
         tap_height = NTAP_HEIGHT if pmos else TAP_HEIGHT
         ring = group == "pair"
@@ -309,21 +314,24 @@ def build(name, record):
         # well and guard ring
         box = (x_start, tap_y0, x_end, activ_top)
         activ_boxes.append(box)
+        enclosure = box
         if pmos:
-            well = (box[0] - NWELL_ENC, box[1] - NWELL_ENC, box[2] + NWELL_ENC, box[3] + NWELL_ENC)
-            plan.rect("NWell", *well)
-            if ring:
-                inner = (well[0] - RING_GAP, well[1] - RING_GAP, well[2] + RING_GAP,
-                         well[3] + RING_GAP)
-                guard_ring(plan, *inner)
-                activ_boxes.append((inner[0] - RING_WIDTH, inner[1] - RING_WIDTH,
-                                    inner[2] + RING_WIDTH, inner[3] + RING_WIDTH))
-                ring_top = inner[3] + RING_WIDTH // 2
-                terminals.append(Terminal("VSS", "Metal1", inner[0], inner[2], ring_top))
-                top = max(top, inner[3] + RING_WIDTH + PAD)
+            enclosure = (box[0] - NWELL_ENC, box[1] - NWELL_ENC, box[2] + NWELL_ENC,
+                         box[3] + NWELL_ENC)
+            plan.rect("NWell", *enclosure)
+        if ring:
+            inner = (enclosure[0] - RING_GAP, enclosure[1] - RING_GAP, enclosure[2] + RING_GAP,
+                     enclosure[3] + RING_GAP)
+            guard_ring(plan, *inner)
+            activ_boxes.append((inner[0] - RING_WIDTH, inner[1] - RING_WIDTH,
+                                inner[2] + RING_WIDTH, inner[3] + RING_WIDTH))
+            ring_top = inner[3] + RING_WIDTH // 2
+            terminals.append(Terminal("VSS", "Metal1", inner[0], inner[2], ring_top))
+            top = max(top, inner[3] + RING_WIDTH + PAD)
 
         channel_y0 = top + CHANNEL_EDGE
-        channels.append(route_row(plan, index, terminals, channel_y0))
+        channels.append(route_row(plan, index, terminals, channel_y0,
+                                  record.get("pairs", ())))
         y = channels[-1]["top"] + CHANNEL_EDGE
         plan.rows.append({"group": group, "devices": [p.name for p in placed],
                           "y": y_row, "channel": channels[-1]})
@@ -335,14 +343,39 @@ def build(name, record):
     y1 = max(b[3] for b in activ_boxes) + TGO_ENC + NWELL_ENC
     plan.rect("ThickGateOx", x0, y0, x1, y1)
 
-    bus(plan, channels, ports, x1 + COLUMN, y0, y)
+    bus(plan, channels, ports, x1 + COLUMN, y0, y, record.get("pairs", ()))
     return plan
 
 
 # ----------------------------------------------------------------------------
 # Routing
 # ----------------------------------------------------------------------------
-def route_row(plan, index, terminals, channel_y0):
+QUIET_NETS = ("VDD", "VSS")
+
+
+def mirrored_order(nets, pairs):
+    """Nets with each differential pair mirrored about the middle of the block.
+
+    Pairs are given innermost first, so each member of a pair has the
+    mirror image of the other's neighbours. A supply net closes each side of
+    the block, and the switching nets lie beyond it.
+    """
+    present = [(first, second) for first, second in pairs if first in nets and second in nets]
+    if not present:
+        return list(nets)
+    left, right = [], []
+    for first, second in present:
+        left.insert(0, first)
+        right.append(second)
+    paired = set(left) | set(right)
+    quiet = [net for net in QUIET_NETS if net in nets]
+    others = [net for net in nets if net not in paired and net not in quiet]
+    head = quiet[:1]
+    tail = quiet[1:2]
+    return others + head + left + right + tail + quiet[2:]
+
+
+def route_row(plan, index, terminals, channel_y0, pairs=()):
     """Risers on Metal3 from the terminals up to one Metal2 track for each net."""
     groups = {}
     for terminal in terminals:
@@ -364,7 +397,7 @@ def route_row(plan, index, terminals, channel_y0):
         if net not in nets:
             nets.append(net)
         risers.append((net, landing, slot * SLOT))
-    tracks = {net: channel_y0 + i * TRACK for i, net in enumerate(nets)}
+    tracks = {net: channel_y0 + i * TRACK for i, net in enumerate(mirrored_order(nets, pairs))}
     starts = {}
     for net, landing, x in risers:
         for terminal in landing:
@@ -380,15 +413,25 @@ def route_row(plan, index, terminals, channel_y0):
             "top": channel_y0 + (len(nets) - 1) * TRACK + PAD}
 
 
-def bus(plan, channels, ports, x0, y0, y1):
+def bus(plan, channels, ports, x0, y0, y1, pairs=()):
     """Metal4 column for each net, joined to every track of that net."""
     order = list(ports) + sorted(plan.nets - set(ports))
+    paired = {net for pair in pairs for net in pair}
+    if paired:
+        order = mirrored_order([net for net in order if net not in paired], ()) + \
+            mirrored_order(sorted(paired), pairs)
     columns = {net: x0 + i * COLUMN for i, net in enumerate(order)}
     spans = defaultdict(list)
     for channel in channels:
+        starts = dict(channel["starts"])
+        # both tracks of a pair start where the earlier one does, so that
+        # they run side by side over the same length
+        for first, second in pairs:
+            if first in starts and second in starts:
+                starts[first] = starts[second] = min(starts[first], starts[second])
         for net, y in channel["tracks"].items():
             x = columns[net]
-            plan.rect("Metal2", channel["starts"][net] - PAD // 2, y - WIRE // 2,
+            plan.rect("Metal2", starts[net] - PAD // 2, y - WIRE // 2,
                       x + PAD // 2, y + WIRE // 2)
             via_stack(plan, x, y, 2, 4)
             spans[net].append(y)

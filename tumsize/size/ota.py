@@ -81,6 +81,22 @@ def pick_fingers(table, length, current, target, vds, vsb=0.0, even=False, toler
     return -chosen[2], chosen[1]
 
 
+def mirrored(table, finger, copy_finger, length, current, copy_vds):
+    """Current of one copy finger at the gate voltage of a composite reference.
+
+    The reference of two branches of two fingers in series is read as one
+    finger of twice the length carrying half the current, with its drain at
+    its gate. A narrow finger carries a different current for each um than a
+    wide one at the same VGS, so the copy is read from its own table column.
+    """
+    vgs = 0.5
+    for _ in range(3):
+        _, point = _gm_id(table, finger, 2 * length, current / 2, vgs)
+        vgs = point["vgs"]
+    copy = table.point(copy_finger, length, TEMP, 0.0, copy_vds, vgs)
+    return copy["id"] * copy_finger * 1e6
+
+
 def pick_diode(table, current, vgs_target, min_length):
     """Diode whose VGS at the given current is nearest the target."""
     best = None
@@ -140,17 +156,6 @@ def size_ota(target, nmos, pmos, vdd):
     wf_p = pick_finger(pmos, L_MIRROR_P, unit, GM_ID_MIRROR, VSOURCE)
     wf_q = pick_finger(nmos, L_CONTROL_N, unit, GM_ID_MIRROR, VFOLD)
 
-    # half-current legs for the cascode bias voltages
-    half_n = max((f for f in nmos.fingers if f <= wf_n / 2 + 1e-9), default=wf_n)
-    half_p = max((f for f in pmos.fingers if f <= wf_p / 2 + 1e-9), default=wf_p)
-    leg_n = unit * float(half_n) / wf_n
-    leg_p = unit * float(half_p) / wf_p
-    units_total += leg_n / unit + leg_p / unit
-    current_ua = units_total * unit
-    if current_ua * (1 + MISMATCH_MARGIN) > target.budget_ua:
-        raise SizingError(f"{target.name}: {current_ua:.2f} uA and its mismatch margin exceed "
-                          f"the budget of {target.budget_ua} uA; lower slew_ua")
-
     # input pair and cascodes
     half = UNITS_HALF * unit
     wf_in, n_in = pick_fingers(pmos, L_INPUT, half, GM_ID_INPUT, vcm - VFOLD - 0.3,
@@ -158,6 +163,21 @@ def size_ota(target, nmos, pmos, vdd):
     wf_cn = pick_finger(nmos, L_CASCODE_N, unit, GM_ID_CASCODE_N, vcm - VFOLD, VFOLD)
     wf_cp = pick_finger(pmos, L_CASCODE_P, unit, GM_ID_CASCODE_P, vdd - VSOURCE - vcm,
                         VSOURCE)
+    _, cas_n = _gm_id(nmos, wf_cn, L_CASCODE_N, unit, vcm - VFOLD, VFOLD)
+    _, cas_p = _gm_id(pmos, wf_cp, L_CASCODE_P, unit, vdd - VSOURCE - vcm, VSOURCE)
+    vcn = VFOLD + cas_n["vgs"]
+    vcp = vdd - VSOURCE - cas_p["vgs"]
+
+    # half-current legs for the cascode bias voltages, each drain at the other bias
+    half_n = max((f for f in nmos.fingers if f <= wf_n / 2 + 1e-9), default=wf_n)
+    half_p = max((f for f in pmos.fingers if f <= wf_p / 2 + 1e-9), default=wf_p)
+    leg_n = mirrored(nmos, wf_n, float(half_n), L_MIRROR_N, unit, vcp)
+    leg_p = mirrored(pmos, wf_p, float(half_p), L_MIRROR_P, unit, vdd - vcn)
+    units_total += leg_n / unit + leg_p / unit
+    current_ua = units_total * unit
+    if current_ua * (1 + MISMATCH_MARGIN) > target.budget_ua:
+        raise SizingError(f"{target.name}: {current_ua:.2f} uA and its mismatch margin exceed "
+                          f"the budget of {target.budget_ua} uA; lower slew_ua")
 
     # CMFB pairs: longest length that leaves the tail its headroom
     vsg_max = vdd - vcm - TAIL_HEADROOM
@@ -173,10 +193,6 @@ def size_ota(target, nmos, pmos, vdd):
         raise SizingError(f"{target.name}: no CMFB pair length fits {vsg_max:.2f} V")
 
     # cascode bias diodes, fed by the half legs of the other polarity
-    _, cas_n = _gm_id(nmos, wf_cn, L_CASCODE_N, unit, vcm - VFOLD, VFOLD)
-    _, cas_p = _gm_id(pmos, wf_cp, L_CASCODE_P, unit, vdd - VSOURCE - vcm, VSOURCE)
-    vcn = VFOLD + cas_n["vgs"]
-    vcp = vdd - VSOURCE - cas_p["vgs"]
     wf_dn, l_dn, n_dn, vgs_dn = pick_diode(nmos, leg_p, vcn, L_MIRROR_N)
     wf_dp, l_dp, n_dp, vgs_dp = pick_diode(pmos, leg_n, vdd - vcp, L_MIRROR_P)
     v_fold = vgs_dn - cas_n["vgs"]
@@ -252,13 +268,24 @@ def _small_signal(table, device, current_ua, vds, vsb):
             "cgg": point["cgg"] * width, "cdd": point["cdd"] * width, "vgs": point["vgs"]}
 
 
-def _rout(target, devices, nmos, pmos, unit, vdd, vout, v_fold=VFOLD, v_source=VSOURCE):
+def _input_vds(pmos, device, current_ua, vdd, v_fold):
+    """Source-drain voltage of an input device: tail above VCM by its VSG, drain at the fold."""
+    vds = vdd / 2 - v_fold
+    for _ in range(3):
+        vgs = _small_signal(pmos, device, current_ua, vds, 0.0)["vgs"]
+        vds = vdd / 2 + vgs - v_fold
+    return vds
+
+
+def _rout(target, devices, nmos, pmos, unit, vdd, vout, v_fold=VFOLD, v_source=VSOURCE,
+          points=None):
     """Output resistance of one side with that output at vout."""
     by_name = {d["name"]: d for d in devices}
     half = UNITS_HALF * unit
     sink = _small_signal(nmos, by_name["MS1"], half, v_fold, 0.0)
     control = _small_signal(nmos, by_name["MQ1"], half, v_fold, 0.0)
-    inp = _small_signal(pmos, by_name["M1"], half, vdd / 2 - v_fold - 0.3, 0.0)
+    input_vds = _input_vds(pmos, by_name["M1"], half, vdd, v_fold)
+    inp = _small_signal(pmos, by_name["M1"], half, input_vds, 0.0)
     cas_n = _small_signal(nmos, by_name["MC1"], half, max(vout - v_fold, 0.05), v_fold)
     source = _small_signal(pmos, by_name["MP1"], half, v_source, 0.0)
     cas_p = _small_signal(pmos, by_name["MCP1"], half, max(vdd - v_source - vout, 0.05), v_source)
@@ -266,12 +293,21 @@ def _rout(target, devices, nmos, pmos, unit, vdd, vout, v_fold=VFOLD, v_source=V
     above = 1.0 / source["gds"]
     r_down = (1 + cas_n["gm"] * (1.0 / cas_n["gds"])) * below + 1.0 / cas_n["gds"]
     r_up = (1 + cas_p["gm"] * (1.0 / cas_p["gds"])) * above + 1.0 / cas_p["gds"]
+    if points is not None:
+        used = {"M1": (inp, ("gm", "gds")), "MS1": (sink, ("gds",)),
+                "MQ1": (control, ("gds",)), "MC1": (cas_n, ("gm", "gds")),
+                "MP1": (source, ("gds",)), "MCP1": (cas_p, ("gm", "gds"))}
+        for name, (point, quantities) in used.items():
+            points[name] = {f"{quantity}_{'us' if quantity == 'gm' else 'ns'}":
+                            point[quantity] * (1e6 if quantity == "gm" else 1e9)
+                            for quantity in quantities}
     return 1.0 / (1.0 / r_down + 1.0 / r_up), inp
 
 
 def predict(target, devices, nmos, pmos, unit, vdd, v_fold, v_source):
     vcm = vdd / 2
-    rout, inp = _rout(target, devices, nmos, pmos, unit, vdd, vcm, v_fold, v_source)
+    points = {}
+    rout, inp = _rout(target, devices, nmos, pmos, unit, vdd, vcm, v_fold, v_source, points)
     gm = inp["gm"]
     gain = gm * rout
     edges = [_rout(target, devices, nmos, pmos, unit, vdd, vcm + sign * target.swing_v,
@@ -294,6 +330,7 @@ def predict(target, devices, nmos, pmos, unit, vdd, v_fold, v_source):
         "load_eff_ff": c_eff * 1e15,
         "tau_us": tau * 1e6,
         "slew_ua": UNITS_HALF * unit,
+        "devices": points,
     }
 
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {{ '{' }}{{ name }}  folded-cascode integrator OTA, unit {{ "%.3f"|format(unit_ua) }} uA{{ '}' }} 0 -200 0 0 0.6 0.6 {}
+T {{ '{' }}{{ name }}  {{ title }}{{ '}' }} 0 -200 0 0 0.6 0.6 {}
 {%- for port in ports %}
 C {devices/{{ port.kind }}.sym} -400 {{ loop.index0 * 40 }} 0 0 {name=p{{ loop.index }} lab={{ port.name }}}
 {%- endfor %}
