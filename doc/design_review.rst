@@ -119,7 +119,32 @@ The cases below were found while the OTA was sized and drawn.
      - Each OTA layout takes about 16000 um2 (16511 and 16112 um2 in the run of commit 315d93e), against about 3000 um2 for each OTA in the area estimate of the plan. The long mirror devices, the row-per-group floorplan and the routing channels take the space.
      - Open. With both OTAs at about a third of the 100000 um2 core limit, the floorplan must be packed before the modulator layout (step 6).
 
-4 Findings of the review of the plan changes
+4 Found while designing the comparator
+======================================
+
+The cases below were found while the comparator and the prediction check were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Finding
+     - State
+   * - D6
+     - A NAND SR latch on the StrongARM outputs loads them by the state it holds, so the comparator kept a memory of its last decision: in a ``signoff sim`` of that first, uncommitted design on the schematic at tt, with Q held low, the balance point of the inputs lay at 29 mV. One inverter on each output still passed the state back through its Miller capacitance while the outputs regenerated, and in the same kind of run the extracted netlist decided one or two of six strobes wrongly at ss_hot and ss_cold, 1 mV beyond the offset.
+     - Fixed. Two inverters on each output drive the SR latch, and the PMOS of the first is 4 um long, so that it switches only once the latch has decided. With plain inverters (commit 4542fd2) the extracted netlist passed, but the schematic at tt still needed more than 1.5 mV beyond its steady-state balance point on the first strobe after the DC start. The alternating-sign rows (cmp_alternate_errors and its samples) hold the fix on the extracted netlists, and a ``signoff sim --schematic`` of the skewed design passed them at every corner and in 8 samples.
+   * - D7
+     - Internal nets named qb and qa beside the port QB: SPICE, ngspice and netgen fold case, so the schematic shorted them, while klayout-pex and the project's own comparer, which keep case, matched the layout. Magic's LVS in ``signoff`` found the difference.
+     - Fixed. The sizing refuses a netlist with nets that differ only in case (tests/test_comparator.py).
+   * - D8
+     - The layout generator put tracks in the order in which nets appear, so CLK ran beside DN (5.2 fF against 0.9 fF to DP) and the paired tracks had different lengths. With a tail that is only a switch, the pair integrates at about 0.9 V of overdrive, and the extracted comparator read 18 mV of offset at tt against 3 uV on the schematic (``signoff sim`` of the uncommitted design, coupling read from its klayout-pex netlist).
+     - Fixed. Declared pairs of nets are routed as mirror images over equal lengths, the devices of a row are placed as mirror images, and the tail is sized for gm/ID 10 of the pair as integration starts. The offset read 3.1 to 3.4 mV over the corners and at most 6.8 mV in 8 samples in the run of commit 4542fd2 (doc/comparator.rst).
+   * - D9
+     - The prediction check failed the sinks and top sources of both OTAs. They sit at 0.22 and 0.30 V from their rails, where gds changes by about 2 % for each mV. The tables, swept in 0.1 V steps of VDS, read the sink's gds of ota1 31 % high at its simulated operating point (a single comparison on the working tree of commit 0208d7b); the sizing took the current of a 0.5 um leg finger as half that of a 1 um finger, which put the vcn and vcp diodes 10 to 20 mV off; and it took the source-drain voltage of the input pair as VCM - 0.52 V instead of its tail voltage less the fold voltage.
+     - Fixed. The tables are swept in 25 mV steps of VDS below 0.5 V, the leg currents are read from their own table columns, and the input pair's voltage follows its tail. All 22 figures lay within 15 % in the run of commit 4542fd2 (worst the GBW of ota2, +13.2 %). The finer VDS grid exposed a VSB interpolation error that the coarse grid had hidden; it is a listed miss in tests/misses.md.
+
+5 Findings of the review of the plan changes
 ============================================
 
 A later review read the changed plan for the own extraction, the OTA range and the CI budget. Each finding is listed with its fix and the test or run that covers it, or the step that will.

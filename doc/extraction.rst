@@ -138,6 +138,9 @@ The time of ``.ci/run`` on a clean clone with ``taskset -c 0,1`` is listed in th
    * - own extraction, with 8 more ota runs for the mismatch rows at ss_hot
      - 32e49c1
      - 453 s (``signoff run`` 171 s of spec)
+   * - comparator bench (12 runs), two faults, finer tables
+     - 4542fd2
+     - 842 s (``signoff run`` 412 s: 315 s of spec, 96 s of faults)
 
 6 Limits
 ========

@@ -74,10 +74,12 @@ Every finger width comes from the grid of the gm/ID tables (0.3, 0.5, 1, 2 and 4
      - 8 um or more
      - the diode whose VGS at its leg current puts the sink drain at 0.22 V and the top source drain 0.30 V below VDD
 
+The current of each half-width leg that feeds a cascode-bias diode is read from the table column of its own finger width, at the gate voltage of the composite reference and at its own drain voltage, since a 0.5 um finger carries 13 % more current for each um than the 1 um reference finger at the same VGS. The prediction check (``tumsize predict``) holds the gm and gds that the sizing uses, and the GBW, to an ngspice operating point and ``.ac`` of the sized netlist at tt within 15 % (design review D9).
+
 3 Characterisation
 ==================
 
-The figures below were printed by benches/ota.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 32e49c1, on the netlists of the own extraction with merged fingers (doc/extraction.rst), and read from ``build/signoff/mod2/spec/ota/*/run.log``. Gain is read at 1 Hz, GBW is the unity-gain frequency of the open-loop gain in the integrator's load, and the phase margin is that of the loop gain through the feedback capacitor. The gain at a swing point is the lower of the gains with both outputs held that far above and below VDD / 2: 0.66 V is the larger integrator peak of the plan at -3 dBFS, 0.8 V the most that the swing row lets an integrator use, and 1.0 V the range that the plan first asked of the OTA. The current includes the bias current fed into IBN.
+The figures below were printed by benches/ota.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 4542fd2, on the netlists of the own extraction with merged fingers (doc/extraction.rst), and read from ``build/signoff/mod2/spec/ota/*/run.log``. Gain is read at 1 Hz, GBW is the unity-gain frequency of the open-loop gain in the integrator's load, and the phase margin is that of the loop gain through the feedback capacitor. The gain at a swing point is the lower of the gains with both outputs held that far above and below VDD / 2: 0.66 V is the larger integrator peak of the plan at -3 dBFS, 0.8 V the most that the swing row lets an integrator use, and 1.0 V the range that the plan first asked of the OTA. The current includes the bias current fed into IBN.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +110,7 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
      - 3.69
      - 78.3
      - 73.5
-     - 63.1
+     - 63.2
    * - ss_hot
      - ota1
      - 85.9
@@ -126,7 +128,7 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
      - 3.69
      - 75.3
      - 69.9
-     - 56.1
+     - 56.3
    * - ss_cold
      - ota1
      - 88.7
@@ -143,8 +145,8 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
      - 71.7
      - 3.69
      - 79.2
-     - 71.8
-     - 61.4
+     - 71.9
+     - 62.0
    * - ff_hot
      - ota1
      - 86.1
@@ -162,7 +164,7 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
      - 3.69
      - 76.3
      - 73.6
-     - 64.6
+     - 64.7
 
 The mismatch figures of the same run are listed in the following table, as the least and greatest over 8 samples.
 
@@ -186,10 +188,10 @@ The mismatch figures of the same run are listed in the following table, as the l
    * - tt
      - ota2
      - 82.8 to 83.9
-     - 72.2 to 78.5
-     - 64.2 to 76.5
-     - 3.49 to 3.81
-     - 0.85 to 5.25
+     - 72.0 to 78.5
+     - 64.4 to 76.6
+     - 3.53 to 3.80
+     - 0.86 to 5.25
    * - ss_hot
      - ota1
      - 84.6 to 86.2
@@ -200,12 +202,12 @@ The mismatch figures of the same run are listed in the following table, as the l
    * - ss_hot
      - ota2
      - 79.5 to 80.8
-     - 71.6 to 75.4
-     - 63.8 to 74.1
-     - 3.52 to 3.79
-     - 0.88 to 5.20
+     - 71.5 to 75.4
+     - 64.0 to 74.0
+     - 3.55 to 3.78
+     - 0.89 to 5.20
 
-The own rows hold the gain at 0.8 V to at least 60 dB and at 0.66 V to at least 70 dB, at every corner and in the samples at tt and at ss_hot, and all of them were met in this run (least 63.8 and 71.6 dB, both ota2 at ss_hot). The currents stay inside the budgets of 6 and 4 uA. A merged instance draws its mismatch once for the whole device where Magic's netlist draws it once a finger, so single samples differ from those of the runs on Magic's netlists, and the spread is the same in distribution only. On Magic's netlists, in the clean-clone CI run of commit 315d93e, the gain at 0.8 V at tt fell to 65.6 dB under mismatch.
+The own rows hold the gain at 0.8 V to at least 60 dB and at 0.66 V to at least 70 dB, at every corner and in the samples at tt and at ss_hot, and all of them were met in this run (least 64.0 and 71.5 dB, both ota2 at ss_hot). Commit 4542fd2 changed the vcp diode of ota2 from 0.5 um by 16 um to 0.3 um by 10 um, when the sizing began to read the current of the half-width legs from the tables; against the run of commit 32e49c1 its figures moved by at most 0.6 dB. The currents stay inside the budgets of 6 and 4 uA. A merged instance draws its mismatch once for the whole device where Magic's netlist draws it once a finger, so single samples differ from those of the runs on Magic's netlists, and the spread is the same in distribution only. On Magic's netlists, in the clean-clone CI run of commit 315d93e, the gain at 0.8 V at tt fell to 65.6 dB under mismatch.
 
 4 Limits
 ========
@@ -218,4 +220,4 @@ The integrators use at most 0.66 V at -3 dBFS, where the gain stayed at least 73
 
 The references of the mirrors are four unit fingers each, two in series on each of two branches. Single-finger references set the current spread under mismatch: in the clean-clone CI run of commit 2c5a669, ota2 drew 4.13 uA, bias included, in one of 8 samples, above its budget of 4 uA (design review D4).
 
-Magic's netlist holds one device for each finger, 149 for ota1 and 157 for ota2, against 43 in the schematic, and the own extraction merges them to 41 (the two shorted dummies left out). Each OTA layout takes about 16000 um2 (16511 and 16112 um2 in the run of commit 32e49c1), against the 3000 um2 for each OTA that the plan estimates (design review D5). One run of the ota bench at tt, with fourteen OTA copies, took 65.7 s on one core on Magic's netlists, 15.5 s on the merged ones and 13.6 s on the schematic netlists, timed once at commit 32e49c1. In the same timing runs the schematic netlists gave a GBW of 7.70 and 8.02 MHz and a phase margin of 74.5 and 76.9 deg, against 6.29 and 5.93 MHz and 69.5 and 72.8 deg on the merged ones, so extraction costs a fifth to a quarter of the GBW and 4 to 5 deg of phase margin.
+Magic's netlist holds one device for each finger, 149 for ota1 and 157 for ota2, against 43 in the schematic, and the own extraction merges them to 41 (the two shorted dummies left out). Each OTA layout takes about 16000 um2 (16511 and 16112 um2 in the run of commit 4542fd2), against the 3000 um2 for each OTA that the plan estimates (design review D5). One run of the ota bench at tt, with fourteen OTA copies, took 65.7 s on one core on Magic's netlists, 15.5 s on the merged ones and 13.6 s on the schematic netlists, timed once at commit 32e49c1. In the same timing runs the schematic netlists gave a GBW of 7.70 and 8.02 MHz and a phase margin of 74.5 and 76.9 deg, against 6.29 and 5.93 MHz and 69.5 and 72.8 deg on the merged ones, so extraction costs a fifth to a quarter of the GBW and 4 to 5 deg of phase margin.

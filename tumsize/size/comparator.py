@@ -18,6 +18,7 @@ FINGER_PAIR   = 2.0
 FINGER_LATCH  = 2.0
 FINGER_SMALL  = 1.0
 MAX_PAIR      = 32
+LENGTH_SKEW   = 4.0        # first inverters switch late, once the latch has decided
 GM_ID_PAIR    = 10.0       # input pair at the start of integration
 
 # nets that the layout routes as mirror images, innermost first
@@ -76,8 +77,8 @@ def netlist(pair_fingers, tail=(FINGER_PAIR, 1, LENGTH)):
         _device("MQP2", p, "Q",   "QB",  "VDD",  "VDD", fs, 1, "SR latch", "srp"),
         _device("MQP1", p, "Q",   "a2",  "VDD",  "VDD", fs, 1, "SR latch", "srp"),
         _device("MAP2", p, "a2",  "a1",  "VDD",  "VDD", fs, 1, "buffer", "srp"),
-        _device("MAP1", p, "a1",  "on",  "VDD",  "VDD", fs, 1, "buffer", "srp"),
-        _device("MBP1", p, "b1",  "op",  "VDD",  "VDD", fs, 1, "buffer", "srp"),
+        _device("MAP1", p, "a1",  "on",  "VDD",  "VDD", fs, 1, "buffer", "srp", LENGTH_SKEW),
+        _device("MBP1", p, "b1",  "op",  "VDD",  "VDD", fs, 1, "buffer", "srp", LENGTH_SKEW),
         _device("MBP2", p, "b2",  "b1",  "VDD",  "VDD", fs, 1, "buffer", "srp"),
         _device("MRP1", p, "QB",  "b2",  "VDD",  "VDD", fs, 1, "SR latch", "srp"),
         _device("MRP2", p, "QB",  "Q",   "VDD",  "VDD", fs, 1, "SR latch", "srp"),
