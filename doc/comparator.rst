@@ -51,7 +51,7 @@ The ports are listed in the following table.
 
 A clocked tail that is only a switch leaves the pair at an overdrive of about 0.9 V, and the offset that an unequal load capacitance gives grows with that overdrive. The narrow tail keeps the pair in moderate inversion while it integrates (design review D8).
 
-The sizing also predicts the balanced operating point with the strobe high and both inputs at 1.65 V, where the latch sits at its metastable point with every device of the stack conducting. The prediction check holds the gm and gds of the input pair there to ngspice within 15 %. The sizing's estimate of the decision time covers the integration and the regeneration of the latch alone, and reads 0.84 ns for commit 4542fd2, well below the bench's figures, which also hold the two inverters and the SR latch.
+The sizing also predicts the balanced operating point with the strobe high and both inputs at 1.65 V, where the latch sits at its metastable point with every device of the stack conducting. The prediction check holds the gm and gds of the input pair there to ngspice within 15 %. The sizing's estimate of the decision time covers the integration and the regeneration of the latch alone, and reads 0.84 ns for commit 3ff5aea, well below the bench's figures, which also hold the two inverters and the SR latch.
 
 3 Layout
 ========
@@ -68,7 +68,7 @@ benches/comparator.sp strobes the comparator at 256 kHz. The offset is found by 
 5 Characterisation
 ==================
 
-The figures below were printed by benches/comparator.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 4542fd2, on the extracted netlists with merged fingers, and read from ``build/signoff/mod2/spec/comparator/*/run.log``. The offset is the magnitude of the balance point of the inputs, and the decision time is the longest of the six strobes.
+The figures below were printed by benches/comparator.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 3ff5aea, on the extracted netlists with merged fingers, and read from ``build/signoff/mod2/spec/comparator/*/run.log``. The offset is the magnitude of the balance point of the inputs, and the decision time is the longest of the six strobes.
 
 .. list-table::
    :header-rows: 1
@@ -80,39 +80,39 @@ The figures below were printed by benches/comparator.sp in the ``signoff run sig
      - Current once decided nA
      - Kickback peak mV
    * - tt
-     - 3.29
-     - 12.0
+     - 3.02
+     - 16.7
      - 0
-     - 0.035
-     - 26.4
+     - 0.082
+     - 26.6
    * - ss_hot
-     - 3.08
-     - 16.0
+     - 3.11
+     - 22.5
      - 0
-     - 0.119
+     - 0.042
      - 26.4
    * - ss_cold
-     - 3.10
-     - 10.9
+     - 2.91
+     - 15.4
      - 0
-     - 0.132
-     - 25.9
+     - 0.017
+     - 26.2
    * - ff_hot
-     - 3.41
-     - 13.3
+     - 3.19
+     - 19.0
      - 0
-     - 0.145
-     - 27.1
+     - 0.080
+     - 28.3
 
-Over the 8 mismatch samples at tt the offset lay between 0.34 and 6.83 mV, the decision time between 11.8 and 12.1 ns, the current once decided between 0.004 and 0.124 nA, and no decision was wrong. The own rows (at most 100 ns, 20 mV, 10 nA and no wrong decision, at every corner and in the 8 samples) were all met. The loop model reads 82.6 dB SNDR with an offset of 20 mV at the quantizer against 82.7 dB without it (``tumsize plan``, 8 seeds), so the offset limit is set by the room it leaves, not by the SNDR.
+Over the 8 mismatch samples at tt the offset lay between 0.62 and 6.92 mV, the decision time between 16.6 and 16.9 ns, the current once decided between 0.008 and 0.076 nA, and no decision was wrong. The own rows (at most 100 ns, 20 mV, 10 nA and no wrong decision, at every corner and in the 8 samples) were all met. The loop model reads 82.6 dB SNDR with an offset of 20 mV at the quantizer against 82.7 dB without it (``tumsize plan``, 8 seeds), so the offset limit is set by the room it leaves, not by the SNDR.
 
-The kickback onto the outputs of ota2 peaks at about 27 mV differential just after the strobe and has decayed to between 3 and 38 uV when the strobe ends, which is what the next integration sees. The residual is printed and is not a row.
+The kickback onto the outputs of ota2 peaks at 26 to 29 mV differential just after the strobe and has decayed to between 1.5 and 35 uV when the strobe ends, which is what the next integration sees. The residual is printed and is not a row.
 
-The schematic netlist gave an offset of 3 uV at tt (``signoff sim --schematic`` on the working tree of commit 4542fd2). The 3 mV of the extracted netlist come from the remaining difference of the wiring of ON and OP, 41.2 against 40.0 fF in the klayout-pex netlist of that commit.
+On the schematic netlists the offset stayed between 0.007 and 0.2 mV over the corners and at most 3.7 mV in the 8 samples, and the decision took 6.2 to 9.3 ns (``signoff sim --schematic`` on the working tree of commit 3ff5aea). The 3 mV of the extracted netlist come from the remaining difference of the wiring of ON and OP, 41.4 against 40.0 fF in the klayout-pex netlist of that commit, and the wiring also makes the decision slower.
 
 6 Prediction check
 ==================
 
-``tumsize predict build/mod2`` (``make prediction``) runs an ngspice operating point of each sized netlist at tt, each OTA in its integrator load with a DC servo and the comparator strobed with both inputs at 1.65 V, and an ``.ac`` of each OTA for its unity-gain frequency. It fails when any figure lies more than 15 % from the sizing's prediction. In the clean-clone CI run of commit 4542fd2 the 22 figures lay within 15 %, the worst being the GBW of ota2 (9.08 MHz predicted, 8.02 MHz simulated, +13.2 %). The comparator's input pair read 93.7 uS and 295 uS against 93.5 uS and 301 uS.
+``tumsize predict build/mod2`` (``make prediction``) runs an ngspice operating point of each sized netlist at tt, each OTA in its integrator load with a DC servo and the comparator strobed with both inputs at 1.65 V, and an ``.ac`` of each OTA for its unity-gain frequency. It fails when any figure lies more than 15 % from the sizing's prediction. In the clean-clone CI run of commit 3ff5aea the 22 figures lay within 15 %, the worst being the GBW of ota2 (9.08 MHz predicted, 8.02 MHz simulated, +13.2 %). The comparator's input pair read 93.7 uS and 295 uS against 93.5 uS and 301 uS.
 
-The swapped_tables fault makes the OTA predictions read the PMOS table for the NMOS devices and the reverse, and the open_latch_via fault removes one Via1 of Q. ``signoff run`` caught both in that run (its faults check, 2 of 2).
+The swapped_tables fault makes the OTA predictions read the PMOS table for the NMOS devices and the reverse, and the open_latch_via fault removes one Via1 of Q. ``signoff run`` caught both in that run (its faults check, 2 of 2, 76 s).

@@ -139,7 +139,7 @@ The cases below were found while the comparator and the prediction check were bu
      - Fixed. The sizing refuses a netlist with nets that differ only in case (tests/test_comparator.py).
    * - D8
      - The layout generator put tracks in the order in which nets appear, so CLK ran beside DN (5.2 fF against 0.9 fF to DP) and the paired tracks had different lengths. With a tail that is only a switch, the pair integrates at about 0.9 V of overdrive, and the extracted comparator read 18 mV of offset at tt against 3 uV on the schematic (``signoff sim`` of the uncommitted design, coupling read from its klayout-pex netlist).
-     - Fixed. Declared pairs of nets are routed as mirror images over equal lengths, the devices of a row are placed as mirror images, and the tail is sized for gm/ID 10 of the pair as integration starts. The offset read 3.1 to 3.4 mV over the corners and at most 6.8 mV in 8 samples in the run of commit 4542fd2 (doc/comparator.rst).
+     - Fixed. Declared pairs of nets are routed as mirror images over equal lengths, the devices of a row are placed as mirror images, and the tail is sized for gm/ID 10 of the pair as integration starts. The offset read 2.9 to 3.2 mV over the corners and at most 6.9 mV in 8 samples in the clean-clone CI run of commit 3ff5aea (doc/comparator.rst).
    * - D9
      - The prediction check failed the sinks and top sources of both OTAs. They sit at 0.22 and 0.30 V from their rails, where gds changes by about 2 % for each mV. The tables, swept in 0.1 V steps of VDS, read the sink's gds of ota1 31 % high at its simulated operating point (a single comparison on the working tree of commit 0208d7b); the sizing took the current of a 0.5 um leg finger as half that of a 1 um finger, which put the vcn and vcp diodes 10 to 20 mV off; and it took the source-drain voltage of the input pair as VCM - 0.52 V instead of its tail voltage less the fold voltage.
      - Fixed. The tables are swept in 25 mV steps of VDS below 0.5 V, the leg currents are read from their own table columns, and the input pair's voltage follows its tail. All 22 figures lay within 15 % in the run of commit 4542fd2 (worst the GBW of ota2, +13.2 %). The finer VDS grid exposed a VSB interpolation error that the coarse grid had hidden; it is a listed miss in tests/misses.md.

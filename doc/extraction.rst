@@ -141,6 +141,9 @@ The time of ``.ci/run`` on a clean clone with ``taskset -c 0,1`` is listed in th
    * - comparator bench (12 runs), two faults, finer tables
      - 4542fd2
      - 842 s (``signoff run`` 412 s: 315 s of spec, 96 s of faults)
+   * - comparator with a skewed first inverter
+     - 3ff5aea
+     - 888 s (``signoff run`` 415 s: 339 s of spec, 76 s of faults)
 
 6 Limits
 ========

@@ -22,6 +22,20 @@ def lut_tables():
 
 
 @pytest.fixture
+def tables(lut_tables):
+    from tumsize import lut
+
+    return (lut.Table(LUT / "sg13_hv_nmos.mos_tt.npz"), lut.Table(LUT / "sg13_hv_pmos.mos_tt.npz"))
+
+
+@pytest.fixture
+def design():
+    from tumsize.spec import read_design
+
+    return read_design(ROOT / "specs/motion_adc.toml")
+
+
+@pytest.fixture
 def sized_build():
     if not (BUILD / "sizing.json").is_file():
         pytest.fail("no build/mod2/sizing.json, run make size")

@@ -7,22 +7,12 @@ import re
 
 import pytest
 
-from tumsize import lut, netlist
+from tumsize import netlist
 from tumsize.layout import plan as planmod
 from tumsize.size import comparator
 from tumsize.spec import read_design
 
-from conftest import BUILD, CASES, LUT, ROOT
-
-
-@pytest.fixture
-def tables(lut_tables):
-    return (lut.Table(LUT / "sg13_hv_nmos.mos_tt.npz"), lut.Table(LUT / "sg13_hv_pmos.mos_tt.npz"))
-
-
-@pytest.fixture
-def design():
-    return read_design(ROOT / "specs/motion_adc.toml")
+from conftest import CASES, ROOT
 
 
 @pytest.fixture

@@ -9,17 +9,7 @@ from tumsize import lut
 from tumsize.size import ota
 from tumsize.spec import read_design
 
-from conftest import CASES, LUT, ROOT
-
-
-@pytest.fixture
-def tables(lut_tables):
-    return (lut.Table(LUT / "sg13_hv_nmos.mos_tt.npz"), lut.Table(LUT / "sg13_hv_pmos.mos_tt.npz"))
-
-
-@pytest.fixture
-def design():
-    return read_design(ROOT / "specs/motion_adc.toml")
+from conftest import CASES
 
 
 def test_sizes_are_drawable(tables, design):

@@ -273,7 +273,7 @@ def predict(devices, state, start, nmos, pmos, target, avt, vdd):
     return {
         "devices": {"M1": {"gm_us": pair["gm"] * width["M1"] * 1e6,
                            "gds_ns": pair["gds"] * width["M1"] * 1e9}},
-        "current_ua": state and 2e6 * state["pair"]["id"] * width["M1"],
+        "current_ua": 2e6 * state["pair"]["id"] * width["M1"],
         "gm_id_pair": gm_id,
         "integrate_ns": integrate * 1e9,
         "tau_ns": tau * 1e9,
