@@ -122,7 +122,7 @@ The stack engine's resistance report was compared once with a resistive extracti
 5 Cost
 ======
 
-One run of the ota bench at tt (14 OTA copies), timed once on one core with tumsize's deck at commit 32e49c1, took 65.7 s on Magic's netlists, 15.5 s on the merged ones and 13.6 s on the schematic netlists. klayout-pex takes about 22 s for each OTA.
+One run of the ota bench at tt (14 OTA copies), timed once on one core with tumsize's deck at commit 32e49c1, took 65.7 s on Magic's netlists, 15.5 s on the merged ones and 13.6 s on the schematic netlists. klayout-pex took 22 s for ota1 on one core, timed once on the layout of commit ba11089.
 
 The time of ``.ci/run`` on a clean clone with ``taskset -c 0,1`` is listed in the following table. The second run had an empty HOME.
 
@@ -148,4 +148,4 @@ The time of ``.ci/run`` on a clean clone with ``taskset -c 0,1`` is listed in th
 6 Limits
 ========
 
-klayout-pex reads about 17 % less wiring capacitance than Magic on both OTAs, so the figures that ``signoff`` signs off are slightly optimistic in GBW and phase margin against an extraction with Magic. The stack engine puts 24.2 fF of OUTP to ground where klayout-pex puts 14.9 fF and Magic 16.8 fF, because the fringe of a wire over a lower conductor is counted to the substrate. Its resistance is an upper bound, and the poly heads of long gates count as many squares, so the bias nets lead its R C ranking.
+In the run of commit 32e49c1, klayout-pex read about 17 % less wiring capacitance than Magic on both OTAs (971.5 against 1175.6 fF and 978.9 against 1171.4 fF), so the figures that ``signoff`` signs off are slightly optimistic in GBW and phase margin against an extraction with Magic. In the same run, the stack engine put 24.2 fF of OUTP to ground where klayout-pex put 14.9 fF and Magic 16.8 fF, because the fringe of a wire over a lower conductor is counted to the substrate. Its resistance is an upper bound, and the poly heads of long gates count as many squares, so the bias nets lead its R C ranking.
