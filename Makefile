@@ -9,7 +9,7 @@ TUMSIZE := $(PYTHON) -m tumsize.cli
 SPEC    := specs/motion_adc.toml
 BUILD   := build/mod2
 LUT     := build/lut
-CELLS   := ota1 ota2 comparator
+CELLS   := ota1 ota2 comparator bias
 JOBS    ?= $(shell nproc)
 KPEX_PYTHON  ?= python3.12
 KPEX_VERSION := 0.11.1
@@ -60,10 +60,11 @@ $(BUILD)/plan.json: $(VENV)/installed $(SPEC) $(BUILD)/sizing.json tumsize/plan.
 
 size: $(BUILD)/sizing.json
 
-$(BUILD)/sizing.json $(NETLIST) &: $(TABLES) $(SPEC) tumsize/size/ota.py \
+$(BUILD)/sizing.json $(NETLIST) &: $(TABLES) $(SPEC) tumsize/size/ota.py tumsize/size/bias.py \
         tumsize/size/comparator.py tumsize/netlist.py tumsize/templates/cell.sch.j2
 	$(TUMSIZE) size ota $(SPEC) --out $(BUILD) --lut $(LUT)
 	$(TUMSIZE) size comparator $(SPEC) --out $(BUILD) --lut $(LUT)
+	$(TUMSIZE) size bias --fast-start $(SPEC) --out $(BUILD) --lut $(LUT)
 
 # sizing predictions against an ngspice operating point at tt
 prediction: size

@@ -9,15 +9,16 @@ comparator bench  decision time, offset, supply current, memory and kickback
 * 1 mV beyond that offset, up and down on successive strobes, so that every
 * mismatch sample is tested at its own balance point. Comparator xk loads
 * the outputs of ota2, held by its feedback capacitors as in the phase that
-* the strobe ends, for the kickback onto the second integrator.
+* the strobe ends, for the kickback onto the second integrator; the bias cell
+* feeds ota2 as in mod2.
 
 .include ../build/mod2/spice/comparator.spice
 .include ../build/mod2/spice/ota2.spice
+.include ../build/mod2/spice/bias.spice
 
 .param vdd=3.3
 .param tclk=3.90625u
 .param vin=0 alt=0 step=1m
-.param ib2=0.09375u
 .param ci2=400f cp2=20f
 
 * ----------------------------------------------------------------------------
@@ -25,6 +26,7 @@ comparator bench  decision time, offset, supply current, memory and kickback
 * ----------------------------------------------------------------------------
 vddc vddc 0 {vdd}
 vddk vddk 0 {vdd}
+vddb vddb 0 {vdd}
 vcm  vcm  0 {vdd/2}
 vclk clk  0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 
@@ -40,8 +42,8 @@ xa vddc 0 inp inn clk qa qba comparator
 * ----------------------------------------------------------------------------
 * Comparator on the second integrator's outputs
 * ----------------------------------------------------------------------------
-x2  vddk 0 s2p s2n o2p o2n vcm ibn2 ota2
-ib2 vddk ibn2 {ib2}
+xb  vddb 0 0 vbn vbp vcn vcp vcmb bias
+x2  vddk 0 s2p s2n o2p o2n vcm vbn vbp vcn vcp ota2
 cfp o2p s2n {ci2}
 cfn o2n s2p {ci2}
 csp s2p 0 {cp2}

@@ -9,13 +9,14 @@ ota bench  open-loop gain and loop phase margin of the integrator OTAs
 * loop gain. Copies with a DC shift in the loop hold the outputs 0.66 V above
 * and below mid-supply (the larger integrator peak of the plan at -3 dBFS),
 * 0.8 V (the most that the swing row lets an integrator use) and 1 V (the
-* range that the plan asks of the OTA), for the gain there.
+* range that the plan asks of the OTA), for the gain there. One bias cell
+* feeds every OTA, as in mod2, and VCM is a bench source.
 
+.include ../build/mod2/spice/bias.spice
 .include ../build/mod2/spice/ota1.spice
 .include ../build/mod2/spice/ota2.spice
 
 .param vdd=3.3
-.param ib1=0.14375u ib2=0.09375u
 
 * ----------------------------------------------------------------------------
 * Integrator load and DC servo
@@ -38,17 +39,15 @@ cln outn 0 {cl}
 .ends
 
 * ----------------------------------------------------------------------------
-* Swing copies: an OTA, its bias current and its integrator's servo
+* Swing copies: an OTA and its integrator's servo
 * ----------------------------------------------------------------------------
-.subckt stage1 vdd vcm acp acn outp outn inp inn xp xn shift=0
-x   vdd 0 inp inn outp outn vcm ibn ota1
-ib  vdd ibn {ib1}
+.subckt stage1 vdd vcm vbn vbp vcn vcp acp acn outp outn inp inn xp xn shift=0
+x   vdd 0 inp inn outp outn vcm vbn vbp vcn vcp ota1
 xs  outp outn inp inn acp acn xp xn servo shift={shift} ci=800f cs=120f cl=220f
 .ends
 
-.subckt stage2 vdd vcm acp acn outp outn inp inn xp xn shift=0
-x   vdd 0 inp inn outp outn vcm ibn ota2
-ib  vdd ibn {ib2}
+.subckt stage2 vdd vcm vbn vbp vcn vcp acp acn outp outn inp inn xp xn shift=0
+x   vdd 0 inp inn outp outn vcm vbn vbp vcn vcp ota2
 xs  outp outn inp inn acp acn xp xn servo shift={shift} ci=400f cs=270f cl=40f
 .ends
 
@@ -58,7 +57,9 @@ xs  outp outn inp inn acp acn xp xn servo shift={shift} ci=400f cs=270f cl=40f
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vdde vdde 0 {vdd}
+vddb vddb 0 {vdd}
 vcm  vcm  0 {vdd/2}
+xb   vddb 0 0 vbn vbp vcn vcp vcmb bias
 vac  drive 0 dc 0 ac 1
 eap  acp vcm drive 0 0.5
 ean  acn vcm drive 0 -0.5
@@ -66,30 +67,28 @@ ean  acn vcm drive 0 -0.5
 * ----------------------------------------------------------------------------
 * ota1 in the first integrator: Ci1 800 fF, Cs1 100 fF, Cs2 200 fF
 * ----------------------------------------------------------------------------
-x1   vdd1 0 inp1 inn1 outp1 outn1 vcm ibn1 ota1
-ib1  vdd1 ibn1 {ib1}
+x1   vdd1 0 inp1 inn1 outp1 outn1 vcm vbn vbp vcn vcp ota1
 xs1 outp1 outn1 inp1 inn1 acp acn xp1 xn1 servo ci=800f cs=120f cl=220f
 
-x1u vdde vcm acp acn outp1u outn1u inp1u inn1u xp1u xn1u stage1 shift=2
-x1d vdde vcm acp acn outp1d outn1d inp1d inn1d xp1d xn1d stage1 shift=-2
-x1s vdde vcm acp acn outp1s outn1s inp1s inn1s xp1s xn1s stage1 shift=1.6
-x1t vdde vcm acp acn outp1t outn1t inp1t inn1t xp1t xn1t stage1 shift=-1.6
-x1p vdde vcm acp acn outp1p outn1p inp1p inn1p xp1p xn1p stage1 shift=1.32
-x1q vdde vcm acp acn outp1q outn1q inp1q inn1q xp1q xn1q stage1 shift=-1.32
+x1u vdde vcm vbn vbp vcn vcp acp acn outp1u outn1u inp1u inn1u xp1u xn1u stage1 shift=2
+x1d vdde vcm vbn vbp vcn vcp acp acn outp1d outn1d inp1d inn1d xp1d xn1d stage1 shift=-2
+x1s vdde vcm vbn vbp vcn vcp acp acn outp1s outn1s inp1s inn1s xp1s xn1s stage1 shift=1.6
+x1t vdde vcm vbn vbp vcn vcp acp acn outp1t outn1t inp1t inn1t xp1t xn1t stage1 shift=-1.6
+x1p vdde vcm vbn vbp vcn vcp acp acn outp1p outn1p inp1p inn1p xp1p xn1p stage1 shift=1.32
+x1q vdde vcm vbn vbp vcn vcp acp acn outp1q outn1q inp1q inn1q xp1q xn1q stage1 shift=-1.32
 
 * ----------------------------------------------------------------------------
 * ota2 in the second integrator: Ci2 400 fF, Cs2 + Cd2 250 fF, comparator
 * ----------------------------------------------------------------------------
-x2   vdd2 0 inp2 inn2 outp2 outn2 vcm ibn2 ota2
-ib2  vdd2 ibn2 {ib2}
+x2   vdd2 0 inp2 inn2 outp2 outn2 vcm vbn vbp vcn vcp ota2
 xs2 outp2 outn2 inp2 inn2 acp acn xp2 xn2 servo ci=400f cs=270f cl=40f
 
-x2u vdde vcm acp acn outp2u outn2u inp2u inn2u xp2u xn2u stage2 shift=2
-x2d vdde vcm acp acn outp2d outn2d inp2d inn2d xp2d xn2d stage2 shift=-2
-x2s vdde vcm acp acn outp2s outn2s inp2s inn2s xp2s xn2s stage2 shift=1.6
-x2t vdde vcm acp acn outp2t outn2t inp2t inn2t xp2t xn2t stage2 shift=-1.6
-x2p vdde vcm acp acn outp2p outn2p inp2p inn2p xp2p xn2p stage2 shift=1.32
-x2q vdde vcm acp acn outp2q outn2q inp2q inn2q xp2q xn2q stage2 shift=-1.32
+x2u vdde vcm vbn vbp vcn vcp acp acn outp2u outn2u inp2u inn2u xp2u xn2u stage2 shift=2
+x2d vdde vcm vbn vbp vcn vcp acp acn outp2d outn2d inp2d inn2d xp2d xn2d stage2 shift=-2
+x2s vdde vcm vbn vbp vcn vcp acp acn outp2s outn2s inp2s inn2s xp2s xn2s stage2 shift=1.6
+x2t vdde vcm vbn vbp vcn vcp acp acn outp2t outn2t inp2t inn2t xp2t xn2t stage2 shift=-1.6
+x2p vdde vcm vbn vbp vcn vcp acp acn outp2p outn2p inp2p inn2p xp2p xn2p stage2 shift=1.32
+x2q vdde vcm vbn vbp vcn vcp acp acn outp2q outn2q inp2q inn2q xp2q xn2q stage2 shift=-1.32
 
 .control
 set num_threads=1
@@ -102,10 +101,12 @@ let vod1 = abs(v(outp1) - v(outn1)) * 1000
 let vod2 = abs(v(outp2) - v(outn2)) * 1000
 let idd1 = -i(vdd1) * 1e6
 let idd2 = -i(vdd2) * 1e6
+let iddb = -i(vddb) * 1e6
 echo "vod_mv = $&vod1"
 echo "vod_mv = $&vod2"
 echo "idd_ua = $&idd1"
 echo "idd_ua = $&idd2"
+echo "idd_bias_ua = $&iddb"
 
 * ----------------------------------------------------------------------------
 * Open-loop gain, loop gain and the gain at the swing points

@@ -5,7 +5,7 @@ Integrator OTA, ota1 and ota2
 1 Design
 ========
 
-Both integrators of mod2 use one fully differential folded-cascode OTA, sized separately for each stage by ``tumsize size ota``. The input pair is PMOS (M1, M2) in a well of its own tied to the tail, laid out as dummy, A, B, B, A, dummy inside a closed ptap guard ring. The fold nodes are fed by NMOS sinks and cascodes, and the outputs are pulled up by PMOS sources and cascodes. The tail is cascoded, and every mirror reference carries a cascode biased like the branch it copies, so the reference sees the drain voltage of its copies.
+Both integrators of mod2 use one fully differential folded-cascode OTA, sized separately for each stage by ``tumsize size ota``. The input pair is PMOS (M1, M2) in a well of its own tied to the tail, laid out as dummy, A, B, B, A, dummy inside a closed ptap guard ring. The fold nodes are fed by NMOS sinks and cascodes, and the outputs are pulled up by PMOS sources and cascodes. The tail is cascoded. The gate voltages of the mirrors and cascodes come from the bias cell (doc/bias.rst), which feeds both OTAs, and each of its mirror references carries a cascode biased like the branch it copies, so the reference sees the drain voltage of its copies.
 
 The common mode is held by two PMOS differential pairs (MF1 to MF4), each comparing one output with VCM. The pairs sit in wells tied to their own sources, so the body effect does not skew them, and their VCM sides feed a cascoded NMOS diode (MFL, MFLC) that drives half of each sink (MQ1, MQ2). The CMFB is continuous, so the ``.op`` and ``.ac`` benches find a defined operating point without a preset.
 
@@ -29,14 +29,17 @@ The ports are listed in the following table.
    * - VCM
      - input
      - common-mode reference, VDD / 2
-   * - IBN
+   * - VBN, VBP
      - input
-     - bias current into a cascoded NMOS diode, one mirror unit
+     - gates of the NMOS sinks and of the PMOS sources, one mirror unit a finger
+   * - VCN, VCP
+     - input
+     - gates of the NMOS and PMOS cascodes
 
 2 Sizing
 ========
 
-Currents are counted in mirror units, one unit being one eighth of the slew current of each side. The tail takes 16 units, each top source 8, each CMFB pair 2 and the vbp leg 1. Each cascode-bias leg takes half a unit where the table grid holds a finger of half the mirror width, and a whole unit where it does not, so an OTA draws 38 to 39 units from VDD besides IBN. The sizing refuses a slew current whose units, with 8 % for the spread of the mirror chain under mismatch, exceed the budget of the stage.
+Currents are counted in mirror units. Both OTAs share one unit, one eighth of the slew current of ota1 (0.144 uA), so that one set of gate voltages biases both. Each input device, top source and sink of an OTA takes as many units as come nearest its slew current (8 for ota1 and 5 for ota2, whose slew current is 0.72 uA against the 0.75 uA asked), the tail twice that, and each CMFB pair 2, so ota1 draws 36 units and ota2 24. The sizing refuses a slew current whose units, with 8 % for the spread of the mirror chain under mismatch, exceed the budget of the stage.
 
 Every finger width comes from the grid of the gm/ID tables (0.3, 0.5, 1, 2 and 4 um), and devices scale by finger count only. The rules are listed in the following table.
 
@@ -46,13 +49,13 @@ Every finger width comes from the grid of the gm/ID tables (0.3, 0.5, 1, 2 and 4
    * - Devices
      - Length
      - Rule
-   * - NMOS mirror (MB1, MB2, MS)
+   * - NMOS mirror (MS, and MB1, MB2 of the bias)
      - 8 um
      - finger width nearest gm/ID 10 at one unit
-   * - PMOS mirror (MB3, MT, MP, MFT)
+   * - PMOS mirror (MT, MP, MFT, and MB3 of the bias)
      - 4 um
      - finger width nearest gm/ID 10 at one unit
-   * - References (MB1, MB2, MB3)
+   * - References (MB1, MB2, MB3 of the bias)
      - as their mirror
      - two branches of two unit fingers in series: one unit on four times the gate area
    * - CMFB sink family (MQ, MFL)
@@ -61,16 +64,16 @@ Every finger width comes from the grid of the gm/ID tables (0.3, 0.5, 1, 2 and 4
    * - Input pair
      - 1 um
      - fewest fingers (even) within 1 of gm/ID 15
-   * - NMOS cascodes (MC, MB1C, MB2C, MFLC)
+   * - NMOS cascodes (MC, MFLC, and MB1C, MB2C of the bias)
      - 4 um
      - one unit a finger, finger width nearest gm/ID 17
-   * - PMOS cascodes (MCP, MTC, MB3C)
+   * - PMOS cascodes (MCP, MTC, and MB3C of the bias)
      - 1 um
      - one unit a finger, finger width nearest gm/ID 16
    * - CMFB pairs
      - grid
      - 0.3 um finger, longest length whose VSG leaves 0.45 V across the tail
-   * - Cascode-bias diodes (MB4, MB6)
+   * - Cascode-bias diodes (MB4, MB6 of the bias)
      - 8 um or more
      - the diode whose VGS at its leg current puts the sink drain at 0.22 V and the top source drain 0.30 V below VDD
 

@@ -74,7 +74,14 @@ def test_size_refuses_a_garbled_spec(tmp_path, capsys):
 
 
 def test_size_refuses_an_unbuilt_cell(tmp_path, capsys):
-    code = cli.main(["size", "bias", str(ROOT / "specs/motion_adc.toml"),
+    code = cli.main(["size", "switches", str(ROOT / "specs/motion_adc.toml"),
                      "--out", str(tmp_path)])
     assert code != 0
     assert "not built yet" in capsys.readouterr().err
+
+
+def test_fast_start_belongs_to_the_bias(tmp_path, capsys):
+    code = cli.main(["size", "ota", "--fast-start", str(ROOT / "specs/motion_adc.toml"),
+                     "--out", str(tmp_path)])
+    assert code != 0
+    assert "--fast-start" in capsys.readouterr().err

@@ -137,7 +137,7 @@ def test_a_row_of_both_polarities_is_refused(record):
 def test_kickback_load_follows_the_ota2_sizing(sized_build):
     record = json.loads((sized_build / "sizing.json").read_text())["ota"]["ota2"]
     deck = (ROOT / "benches" / "comparator.sp").read_text()
-    values = dict(re.findall(r"\b(ib2|ci2|cp2)=([0-9.]+)[uf]", deck))
-    assert float(values["ib2"]) == pytest.approx(record["ibias_ua"])
+    values = dict(re.findall(r"\b(ci2|cp2)=([0-9.]+)f", deck))
+    assert re.search(r"^x2 .* vbn vbp vcn vcp ota2$", deck, re.M)
     assert float(values["ci2"]) == record["load"]["ci_ff"]
     assert float(values["cp2"]) == record["load"]["parasitic_ff"]

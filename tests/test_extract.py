@@ -208,7 +208,7 @@ def test_extracted_otas_are_merged_and_named(cell):
         pytest.fail(f"no {summary_path}, run make extract")
     summary = json.loads(summary_path.read_text())
     assert summary["engine"] == "kpex" and summary["matched"]
-    assert summary["instances_extracted"] > 100
+    assert summary["instances_extracted"] > summary["instances_schematic"]
     assert summary["instances_merged"] <= summary["instances_schematic"]
     netlist = extract.read_netlist_file(BUILD / "extracted" / f"{cell}.spice")
     schematic = extract.read_netlist_file(BUILD / "spice" / f"{cell}.spice")
@@ -216,3 +216,47 @@ def test_extracted_otas_are_merged_and_named(cell):
     inner = {net for device in schematic.mos() for net in device.nets}
     named = {net for device in netlist.mos() for net in device.nets}
     assert named == inner
+
+
+# ----------------------------------------------------------------------------
+# MIM devices put back from the kit's device extraction
+# ----------------------------------------------------------------------------
+MIM_NETLIST = """.subckt cap VCM VSS
+X1 VSS VSS VSS VSS sg13_hv_nmos w=1u l=1u
+C1 VCM VSS {plate}
+C2 VCM VSS 20f
+.ends
+"""
+
+
+def mim_run(tmp_path, plate, devices="C$1 VCM VSS cap_cmim w=57.7u l=57.7u A=3329.29p P=230.8u m=1"):
+    run = tmp_path / "run"
+    folder = run / "kpex" / "cap__cap"
+    folder.mkdir(parents=True)
+    (folder / "cap_extracted.cir").write_text(f".SUBCKT cap VCM VSS\n{devices}\n.ENDS\n")
+    circuit = extract.read_netlist(MIM_NETLIST.format(plate=plate))
+    return extract.with_mim(circuit, extract.mim_devices(run, "cap"))
+
+
+def test_mim_plate_capacitance_is_taken_out_once(tmp_path):
+    # 1.5 fF/um2 over 57.7 um square and 40 aF/um of edge: 4.9939 pF + 9.2 fF
+    nominal = 1.5e-15 * 57.7 ** 2 + 40e-18 * 4 * 57.7
+    circuit = mim_run(tmp_path, "5.010p")
+    mims = [device for device in circuit.devices if device.model == "cap_cmim"]
+    assert [(device.nets, device.params) for device in mims] == \
+        [(["VCM", "VSS"], {"w": pytest.approx(57.7e-6), "l": pytest.approx(57.7e-6)})]
+    assert [value for *_, value in circuit.capacitors] == \
+        [pytest.approx(5.010e-12 + 20e-15 - nominal)]
+
+
+@pytest.mark.parametrize("plate", ["4.4p", "0.5p"])
+def test_mim_missing_from_the_wiring_fails(tmp_path, plate):
+    with pytest.raises(ExtractError, match="less than"):
+        mim_run(tmp_path, plate)
+
+
+def test_device_extraction_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(ExtractError, match="no device extraction"):
+        extract.mim_devices(tmp_path, "cap")
+    with pytest.raises(ExtractError, match="positive"):
+        mim_run(tmp_path, "5.01p", devices="C$1 VCM VSS cap_cmim w=0u l=57.7u")

@@ -49,8 +49,10 @@ def magic_netlists():
 def test_ota_bench_agrees_on_magic_and_merged_netlists(magic_netlists, tmp_path, study):
     corner = deck.read_corners(ROOT / "signoff" / "mod2.limits.toml")["tt"]
     bench = ROOT / "benches" / "ota.sp"
+    # both runs take the same bias, so that only the OTA netlists differ
+    bias = BUILD / "extracted" / "bias.spice"
     with ThreadPoolExecutor(2) as pool:
-        runs = {kind: pool.submit(deck.run_bench, bench, cells, corner, tmp_path / kind)
+        runs = {kind: pool.submit(deck.run_bench, bench, [*cells, bias], corner, tmp_path / kind)
                 for kind, cells in magic_netlists.items()}
         found = {kind: run.result() for kind, run in runs.items()}
     for kind in found:

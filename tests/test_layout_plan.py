@@ -55,3 +55,10 @@ def test_unknown_group_is_refused(record):
     broken["devices"][0]["group"] = "elsewhere"
     with pytest.raises(planmod.PlanError, match="unknown layout groups"):
         planmod.build("ota1", broken)
+
+
+def test_bias_comes_in_through_ports(record):
+    plan = planmod.build("ota1", record)
+    assert not {row["group"] for row in plan.rows} & {"nbias", "pbias"}
+    labels = {text for layer, text, _, _ in plan.labels if layer == "Metal4.text"}
+    assert {"VBN", "VBP", "VCN", "VCP"} <= labels

@@ -43,9 +43,9 @@ def test_committed_views_equal_the_build(sized_build):
 
 def test_bench_bias_and_loads_follow_the_sizing(sizing):
     deck = (ROOT / "benches" / "ota.sp").read_text()
-    ib = dict(re.findall(r"\b(ib[12])=([0-9.]+)u", deck))
-    assert float(ib["ib1"]) == pytest.approx(sizing["ota"]["ota1"]["ibias_ua"])
-    assert float(ib["ib2"]) == pytest.approx(sizing["ota"]["ota2"]["ibias_ua"])
+    assert re.search(r"^xb +vddb 0 0 vbn vbp vcn vcp \w+ bias$", deck, re.M)
+    for index, name in ((1, "ota1"), (2, "ota2")):
+        assert re.search(rf"^x{index} .* vbn vbp vcn vcp {name}$", deck, re.M)
     for index, name in ((1, "ota1"), (2, "ota2")):
         load = sizing["ota"][name]["load"]
         found = re.search(rf"^xs{index} .* ci=(\d+)f cs=(\d+)f cl=(\d+)f", deck, re.M)
@@ -59,7 +59,7 @@ def test_bench_bias_and_loads_follow_the_sizing(sizing):
 def test_netlist_with_wrong_ports_fails(tmp_path, sizing):
     record = sizing["ota"]["ota1"]
     path = tmp_path / "ota1.spice"
-    path.write_text(".subckt ota1 VDD VSS INN INP OUTP OUTN VCM IBN\n.ends\n")
+    path.write_text(".subckt ota1 VDD VSS INN INP OUTP OUTN VCM VBN VBP VCN VCP\n.ends\n")
     with pytest.raises(netlist.NetlistError, match="ports"):
         netlist.clean_netlist(path, record)
 
@@ -68,6 +68,6 @@ def test_netlist_with_a_missing_device_fails(tmp_path, sizing):
     record = sizing["ota"]["ota1"]
     path = tmp_path / "ota1.spice"
     path.write_text(".subckt ota1 " + " ".join(record["ports"]) +
-                    "\nXMB1 r1 IBN VSS VSS sg13_hv_nmos w=1u l=8u ng=1\n.ends\n")
+                    "\nXMS1 fn VBN VSS VSS sg13_hv_nmos w=8u l=8u ng=8\n.ends\n")
     with pytest.raises(netlist.NetlistError, match="devices"):
         netlist.clean_netlist(path, record)

@@ -71,8 +71,8 @@ def test_edge_gain_takes_the_worse_edge(tables, design, monkeypatch, low_side):
     real = ota._rout
     vcm = design.vdd / 2
 
-    def fake(target_, devices, nmos_, pmos_, unit, vdd, vout, *bias):
-        rout, inp = real(target_, devices, nmos_, pmos_, unit, vdd, vcm, *bias)
+    def fake(target_, devices, nmos_, pmos_, unit, vdd, vout, *bias, **named):
+        rout, inp = real(target_, devices, nmos_, pmos_, unit, vdd, vcm, *bias, **named)
         if abs(vout - vcm) < 1e-9:
             return rout, inp
         side = 1 if vout > vcm else -1
@@ -80,7 +80,7 @@ def test_edge_gain_takes_the_worse_edge(tables, design, monkeypatch, low_side):
 
     monkeypatch.setattr(ota, "_rout", fake)
     pred = ota.predict(target, record["devices"], nmos, pmos, record["unit_ua"], design.vdd,
-                       record["fold_v"], record["source_v"])
+                       record["fold_v"], record["source_v"], record["half_units"])
     assert pred["gain_edge_db"] == pytest.approx(pred["gain_db"] - 20.0, abs=1e-6)
 
 
@@ -94,11 +94,15 @@ def test_missing_table_fails(tmp_path):
 # ----------------------------------------------------------------------------
 OP_DECK = """bias point of {name}
 .lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include {netlist}
+.include {bias}
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 vcm vcm 0 {vcm}
-ib vdd ibn {ibias}u
-xd vdd 0 inp inn outp outn vcm ibn {name}
+xb vddb 0 0 vbn vbp vcn vcp vcmb bias
+xd vdd 0 inp inn outp outn vcm vbn vbp vcn vcp {name}
 lp outp inn 1T
 ln outn inp 1T
 .control
@@ -123,16 +127,16 @@ def test_fold_and_source_nodes_sit_where_sized(tmp_path, sized_build, design, na
     run = kit.prepare_run_dir(tmp_path / name)
     deck = run / "op.sp"
     deck.write_text(OP_DECK.format(name=name, netlist=sized_build / "spice" / f"{name}.spice",
-                                   vdd=design.vdd, vcm=design.vdd / 2,
-                                   ibias=record["ibias_ua"]))
+                                   bias=sized_build / "spice" / "bias.spice",
+                                   vdd=design.vdd, vcm=design.vdd / 2))
     text = kit.run_ngspice(deck, run)
     values = {key: float(value) for key, value in
               re.findall(r"v\(([\w.]+)\)\s*=\s*(\S+)", text)}
     assert values["xd.fn"] == pytest.approx(record["fold_v"], abs=0.04)
     assert design.vdd - values["xd.pn"] == pytest.approx(record["source_v"], abs=0.04)
     assert values["outp"] == pytest.approx(design.vdd / 2, abs=0.05)
-    # the composite references carry one unit each, so the supply current is
-    # the sized one; a reference at half or twice its unit moves it by 3 % or more
+    # the bias cell feeds one unit into composite references, so the OTA draws
+    # the sized current; a reference at half or twice its unit moves it far more
     supply = float(re.search(r"-i\(vdd\)\s*=\s*(\S+)", text).group(1)) * 1e6
-    sized = record["predicted"]["current_ua"] + record["ibias_ua"]
+    sized = record["predicted"]["current_ua"]
     assert supply == pytest.approx(sized, rel=0.03)

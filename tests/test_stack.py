@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 from scipy.special import ellipk
 
-from tumsize import stack
+from tumsize import extract, stack
 
 from conftest import BUILD
 
@@ -387,13 +387,16 @@ def test_ota1(study):
             pytest.fail(f"{path} is missing, run make layout")
     header = re.search(r"^\.subckt\s+ota1\s+(.*)$", spice.read_text(), re.M | re.I)
     ports = header.group(1).split()
-    assert ports == ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "IBN"]
+    assert ports == ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "VBN", "VBP", "VCN",
+                     "VCP"]
 
     start = time.perf_counter()
     result = stack.extract(gds, "ota1", ports)
     seconds = time.perf_counter() - start
     fingers = [line for line in result.netlist.splitlines() if line.startswith("Xm")]
-    assert len(fingers) == result.devices == 149
+    schematic = extract.read_netlist_file(spice)
+    drawn = sum(int(device.params.get("ng", 1)) for device in schematic.mos())
+    assert len(fingers) == result.devices == drawn
     assert f".subckt ota1 {' '.join(ports)}" in result.netlist
     assert {item["net"] for item in result.nets} >= set(ports)
     outp = net(result, "OUTP")

@@ -68,6 +68,7 @@ def command_lut(args):
 
 def command_size(args):
     from . import netlist
+    from .size import bias as size_bias
     from .size import comparator as size_comparator
     from .size import ota as size_ota
     from .spec import read_design
@@ -75,16 +76,26 @@ def command_size(args):
     design = read_design(args.spec)
     kitmod.check_kit(design.kit)
     out = Path(args.out)
-    if args.cell not in ("ota", "comparator"):
-        raise UsageError(f"size {args.cell} is not built yet; ota and comparator are")
+    if args.cell not in ("ota", "comparator", "bias"):
+        raise UsageError(f"size {args.cell} is not built yet; ota, comparator and bias are")
+    if args.fast_start and args.cell != "bias":
+        raise UsageError("--fast-start belongs to size bias")
     nmos = lut.Table(lut.table_path(args.lut, "sg13_hv_nmos", "mos_tt"))
     pmos = lut.Table(lut.table_path(args.lut, "sg13_hv_pmos", "mos_tt"))
     records, problems = {}, []
     if args.cell == "ota":
+        unit = size_ota.common_unit(design.otas.values())
         for name, target in design.otas.items():
-            record = size_ota.size_ota(target, nmos, pmos, design.vdd)
+            record = size_ota.size_ota(target, nmos, pmos, design.vdd, unit)
             records[name] = record
             problems += [f"{name}: {text}" for text in size_ota.check(record, target)]
+    elif args.cell == "bias":
+        if design.bias is None:
+            raise UsageError(f"{args.spec} has no [bias] table")
+        record = size_bias.size_bias(design.bias, design.otas.values(), nmos, pmos, design.vdd,
+                                     fast_start=args.fast_start)
+        records["bias"] = record
+        problems += [f"bias: {text}" for text in size_bias.check(record, design.bias)]
     else:
         record = size_comparator.size_comparator(design.comparator, nmos, pmos, design.vdd)
         records["comparator"] = record
@@ -93,8 +104,10 @@ def command_size(args):
     netlist.write_sizing(out, args.cell, records)
     for name, record in records.items():
         netlist.write_cell(out, name, record, design.kit)
-    print(netlist.report_table(records) if args.cell == "ota"
-          else netlist.comparator_table(records["comparator"]))
+    tables = {"ota": lambda: netlist.report_table(records),
+              "bias": lambda: netlist.bias_table(records["bias"]),
+              "comparator": lambda: netlist.comparator_table(records["comparator"])}
+    print(tables[args.cell]())
     for text in problems:
         print(f"warning: {text}")
     return 0
@@ -183,7 +196,9 @@ def make_parser():
     lut_parser.set_defaults(run=command_lut)
 
     size_parser = commands.add_parser("size", help="size a cell and write its netlist")
-    size_parser.add_argument("cell", help="ota")
+    size_parser.add_argument("cell", help="ota, comparator or bias")
+    size_parser.add_argument("--fast-start", action="store_true",
+                             help="bias: add the fast-start divider and its one-shot")
     size_parser.add_argument("spec", help="design inputs, e.g. specs/motion_adc.toml")
     size_parser.add_argument("--out", default="build/mod2")
     size_parser.add_argument("--lut", default="build/lut")

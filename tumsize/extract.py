@@ -17,6 +17,9 @@ KPEX_TIMEOUT = 900
 MOS_MODELS   = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED       = ("w", "as", "ad", "ps", "pd")
 ENGINES      = ("kpex", "stack")
+MIM_AREA     = 1.5e-3      # F/m2, cap_cmim at the typical corner
+MIM_EDGE     = 40e-12      # F/m
+MIM_FOUND    = 0.1         # kpex plate capacitance against the nominal, either way
 
 
 class ExtractError(Exception):
@@ -257,8 +260,16 @@ def to_klayout(circuit, klayout_db):
     for port in circuit.ports:
         pin = top.create_pin(port)
         top.connect_pin(pin, net(port))
-    for device in circuit.mos():
+    for device in circuit.devices:
         model = device.model.lower()
+        if model == "rppd":
+            add_resistor(top, classes, netlist, klayout_db, device, net)
+            continue
+        if model == "cap_cmim":
+            add_mim(top, classes, netlist, klayout_db, device, net)
+            continue
+        if not device.is_mos:
+            raise ExtractError(f"{circuit.name}: no comparison for {device.name} ({device.model})")
         if model not in classes:
             device_class = klayout_db.DeviceClassMOS4Transistor()
             device_class.name = model
@@ -274,6 +285,42 @@ def to_klayout(circuit, klayout_db):
         for terminal, name in zip(("D", "G", "S", "B"), device.nets):
             instance.connect_terminal(terminal, net(name))
     return netlist
+
+
+def add_resistor(top, classes, netlist, klayout_db, device, net):
+    if len(device.nets) != 3:
+        raise ExtractError(f"{device.name}: rppd has {len(device.nets)} terminals, not 3")
+    if "rppd" not in classes:
+        device_class = klayout_db.DeviceClassResistorWithBulk()
+        device_class.name = "rppd"
+        compare = klayout_db.EqualDeviceParameters(device_class.PARAM_W, 0.0, 0.01)
+        compare += klayout_db.EqualDeviceParameters(device_class.PARAM_L, 0.0, 0.01)
+        device_class.equal_parameters = compare
+        netlist.add(device_class)
+        classes["rppd"] = device_class
+    device_class = classes["rppd"]
+    instance = top.create_device(device_class, device.name)
+    instance.set_parameter(device_class.PARAM_W, device.params["w"] * 1e6)
+    instance.set_parameter(device_class.PARAM_L, device.params["l"] * 1e6)
+    for terminal, name in zip(("A", "B", "W"), device.nets):
+        instance.connect_terminal(terminal, net(name))
+
+
+def add_mim(top, classes, netlist, klayout_db, device, net):
+    if len(device.nets) != 2:
+        raise ExtractError(f"{device.name}: cap_cmim has {len(device.nets)} terminals, not 2")
+    if "cap_cmim" not in classes:
+        device_class = klayout_db.DeviceClassCapacitor()
+        device_class.name = "cap_cmim"
+        device_class.equal_parameters = klayout_db.EqualDeviceParameters(
+            device_class.PARAM_A, 0.0, 0.01)
+        netlist.add(device_class)
+        classes["cap_cmim"] = device_class
+    device_class = classes["cap_cmim"]
+    instance = top.create_device(device_class, device.name)
+    instance.set_parameter(device_class.PARAM_A, device.params["w"] * device.params["l"] * 1e12)
+    for terminal, name in zip(("A", "B"), device.nets):
+        instance.connect_terminal(terminal, net(name))
 
 
 def schematic_names(layout, schematic):
@@ -397,6 +444,55 @@ def run_kpex(kpex, gds, schematic, cell, run_dir, mode="CC"):
     return netlist.read_text()
 
 
+def mim_devices(run_dir, cell):
+    """cap_cmim devices of the kit's LVS extraction, which kpex leaves out of its netlist."""
+    path = run_dir / "kpex" / f"{cell}__{cell}" / f"{cell}_extracted.cir"
+    if not path.is_file():
+        raise ExtractError(f"klayout-pex left no device extraction {path}")
+    found = []
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        if words[0].upper().startswith("C") and len(words) > 3 and words[3].lower() == "cap_cmim":
+            device = read_device(["X" + words[0].replace("$", ""), *words[1:]], str(path))
+            for key in ("w", "l"):
+                if device.params.get(key, 0) <= 0:
+                    raise ExtractError(f"{path}: {words[0]} has no positive {key}")
+            device.params = {"w": device.params["w"], "l": device.params["l"]}
+            found.append(device)
+    return found
+
+
+def with_mim(circuit, devices):
+    """Put the MIM devices back and take their plate capacitance out of the wiring.
+
+    kpex reports a MIM's plates as a plain capacitor between its nets. The
+    kit's cap_cmim is simulated instead, with its corners and temperature
+    coefficient, so its nominal value is taken out of what kpex found.
+    """
+    if not devices:
+        return circuit
+    capacitors = merge_capacitors(circuit.capacitors)
+    for device in devices:
+        w, l = device.params["w"], device.params["l"]
+        nominal = MIM_AREA * w * l + MIM_EDGE * 2 * (w + l)
+        key = tuple(sorted(device.nets))
+        index = next((i for i, item in enumerate(capacitors)
+                      if tuple(sorted(item[1:3])) == key), None)
+        found = capacitors[index][3] if index is not None else 0.0
+        if found < nominal * (1 - MIM_FOUND):
+            raise ExtractError(f"{circuit.name}: kpex found {found * 1e12:.3f} pF between "
+                               f"{key[0]} and {key[1]}, less than the "
+                               f"{nominal * 1e12:.3f} pF of {device.name}")
+        label, first, second, _ = capacitors[index]
+        capacitors[index] = (label, first, second, found - nominal)
+    for index, item in enumerate(capacitors):
+        if item[3] <= 0:
+            raise ExtractError(f"{circuit.name}: the plate capacitance of the MIM devices "
+                               f"between {item[1]} and {item[2]} is more than kpex found")
+    return Circuit(circuit.name, list(circuit.ports), circuit.devices + devices, capacitors,
+                   list(circuit.resistors))
+
+
 def run_stack(gds, cell, ports):
     from . import stack
 
@@ -443,6 +539,10 @@ def extract_cell(cell, gds, schematic, out, engine="kpex", kpex=None):
     else:
         raise ExtractError(f"unknown engine {engine!r}; known: {', '.join(ENGINES)}")
     raw = read_netlist(text, f"{engine} netlist of {cell}")
+    if engine == "kpex":
+        raw = with_mim(raw, mim_devices(run_dir, cell))
+    elif any(device.model.lower() == "cap_cmim" for device in reference.devices):
+        raise ExtractError(f"{cell}: the stack engine does not extract cap_cmim")
     merged = merge(raw)
     nets, devices, matched = schematic_names(merged, reference)
     final = rename(merged, nets, devices)
@@ -450,6 +550,8 @@ def extract_cell(cell, gds, schematic, out, engine="kpex", kpex=None):
     summary = {
         "cell": cell, "engine": engine, "matched": bool(matched),
         "instances_extracted": len(raw.devices), "instances_merged": len(final.devices),
+        "resistors": sum(device.model.lower() == "rppd" for device in final.devices),
+        "mim": sum(device.model.lower() == "cap_cmim" for device in final.devices),
         "instances_schematic": len(reference.devices),
         "capacitors": len(final.capacitors),
         "wiring_ff": round(sum(value for *_, value in final.capacitors) * 1e15, 3),

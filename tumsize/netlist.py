@@ -11,8 +11,9 @@ import jinja2
 
 from . import kit as kitmod
 
-PORT_KINDS = {"INP": "ipin", "INN": "ipin", "VCM": "ipin", "IBN": "ipin", "CLK": "ipin",
+PORT_KINDS = {"INP": "ipin", "INN": "ipin", "CLK": "ipin", "PD": "ipin",
               "OUTP": "opin", "OUTN": "opin", "Q": "opin", "QB": "opin"}
+INPUTS_OF = {"ota": ("VCM", "VBN", "VBP", "VCN", "VCP")}
 XSCHEM_TIMEOUT = 120
 
 
@@ -57,13 +58,18 @@ def read_sizing(build):
 # Schematic and netlist
 # ----------------------------------------------------------------------------
 def title(record):
+    if record.get("name") == "bias":
+        return ("beta-multiplier bias, VCM divider and fast start" if record["fast_start"]
+                else "beta-multiplier bias and VCM divider")
     if "unit_ua" in record:
         return f"folded-cascode integrator OTA, unit {record['unit_ua']:.3f} uA"
     return "StrongARM comparator with buffered SR latch"
 
 
 def render_schematic(name, record):
-    ports = [{"name": port, "kind": PORT_KINDS.get(port, "iopin")} for port in record["ports"]]
+    inputs = INPUTS_OF["ota"] if "half_units" in record else ()
+    ports = [{"name": port, "kind": "ipin" if port in inputs else PORT_KINDS.get(port, "iopin")}
+             for port in record["ports"]]
     return environment().get_template("cell.sch.j2").render(
         name=name, ports=ports, devices=record["devices"], title=title(record))
 
@@ -99,7 +105,8 @@ def clean_netlist(path, record):
     if len(header) != 1 or header[0].split()[2:] != record["ports"]:
         raise NetlistError(f"{path}: subcircuit ports are not {record['ports']}")
     devices = [line for line in lines if line[:1].upper() == "X"]
-    nets = {net for line in devices for net in line.split()[1:5]} | set(record["ports"])
+    nets = {net for line in devices for net in line.split()[1:5] if "=" not in net}
+    nets |= set(record["ports"])
     folded = {}
     for net in sorted(nets):
         folded.setdefault(net.lower(), []).append(net)
@@ -149,6 +156,20 @@ def comparator_table(record):
             (f"{pair['w']:g}/{pair['l']:g}", f"{tail['w']:g}", f"{point['current_ua']:.2f}",
              f"{pred['tau_ns']:.3f}", f"{pred['decision_ns']:.2f}",
              f"{pred['offset_sigma_mv']:.2f}")]
+    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
+    return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(row, widths))
+                     for row in rows)
+
+
+def bias_table(record):
+    pred = record["predicted"]
+    rows = [("reference uA", "unit uA", "K", "R kohm", "VCM divider Mohm", "VCM pF", "tau us",
+             "fast tau us", "current uA"),
+            (f"{pred['reference_ua']:.4f}", f"{record['unit_ua']:.4f}", f"{pred['ratio']}",
+             f"{pred['reference_kohm']:.1f}", f"{pred['divider_mohm']:.3f}",
+             f"{pred['vcm_pf']:.2f}", f"{pred['vcm_tau_us']:.2f}",
+             "-" if pred["fast_tau_us"] is None else f"{pred['fast_tau_us']:.3f}",
+             f"{pred['current_ua']:.2f}")]
     widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
     return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(row, widths))
                      for row in rows)

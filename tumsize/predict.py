@@ -24,7 +24,7 @@ def probe(instance, device, model, quantity):
     return f"@n.{instance}.x{device.lower()}.n{model}[{quantity}]"
 
 
-def ota_deck(name, record, netlist, corner_lines):
+def ota_deck(name, record, netlist, corner_lines, bias_netlist):
     """OTA in its integrator load with a DC servo: .op for the devices, .ac for the GBW."""
     load = record["load"]
     cs = load["cs_ff"] + load["parasitic_ff"]
@@ -35,10 +35,11 @@ def ota_deck(name, record, netlist, corner_lines):
               for quantity in ("gm", "gds") if f"{quantity}_{'us' if quantity == 'gm' else 'ns'}"
               in values]
     lines = [f"prediction {name}", *corner_lines, f".include {Path(netlist).resolve()}",
+             f".include {Path(bias_netlist).resolve()}",
              "vdd vdd 0 {vdd}", "vcm vcm 0 {vdd/2}", "vac drive 0 dc 0 ac 1",
              "eap acp vcm drive 0 0.5", "ean acn vcm drive 0 -0.5",
-             f"x1 vdd 0 inp inn outp outn vcm ibn {name}",
-             f"ib vdd ibn {record['ibias_ua']}u",
+             f"x1 vdd 0 inp inn outp outn vcm vbn vbp vcn vcp {name}",
+             "xb vdd 0 0 vbn vbp vcn vcp vcmb bias",
              "lp outp sp 1T", "vp sp inn 0", "ln outn sn 1T", "vn sn inp 0",
              "cp acp inp 1", "cn acn inn 1",
              f"cfp outp xn {load['ci_ff']}f", f"cfn outn xp {load['ci_ff']}f",
@@ -61,6 +62,18 @@ def comparator_deck(name, record, netlist, corner_lines):
                      .get(port, port.lower()) for port in record["ports"])
     lines = [f"prediction {name}", *corner_lines, f".include {Path(netlist).resolve()}",
              "vdd vdd 0 {vdd}", "vcm vcm 0 {vdd/2}", f"x1 {ports} {name}",
+             ".control", "set num_threads=1", "op"]
+    lines += [f"print {item}" for item in probes]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_deck(name, record, netlist, corner_lines):
+    """Bias cell running, PD low: the reference's operating point."""
+    probes = [probe("x1", device, record_model(record, device), "ids")
+              for device in record["predicted"]["devices"]]
+    lines = [f"prediction {name}", *corner_lines, f".include {Path(netlist).resolve()}",
+             "vdd vdd 0 {vdd}", f"x1 vdd 0 0 vbn vbp vcn vcp vcm {name}",
              ".control", "set num_threads=1", "op"]
     lines += [f"print {item}" for item in probes]
     lines += ["quit", ".endc", ".end"]
@@ -125,7 +138,7 @@ def expected(record, kind):
     for device, values in sorted(record["predicted"]["devices"].items()):
         for key, value in sorted(values.items()):
             quantity, unit = key.split("_")
-            scale = {"us": 1e-6, "ns": 1e-9}[unit]
+            scale = {"us": 1e-6, "ns": 1e-9, "ua": 1e-6}[unit]
             items.append((device, quantity, value * scale))
     if kind == "ota":
         items.append(("loop", "gbw", record["predicted"]["gbw_mhz"] * 1e6))
@@ -137,7 +150,13 @@ def check_cell(name, record, kind, netlist, run_dir, corner):
     if not netlist.is_file():
         raise PredictionError(f"no netlist {netlist}")
     lines = deck.header(corner)
-    text = (ota_deck if kind == "ota" else comparator_deck)(name, record, netlist, lines)
+    if kind == "ota":
+        bias_netlist = netlist.with_name("bias.spice")
+        if not bias_netlist.is_file():
+            raise PredictionError(f"no netlist {bias_netlist}; the OTAs are fed by the bias cell")
+        text = ota_deck(name, record, netlist, lines, bias_netlist)
+    else:
+        text = (bias_deck if kind == "bias" else comparator_deck)(name, record, netlist, lines)
     run = kitmod.prepare_run_dir(run_dir)
     path = run / "prediction.sp"
     path.write_text(text)
@@ -145,7 +164,8 @@ def check_cell(name, record, kind, netlist, run_dir, corner):
     rows = []
     items = expected(record, kind)
     names = [("ugf" if device == "loop" else
-              probe("x1", device, record_model(record, device), quantity))
+              probe("x1", device, record_model(record, device),
+                    "ids" if quantity == "id" else quantity))
              for device, quantity, _ in items]
     values = read_values(output, names)
     for (device, quantity, value), key in zip(items, names):
@@ -164,7 +184,7 @@ def check(build, run_root, corner_name=CORNER, limits=deck.LIMITS):
         raise PredictionError(f"{sizing_path}: {err}") from err
     corner = deck.read_corners(limits)[corner_name]
     rows = []
-    for kind in ("ota", "comparator"):
+    for kind in ("ota", "comparator", "bias"):
         for name, record in sorted(sizing.get(kind, {}).items()):
             if "devices" not in record.get("predicted", {}):
                 raise PredictionError(f"{name}: the sizing holds no device predictions")
@@ -176,7 +196,7 @@ def check(build, run_root, corner_name=CORNER, limits=deck.LIMITS):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-UNITS = {"gm": (1e-6, "uS"), "gds": (1e-9, "nS"), "gbw": (1e6, "MHz")}
+UNITS = {"gm": (1e-6, "uS"), "gds": (1e-9, "nS"), "gbw": (1e6, "MHz"), "id": (1e-6, "uA")}
 
 
 def report(scored, worst, failed, limit=LIMIT):

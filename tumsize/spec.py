@@ -36,6 +36,15 @@ class ComparatorTarget:
 
 
 @dataclass(frozen=True)
+class BiasTarget:
+    vcm_mohm: float         # VCM divider, both halves
+    vcm_pf: float           # VCM decoupling
+    fast_ratio: int         # fast-start divider, a fraction of the VCM divider
+    pulse_us: float         # fast-start one-shot
+    unit_ohm: float         # rppd unit of every resistor
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     name: str
@@ -53,6 +62,7 @@ class Design:
     otas: dict
     limits: dict
     comparator: ComparatorTarget = None
+    bias: BiasTarget = None
 
 
 # ----------------------------------------------------------------------------
@@ -182,7 +192,23 @@ def read_design(path):
             idd_decided_na=_number(table, "idd_decided_na", where, 0.01, 1e6),
             sigmas=_number(table, "sigmas", where, 1, 20))
 
+    bias = None
+    if "bias" in data:
+        table, where = data["bias"], f"{path} [bias]"
+        if not isinstance(table, dict):
+            raise SpecError(f"{where}: must be a table")
+        bias = BiasTarget(
+            vcm_mohm=_number(table, "vcm_mohm", where, 0.01, 100),
+            vcm_pf=_number(table, "vcm_pf", where, 0.1, 100),
+            fast_ratio=_number(table, "fast_ratio", where, 2, 100, integer=True),
+            pulse_us=_number(table, "pulse_us", where, 0.05, 20),
+            unit_ohm=_number(table, "unit_ohm", where, 1e3, 1e6))
+        units = bias.vcm_mohm * 1e6 / bias.unit_ohm
+        if abs(units - round(units)) > 1e-6 or round(units) % (2 * bias.fast_ratio):
+            raise SpecError(f"{where}: the VCM divider is not an even number of units "
+                            f"that the fast ratio divides")
+
     return Design(path=path, name=str(conv.get("name", "mod2")), order=order, bits=bits,
                   osr=osr, fs_hz=fs_hz, band_hz=band_hz, input_dbfs=input_dbfs, vdd=vdd,
                   temp_c=tuple(temps), kit=kit, devices=tuple(devices), capacitors=caps,
-                  otas=otas, limits=limits, comparator=comparator)
+                  otas=otas, limits=limits, comparator=comparator, bias=bias)

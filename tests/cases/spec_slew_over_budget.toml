@@ -37,7 +37,7 @@ cd2     = 1
 # peak on each output around vdd/2 over which gain_min_db must hold.
 [ota.ota1]
 stage       = 1
-slew_ua     = 1.18
+slew_ua     = 1.24
 budget_ua   = 6.0
 swing_v     = 1.0
 gain_min_db = 70

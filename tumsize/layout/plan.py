@@ -13,7 +13,8 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
     "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
 }
 
@@ -31,6 +32,8 @@ SLOT         = 600      # riser grid
 TRACK        = 700      # channel track pitch
 COLUMN       = 800      # bus column pitch
 DEVICE_GAP   = 1200     # Activ to Activ inside a row
+MIN_LANDING  = 2560     # strap length that holds three riser slots
+MIN_ROW      = 3000     # tie strip length that leaves its riser a slot
 WELL_GAP     = 3500     # Activ to Activ between wells of different nets
 NWELL_ENC    = 620      # NW.e1 and the PCell's own well
 TGO_ENC      = 700
@@ -42,6 +45,22 @@ RING_WIDTH   = 360
 RING_GAP     = 700      # NWell edge to guard ring Activ (NW.f1 0.62)
 CHANNEL_EDGE = 1500     # row shapes to first track and last track to next row
 MAX_ROW      = 70000
+
+# rppd strips, from the kit's PCell with b = 0
+STRIP_PITCH  = 800      # pSD and EXTBlock of neighbours merge below 860
+HEAD         = 280      # body end to the centre of the Metal1 head
+HEAD_INSET   = 20       # strip edge to the Metal1 head edge
+STRIP_REACH  = 610      # body end to the outer pSD edge
+
+# cap_cmim units, from the kit's PCell
+PLATE_MARGIN = 600      # Metal5 bottom plate beyond the MIM
+TOP_INSET    = 500      # TopMetal1 top plate inside the MIM
+CAP_SPACE    = 3000     # Metal5 plate to plate
+CAP_GAP      = 3000     # last bus column to the first plate
+STRAP        = 2000     # width of the plate straps on Metal5 and TopMetal1
+TOP_VIA      = 420
+TOP_PAD      = 1300     # TopMetal1 around a TopVia1 (TV1.d 0.42)
+M5_PAD       = 1000     # Metal5 around a TopVia1 (TV1.c 0.1)
 
 
 class PlanError(Exception):
@@ -87,6 +106,65 @@ def activ_width(length_um, ng):
     return ng * (nm(length_um) + 380) + 300
 
 
+def strap_margin(spec):
+    """Strap length added on each side of a device too short for its risers."""
+    shortfall = MIN_LANDING - (activ_width(spec["l"], spec["ng"]) + DEVICE_GAP - 300)
+    return -(-max(0, shortfall) // 20) * 10
+
+
+def device_pitch(spec):
+    return activ_width(spec["l"], spec["ng"]) + DEVICE_GAP + 2 * strap_margin(spec)
+
+
+# ----------------------------------------------------------------------------
+# Device records
+# ----------------------------------------------------------------------------
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+KEYS = {
+    "mos":      ("name", "model", "d", "g", "s", "b", "wf", "l", "ng", "group"),
+    "rppd":     ("name", "model", "plus", "minus", "w", "l"),
+    "cap_cmim": ("name", "model", "plus", "minus", "w", "l"),
+}
+SIZES = {"mos": ("wf", "l", "ng"), "rppd": ("w", "l"), "cap_cmim": ("w", "l")}
+
+
+def kind_of(spec):
+    """Drawing kind of one sizing entry, after its keys and sizes are checked."""
+    if not isinstance(spec, dict):
+        raise PlanError(f"device entry {spec!r} is not a record")
+    name = spec.get("name", "?")
+    model = spec.get("model")
+    kind = "mos" if model in MOS_MODELS else model
+    if kind not in KEYS:
+        raise PlanError(f"{name}: no layout for device model {model!r}")
+    missing = [key for key in KEYS[kind] if key not in spec]
+    if missing:
+        raise PlanError(f"{name}: {model} lacks {', '.join(missing)}")
+    for key in SIZES[kind]:
+        value = spec[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise PlanError(f"{name}: {key} = {value!r} is not a size")
+    if kind == "mos":
+        if int(spec["ng"]) != spec["ng"]:
+            raise PlanError(f"{name}: ng = {spec['ng']!r} is not a finger count")
+        # the kit's PCell drops the contacts of such a finger and draws on
+        finger = nm(spec["wf"])
+        if finger < 300 or finger % 10:
+            raise PlanError(f"{name}: finger width {spec['wf']} um is under 0.3 um "
+                            f"or off the 10 nm grid")
+    if kind == "rppd" and spec.get("b", 0):
+        raise PlanError(f"{name}: bent rppd strips are not drawn")
+    return kind
+
+
+def split_devices(devices):
+    """MOS devices, rppd strips and cap_cmim units, each in record order."""
+    kinds = {kind: [] for kind in KEYS}
+    for spec in devices:
+        kinds[kind_of(spec)].append(spec)
+    return kinds["mos"], kinds["rppd"], kinds["cap_cmim"]
+
+
 # ----------------------------------------------------------------------------
 # Plan
 # ----------------------------------------------------------------------------
@@ -99,6 +177,7 @@ class Plan:
         self.nets = set()
         self.rows = []
         self.columns = {}
+        self.spans = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         if x1 <= x0 or y1 <= y0:
@@ -175,7 +254,9 @@ def device(plan, spec, x, y):
                                "ng": str(ng)}, x, y))
     placed = Placed(spec["name"], spec["model"], x, y, wf, length, ng)
     pitch, width = placed.pitch, placed.width
-    left, right = x - DEVICE_GAP // 2 + 150, x + width + DEVICE_GAP // 2 - 150
+    margin = strap_margin(spec)
+    left = x - DEVICE_GAP // 2 + 150 - margin
+    right = x + width + DEVICE_GAP // 2 - 150 + margin
 
     # source strap below
     s_y0, s_y1 = y - 620, y - 320
@@ -216,8 +297,10 @@ def device(plan, spec, x, y):
 # ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
-GROUP_ORDER = ("nbot", "nbias", "cmfba", "cmfbb", "pair", "pbias", "ptop",
-               "ntail", "platch", "srn", "srp")
+GROUP_ORDER = ("nbot", "cmfba", "cmfbb", "pair", "ptop",
+               "ntail", "platch", "srn", "srp",
+               "ref", "pref", "start", "clampp", "clampn", "nbias", "pbias",
+               "shotp", "shotn", "fastn", "fastp")
 
 
 def split_pair(devices):
@@ -250,7 +333,7 @@ def rows_of(devices):
             continue
         row, width = [], 0
         for spec in members:
-            span = activ_width(spec["l"], spec["ng"]) + DEVICE_GAP
+            span = device_pitch(spec)
             if row and width + span > MAX_ROW:
                 rows.append((group, row))
                 row, width = [], 0
@@ -276,12 +359,150 @@ def well_net(group, row):
 
 
 # ----------------------------------------------------------------------------
+# Resistor array
+# ----------------------------------------------------------------------------
+def strip_ends(strips):
+    """Nets at the lower and upper end of each strip, in record order.
+
+    A strip is turned so that a net it shares with the strip before it lies
+    at the same end, where a Metal1 jumper joins the two heads.
+    """
+    ends = []
+    for spec in strips:
+        lower, upper = spec["plus"], spec["minus"]
+        if ends:
+            below, above = ends[-1]
+            if lower == above or upper == below:
+                lower, upper = upper, lower
+        ends.append((lower, upper))
+    return ends
+
+
+def strip_pieces(ends, side):
+    """Runs of neighbouring strips joined at one end, as (net, first, last)."""
+    pieces = []
+    for index, pair in enumerate(ends):
+        net = pair[side]
+        if pieces and pieces[-1][0] == net and pieces[-1][2] == index - 1:
+            pieces[-1][2] = index
+        else:
+            pieces.append([net, index, index])
+    return [tuple(piece) for piece in pieces]
+
+
+def resistor_array(plan, strips, outside, x, y):
+    """Matched rppd strips side by side, with a channel below and one above.
+
+    Series links are jumpers between neighbouring heads; only nets that leave
+    the string (outside, or in more than one piece) get a riser.
+    """
+    sizes = {(nm(spec["w"]), nm(spec["l"])) for spec in strips}
+    if len(sizes) != 1:
+        raise PlanError(f"rppd strips of one array differ in size: {sorted(sizes)}")
+    width, length = sizes.pop()
+    ends = strip_ends(strips)
+    origins = [x + i * STRIP_PITCH for i in range(len(strips))]
+    params = {"w": f"{strips[0]['w']:.3f}u", "l": f"{strips[0]['l']:.3f}u", "b": "0"}
+
+    # nets that leave the string
+    sides = [strip_pieces(ends, side) for side in (0, 1)]
+    count = defaultdict(int)
+    for pieces in sides:
+        for net, _, _ in pieces:
+            count[net] += 1
+    leaving = [[piece for piece in pieces if piece[0] in outside or count[piece[0]] > 1]
+               for pieces in sides]
+
+    # lower channel, then the strips above it
+    lower_nets = {net for net, _, _ in leaving[0]}
+    lower_y0 = y
+    lower_top = lower_y0 + (len(lower_nets) - 1) * TRACK + PAD if lower_nets else y
+    body = lower_top + CHANNEL_EDGE + STRIP_REACH
+    heads = (body - HEAD, body + length + HEAD)
+    for origin in origins:
+        plan.pcells.append(("rppd", params, origin, body))
+
+    # jumpers between neighbouring heads
+    for side, pieces in enumerate(sides):
+        for _, first, last in pieces:
+            if last > first:
+                plan.rect("Metal1", origins[first] + HEAD_INSET, heads[side] - BAR // 2,
+                          origins[last] + width - HEAD_INSET, heads[side] + BAR // 2)
+
+    # risers from the first head of each leaving piece
+    channels = []
+    upper_y0 = body + length + STRIP_REACH + CHANNEL_EDGE
+    for side, channel_y0 in ((0, lower_y0), (1, upper_y0)):
+        risers = []
+        for net, first, _ in leaving[side]:
+            centre = origins[first] + width // 2
+            owner = strips[first]["name"]
+            risers.append((net, [Terminal(net, "Metal1", centre, centre, heads[side], owner)],
+                           centre))
+        if risers:
+            channels.append(channel(plan, risers, channel_y0))
+    plan.rows.append({"group": "res", "devices": [spec["name"] for spec in strips],
+                      "y": body, "ends": ends, "channel": channels[-1] if channels else None})
+    top = channels[-1]["top"] if leaving[1] else body + length + STRIP_REACH
+    return {"channels": channels, "right": origins[-1] + width + STRIP_REACH, "top": top}
+
+
+# ----------------------------------------------------------------------------
+# Decoupling capacitors
+# ----------------------------------------------------------------------------
+def reach(plan, net, y0, y1):
+    """Stretch the bus column of net over y0 to y1."""
+    if net not in plan.spans:
+        raise PlanError(f"net {net} of a capacitor has no bus column")
+    x = plan.columns[net]
+    low, high = plan.spans[net]
+    plan.rect("Metal4", x - PAD // 2, min(low, y0), x + PAD // 2, max(high, y1))
+    return x
+
+
+def decoupling(plan, caps, x, y):
+    """cap_cmim units stacked upwards from (x, y), strapped to their bus columns.
+
+    The bottom plate (minus) leaves on Metal5 and drops to its column through
+    Via4; the top plate (plus) leaves on TopMetal1 and drops through TopVia1.
+    """
+    for spec in caps:
+        width, length = nm(spec["w"]), nm(spec["l"])
+        plan.pcells.append(("cmim", {"w": f"{spec['w']:.3f}u", "l": f"{spec['l']:.3f}u"},
+                            x, y))
+
+        # bottom plate
+        y0 = y + STRAP // 2
+        column = reach(plan, spec["minus"], y0 - PAD, y0 + STRAP + PAD)
+        edge = x + width if column > x else x
+        plan.rect("Metal5", min(edge, column - PAD // 2), y0,
+                  max(edge, column + PAD // 2), y0 + STRAP)
+        for k in range(1, 4):
+            plan.square("Via4", column, y0 + k * STRAP // 4, VIA)
+
+        # top plate
+        y1 = y + length // 2 - STRAP // 2
+        column = reach(plan, spec["plus"], y1 - PAD, y1 + STRAP + PAD)
+        edge = x + width - TOP_INSET - STRAP if column > x else x + TOP_INSET + STRAP
+        plan.rect("TopMetal1", min(edge, column - TOP_PAD // 2), y1,
+                  max(edge, column + TOP_PAD // 2), y1 + STRAP)
+        plan.square("TopVia1", column, y1 + STRAP // 2, TOP_VIA)
+        plan.square("Metal5", column, y1 + STRAP // 2, M5_PAD)
+        plan.square("Via4", column, y1 + STRAP // 2, VIA)
+
+        y += length + 2 * PLATE_MARGIN + CAP_SPACE
+
+
+# ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
 def build(name, record):
     plan = Plan(name)
     ports = list(record["ports"])
-    rows = rows_of(record["devices"])
+    mos, strips, caps = split_devices(record["devices"])
+    if not mos:
+        raise PlanError(f"{name} has no MOS device")
+    rows = rows_of(mos)
     y = 0
     channels = []
     activ_boxes = []
@@ -297,10 +518,11 @@ def build(name, record):
         x = RING_GAP + RING_WIDTH + NWELL_ENC if ring else NWELL_ENC
         placed = []
         for spec in row:
-            placed.append(device(plan, spec, x, y_row))
-            x += activ_width(spec["l"], spec["ng"]) + DEVICE_GAP
-        x_end = x - DEVICE_GAP
+            margin = strap_margin(spec)
+            placed.append(device(plan, spec, x + margin, y_row))
+            x += device_pitch(spec)
         x_start = placed[0].x
+        x_end = max(x - DEVICE_GAP, x_start + MIN_ROW)
         activ_top = max(p.y + p.wf for p in placed)
         top = max(p.top for p in placed)
 
@@ -343,7 +565,29 @@ def build(name, record):
     y1 = max(b[3] for b in activ_boxes) + TGO_ENC + NWELL_ENC
     plan.rect("ThickGateOx", x0, y0, x1, y1)
 
-    bus(plan, channels, ports, x1 + COLUMN, y0, y, record.get("pairs", ()))
+    # resistor array above the rows
+    rows_top = y
+    right = x1
+    if strips:
+        outside = set(ports) | {spec[key] for spec in mos for key in "dgsb"}
+        outside |= {spec[key] for spec in caps for key in ("plus", "minus")}
+        array = resistor_array(plan, strips, outside, NWELL_ENC, y)
+        channels.extend(array["channels"])
+        y = array["top"] + CHANNEL_EDGE
+        right = max(right, array["right"])
+
+    bus(plan, channels, ports, right + COLUMN, y0, y, record.get("pairs", ()))
+
+    # capacitors over the rows, whose wiring stays on Metal1 to Metal4, or
+    # beside the bus where the rows are too small
+    if caps:
+        stack = sum(nm(spec["l"]) + 2 * PLATE_MARGIN + CAP_SPACE for spec in caps) - CAP_SPACE
+        widest = max(nm(spec["w"]) for spec in caps) + 2 * PLATE_MARGIN
+        if widest <= x1 - x0 and stack <= rows_top - y0:
+            left = x0
+        else:
+            left = max(plan.columns.values()) + CAP_GAP
+        decoupling(plan, caps, left + PLATE_MARGIN, y0 + PLATE_MARGIN)
     return plan
 
 
@@ -381,7 +625,6 @@ def route_row(plan, index, terminals, channel_y0, pairs=()):
     for terminal in terminals:
         groups.setdefault((terminal.owner or id(terminal), terminal.net), []).append(terminal)
     used = set()
-    nets = []
     risers = []
     for (_, net), landing in groups.items():
         x0 = max(t.x0 for t in landing)
@@ -394,9 +637,16 @@ def route_row(plan, index, terminals, channel_y0, pairs=()):
             raise PlanError(f"row {index}: no riser slot for net {net}")
         slot = (spaced or free)[0]
         used.add(slot)
+        risers.append((net, landing, slot * SLOT))
+    return channel(plan, risers, channel_y0, pairs)
+
+
+def channel(plan, risers, channel_y0, pairs=()):
+    """One Metal2 track for each net, reached by its risers from above or below."""
+    nets = []
+    for net, _, _ in risers:
         if net not in nets:
             nets.append(net)
-        risers.append((net, landing, slot * SLOT))
     tracks = {net: channel_y0 + i * TRACK for i, net in enumerate(mirrored_order(nets, pairs))}
     starts = {}
     for net, landing, x in risers:
@@ -404,7 +654,9 @@ def route_row(plan, index, terminals, channel_y0, pairs=()):
             via_stack(plan, x, terminal.y, 1 if terminal.layer == "Metal1" else 2, 3)
         y_track = tracks[net]
         low = min(t.y for t in landing)
-        plan.rect("Metal3", x - WIRE // 2, low - PAD // 2, x + WIRE // 2, y_track + PAD // 2)
+        high = max(t.y for t in landing)
+        plan.rect("Metal3", x - WIRE // 2, min(low, y_track) - PAD // 2,
+                  x + WIRE // 2, max(high, y_track) + PAD // 2)
         plan.square("Via2", x, y_track, VIA)
         plan.square("Metal3", x, y_track, PAD)
         starts[net] = min(starts.get(net, x), x)
@@ -444,6 +696,7 @@ def bus(plan, channels, ports, x0, y0, y1, pairs=()):
         low = min(spans[net]) - PAD // 2
         high = top if net in ports else max(spans[net]) + PAD // 2
         plan.rect("Metal4", x - PAD // 2, low, x + PAD // 2, high)
+        plan.spans[net] = (low, high)
         if net in ports:
             plan.rect("Metal4.pin", x - PAD // 2, high - 1000, x + PAD // 2, high)
             plan.labels.append(("Metal4.text", net, x, high - 500))

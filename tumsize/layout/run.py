@@ -22,7 +22,7 @@ class LayoutError(Exception):
 def cells_of(sizing):
     """Every drawable cell of a sizing record, by name."""
     cells = {}
-    for kind in ("ota", "comparator"):
+    for kind in ("ota", "comparator", "bias"):
         for name, record in sizing.get(kind, {}).items():
             cells[name] = record
     return cells

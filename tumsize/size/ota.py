@@ -6,7 +6,7 @@ import math
 from .. import lut
 from ..spec import SpecError
 
-PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "IBN")
+PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "VBN", "VBP", "VCN", "VCP")
 
 # ----------------------------------------------------------------------------
 # Design constants
@@ -16,7 +16,6 @@ PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "IBN")
 UNITS_HALF      = 8        # input device, top source and sink
 UNITS_TAIL      = 16
 UNITS_CMFB_TAIL = 2        # each CMFB pair
-UNITS_REFERENCE = 1        # vbp leg
 TEMP            = 27.0
 VFOLD           = 0.22     # sink drain, V above VSS
 VSOURCE         = 0.30     # top source drain, V below VDD
@@ -145,35 +144,83 @@ def _reference(name, kind, drain, gate, source, bulk, finger, length, role, grou
     return devices
 
 
-def size_ota(target, nmos, pmos, vdd):
-    """Size one OTA; return the sizing record with its predicted figures."""
-    unit = target.slew_ua / UNITS_HALF
-    units_total = (UNITS_TAIL + 2 * UNITS_HALF + 2 * UNITS_CMFB_TAIL + UNITS_REFERENCE)
+def common_unit(targets):
+    """Mirror unit shared by every OTA: one eighth of the first stage's slew current."""
+    first = min(targets, key=lambda target: target.stage)
+    return first.slew_ua / UNITS_HALF
+
+
+def families(unit, nmos, pmos, vdd):
+    """Finger widths and cascode bias voltages of every OTA fed at this unit."""
     vcm = vdd / 2
-
-    # mirror families
-    wf_n = pick_finger(nmos, L_MIRROR_N, unit, GM_ID_MIRROR, VFOLD)
-    wf_p = pick_finger(pmos, L_MIRROR_P, unit, GM_ID_MIRROR, VSOURCE)
-    wf_q = pick_finger(nmos, L_CONTROL_N, unit, GM_ID_MIRROR, VFOLD)
-
-    # input pair and cascodes
-    half = UNITS_HALF * unit
-    wf_in, n_in = pick_fingers(pmos, L_INPUT, half, GM_ID_INPUT, vcm - VFOLD - 0.3,
-                               even=True)
-    wf_cn = pick_finger(nmos, L_CASCODE_N, unit, GM_ID_CASCODE_N, vcm - VFOLD, VFOLD)
-    wf_cp = pick_finger(pmos, L_CASCODE_P, unit, GM_ID_CASCODE_P, vdd - VSOURCE - vcm,
-                        VSOURCE)
-    _, cas_n = _gm_id(nmos, wf_cn, L_CASCODE_N, unit, vcm - VFOLD, VFOLD)
-    _, cas_p = _gm_id(pmos, wf_cp, L_CASCODE_P, unit, vdd - VSOURCE - vcm, VSOURCE)
-    vcn = VFOLD + cas_n["vgs"]
-    vcp = vdd - VSOURCE - cas_p["vgs"]
+    fam = {
+        "unit": unit,
+        "wf_n": pick_finger(nmos, L_MIRROR_N, unit, GM_ID_MIRROR, VFOLD),
+        "wf_p": pick_finger(pmos, L_MIRROR_P, unit, GM_ID_MIRROR, VSOURCE),
+        "wf_q": pick_finger(nmos, L_CONTROL_N, unit, GM_ID_MIRROR, VFOLD),
+        "wf_cn": pick_finger(nmos, L_CASCODE_N, unit, GM_ID_CASCODE_N, vcm - VFOLD, VFOLD),
+        "wf_cp": pick_finger(pmos, L_CASCODE_P, unit, GM_ID_CASCODE_P, vdd - VSOURCE - vcm,
+                             VSOURCE),
+    }
+    _, cas_n = _gm_id(nmos, fam["wf_cn"], L_CASCODE_N, unit, vcm - VFOLD, VFOLD)
+    _, cas_p = _gm_id(pmos, fam["wf_cp"], L_CASCODE_P, unit, vdd - VSOURCE - vcm, VSOURCE)
+    fam["vcn"] = VFOLD + cas_n["vgs"]
+    fam["vcp"] = vdd - VSOURCE - cas_p["vgs"]
 
     # half-current legs for the cascode bias voltages, each drain at the other bias
-    half_n = max((f for f in nmos.fingers if f <= wf_n / 2 + 1e-9), default=wf_n)
-    half_p = max((f for f in pmos.fingers if f <= wf_p / 2 + 1e-9), default=wf_p)
-    leg_n = mirrored(nmos, wf_n, float(half_n), L_MIRROR_N, unit, vcp)
-    leg_p = mirrored(pmos, wf_p, float(half_p), L_MIRROR_P, unit, vdd - vcn)
-    units_total += leg_n / unit + leg_p / unit
+    fam["half_n"] = float(max((f for f in nmos.fingers if f <= fam["wf_n"] / 2 + 1e-9),
+                              default=fam["wf_n"]))
+    fam["half_p"] = float(max((f for f in pmos.fingers if f <= fam["wf_p"] / 2 + 1e-9),
+                              default=fam["wf_p"]))
+    fam["leg_n"] = mirrored(nmos, fam["wf_n"], fam["half_n"], L_MIRROR_N, unit, fam["vcp"])
+    fam["leg_p"] = mirrored(pmos, fam["wf_p"], fam["half_p"], L_MIRROR_P, unit, vdd - fam["vcn"])
+
+    # cascode bias diodes, fed by the half legs of the other polarity
+    fam["diode_n"] = pick_diode(nmos, fam["leg_p"], fam["vcn"], L_MIRROR_N)
+    fam["diode_p"] = pick_diode(pmos, fam["leg_n"], vdd - fam["vcp"], L_MIRROR_P)
+    fam["fold_v"] = fam["diode_n"][3] - cas_n["vgs"]
+    fam["source_v"] = fam["diode_p"][3] - cas_p["vgs"]
+    return fam
+
+
+def bias_network(fam, pmos_gate="VBP"):
+    """Gate voltages of the OTAs from one unit fed into VBN.
+
+    The vcn leg takes its gate from pmos_gate, so that the bias cell can drive
+    it from its reference and the cascode loop cannot rest with no current.
+    """
+    n, p = "n", "p"
+    wf_dn, l_dn, n_dn, _ = fam["diode_n"]
+    wf_dp, l_dp, n_dp, _ = fam["diode_p"]
+    return [
+        *_reference("MB1", n, "r1", "VBN", "VSS", "VSS", fam["wf_n"], L_MIRROR_N, "reference", "nbias"),
+        _device("MB1C", n, "VBN", "VCN", "r1", "VSS", fam["wf_cn"], L_CASCODE_N, 1, "reference cascode", "nbias"),
+        *_reference("MB2", n, "r3", "VBN", "VSS", "VSS", fam["wf_n"], L_MIRROR_N, "vbp leg", "nbias"),
+        _device("MB2C", n, "VBP", "VCN", "r3", "VSS", fam["wf_cn"], L_CASCODE_N, 1, "vbp leg cascode", "nbias"),
+        _device("MB7", n, "VCP", "VBN", "VSS", "VSS", fam["half_n"], L_MIRROR_N, 1, "vcp leg", "nbias"),
+        _device("MB4", n, "VCN", "VCN", "VSS", "VSS", wf_dn, l_dn, n_dn, "vcn diode", "nbias"),
+        *_reference("MB3", p, "r2", "VBP", "VDD", "VDD", fam["wf_p"], L_MIRROR_P, "vbp diode", "pbias"),
+        _device("MB3C", p, "VBP", "VCP", "r2", "VDD", fam["wf_cp"], L_CASCODE_P, 1, "vbp diode cascode", "pbias"),
+        _device("MB5", p, "VCN", pmos_gate, "VDD", "VDD", fam["half_p"], L_MIRROR_P, 1, "vcn leg", "pbias"),
+        _device("MB6", p, "VCP", "VCP", "VDD", "VDD", wf_dp, l_dp, n_dp, "vcp diode", "pbias"),
+    ]
+
+
+def size_ota(target, nmos, pmos, vdd, unit=None):
+    """Size one OTA fed by the shared bias; return its record with predicted figures."""
+    unit = target.slew_ua / UNITS_HALF if unit is None else unit
+    half_units = max(2, round(target.slew_ua / unit))
+    tail_units = 2 * half_units
+    units_total = tail_units + 2 * half_units + 2 * UNITS_CMFB_TAIL
+    vcm = vdd / 2
+    fam = families(unit, nmos, pmos, vdd)
+    wf_n, wf_p, wf_q, wf_cn, wf_cp = (fam[key] for key in ("wf_n", "wf_p", "wf_q", "wf_cn",
+                                                           "wf_cp"))
+
+    # input pair
+    half = half_units * unit
+    wf_in, n_in = pick_fingers(pmos, L_INPUT, half, GM_ID_INPUT, vcm - VFOLD - 0.3,
+                               even=True)
     current_ua = units_total * unit
     if current_ua * (1 + MISMATCH_MARGIN) > target.budget_ua:
         raise SizingError(f"{target.name}: {current_ua:.2f} uA and its mismatch margin exceed "
@@ -192,33 +239,17 @@ def size_ota(target, nmos, pmos, vdd):
     if l_pair is None:
         raise SizingError(f"{target.name}: no CMFB pair length fits {vsg_max:.2f} V")
 
-    # cascode bias diodes, fed by the half legs of the other polarity
-    wf_dn, l_dn, n_dn, vgs_dn = pick_diode(nmos, leg_p, vcn, L_MIRROR_N)
-    wf_dp, l_dp, n_dp, vgs_dp = pick_diode(pmos, leg_n, vdd - vcp, L_MIRROR_P)
-    v_fold = vgs_dn - cas_n["vgs"]
-    v_source = vgs_dp - cas_p["vgs"]
-
     # netlist
     n, p = "n", "p"
     devices = [
-        *_reference("MB1", n, "r1", "IBN", "VSS", "VSS", wf_n, L_MIRROR_N, "reference", "nbias"),
-        _device("MB1C", n, "IBN",  "vcn",  "r1",   "VSS",  wf_cn, L_CASCODE_N, 1, "reference cascode", "nbias"),
-        *_reference("MB2", n, "r3", "IBN", "VSS", "VSS", wf_n, L_MIRROR_N, "vbp leg", "nbias"),
-        _device("MB2C", n, "vbp",  "vcn",  "r3",   "VSS",  wf_cn, L_CASCODE_N, 1, "vbp leg cascode", "nbias"),
-        _device("MB7",  n, "vcp",  "IBN",  "VSS",  "VSS",  half_n, L_MIRROR_N, 1, "vcp leg", "nbias"),
-        _device("MB4",  n, "vcn",  "vcn",  "VSS",  "VSS",  wf_dn, l_dn, n_dn, "vcn diode", "nbias"),
-        *_reference("MB3", p, "r2", "vbp", "VDD", "VDD", wf_p, L_MIRROR_P, "vbp diode", "pbias"),
-        _device("MB3C", p, "vbp",  "vcp",  "r2",   "VDD",  wf_cp, L_CASCODE_P, 1, "vbp diode cascode", "pbias"),
-        _device("MB5",  p, "vcn",  "vbp",  "VDD",  "VDD",  half_p, L_MIRROR_P, 1, "vcn leg", "pbias"),
-        _device("MB6",  p, "vcp",  "vcp",  "VDD",  "VDD",  wf_dp, l_dp, n_dp, "vcp diode", "pbias"),
-        _device("MT",   p, "rt",   "vbp",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, UNITS_TAIL, "tail", "ptop"),
-        _device("MTC",  p, "tail", "vcp",  "rt",   "VDD",  wf_cp, L_CASCODE_P, UNITS_TAIL, "tail cascode", "ptop"),
-        _device("MP1",  p, "pn",   "vbp",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, UNITS_HALF, "top source", "ptop"),
-        _device("MP2",  p, "pp",   "vbp",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, UNITS_HALF, "top source", "ptop"),
-        _device("MCP1", p, "OUTN", "vcp",  "pn",   "VDD",  wf_cp, L_CASCODE_P, UNITS_HALF, "top cascode", "ptop"),
-        _device("MCP2", p, "OUTP", "vcp",  "pp",   "VDD",  wf_cp, L_CASCODE_P, UNITS_HALF, "top cascode", "ptop"),
-        _device("MFT1", p, "ta",   "vbp",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, UNITS_CMFB_TAIL, "CMFB tail", "ptop"),
-        _device("MFT2", p, "tb",   "vbp",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, UNITS_CMFB_TAIL, "CMFB tail", "ptop"),
+        _device("MT",   p, "rt",   "VBP",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, tail_units, "tail", "ptop"),
+        _device("MTC",  p, "tail", "VCP",  "rt",   "VDD",  wf_cp, L_CASCODE_P, tail_units, "tail cascode", "ptop"),
+        _device("MP1",  p, "pn",   "VBP",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, half_units, "top source", "ptop"),
+        _device("MP2",  p, "pp",   "VBP",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, half_units, "top source", "ptop"),
+        _device("MCP1", p, "OUTN", "VCP",  "pn",   "VDD",  wf_cp, L_CASCODE_P, half_units, "top cascode", "ptop"),
+        _device("MCP2", p, "OUTP", "VCP",  "pp",   "VDD",  wf_cp, L_CASCODE_P, half_units, "top cascode", "ptop"),
+        _device("MFT1", p, "ta",   "VBP",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, UNITS_CMFB_TAIL, "CMFB tail", "ptop"),
+        _device("MFT2", p, "tb",   "VBP",  "VDD",  "VDD",  wf_p,  L_MIRROR_P, UNITS_CMFB_TAIL, "CMFB tail", "ptop"),
         _device("M1",   p, "fn",   "INP",  "tail", "tail", wf_in, L_INPUT, n_in, "input", "pair"),
         _device("M2",   p, "fp",   "INN",  "tail", "tail", wf_in, L_INPUT, n_in, "input", "pair"),
         _device("MD1",  p, "tail", "tail", "tail", "tail", wf_in, L_INPUT, 1, "dummy", "pair"),
@@ -227,29 +258,30 @@ def size_ota(target, nmos, pmos, vdd):
         _device("MF2",  p, "cmfb", "VCM",  "ta",   "ta",   0.3,   l_pair, 1, "CMFB pair", "cmfba"),
         _device("MF3",  p, "VSS",  "OUTN", "tb",   "tb",   0.3,   l_pair, 1, "CMFB pair", "cmfbb"),
         _device("MF4",  p, "cmfb", "VCM",  "tb",   "tb",   0.3,   l_pair, 1, "CMFB pair", "cmfbb"),
-        _device("MS1",  n, "fn",   "IBN",  "VSS",  "VSS",  wf_n,  L_MIRROR_N, UNITS_HALF, "sink", "nbot"),
-        _device("MS2",  n, "fp",   "IBN",  "VSS",  "VSS",  wf_n,  L_MIRROR_N, UNITS_HALF, "sink", "nbot"),
-        _device("MQ1",  n, "fn",   "cmfb", "VSS",  "VSS",  wf_q,  L_CONTROL_N, UNITS_HALF, "CMFB sink", "nbot"),
-        _device("MQ2",  n, "fp",   "cmfb", "VSS",  "VSS",  wf_q,  L_CONTROL_N, UNITS_HALF, "CMFB sink", "nbot"),
+        _device("MS1",  n, "fn",   "VBN",  "VSS",  "VSS",  wf_n,  L_MIRROR_N, half_units, "sink", "nbot"),
+        _device("MS2",  n, "fp",   "VBN",  "VSS",  "VSS",  wf_n,  L_MIRROR_N, half_units, "sink", "nbot"),
+        _device("MQ1",  n, "fn",   "cmfb", "VSS",  "VSS",  wf_q,  L_CONTROL_N, half_units, "CMFB sink", "nbot"),
+        _device("MQ2",  n, "fp",   "cmfb", "VSS",  "VSS",  wf_q,  L_CONTROL_N, half_units, "CMFB sink", "nbot"),
         _device("MFL",  n, "cr",   "cmfb", "VSS",  "VSS",  wf_q,  L_CONTROL_N, UNITS_CMFB_TAIL, "CMFB diode", "nbot"),
-        _device("MFLC", n, "cmfb", "vcn",  "cr",   "VSS",  wf_cn, L_CASCODE_N, UNITS_CMFB_TAIL, "CMFB diode cascode", "nbot"),
-        _device("MC1",  n, "OUTN", "vcn",  "fn",   "VSS",  wf_cn, L_CASCODE_N, UNITS_HALF, "bottom cascode", "nbot"),
-        _device("MC2",  n, "OUTP", "vcn",  "fp",   "VSS",  wf_cn, L_CASCODE_N, UNITS_HALF, "bottom cascode", "nbot"),
+        _device("MFLC", n, "cmfb", "VCN",  "cr",   "VSS",  wf_cn, L_CASCODE_N, UNITS_CMFB_TAIL, "CMFB diode cascode", "nbot"),
+        _device("MC1",  n, "OUTN", "VCN",  "fn",   "VSS",  wf_cn, L_CASCODE_N, half_units, "bottom cascode", "nbot"),
+        _device("MC2",  n, "OUTP", "VCN",  "fp",   "VSS",  wf_cn, L_CASCODE_N, half_units, "bottom cascode", "nbot"),
     ]
 
-    prediction = predict(target, devices, nmos, pmos, unit, vdd, v_fold, v_source)
+    prediction = predict(target, devices, nmos, pmos, unit, vdd, fam["fold_v"], fam["source_v"],
+                         half_units)
     prediction["current_ua"] = current_ua
     return {
         "name": target.name,
         "ports": list(PORTS),
         "unit_ua": unit,
-        "ibias_ua": unit * UNITS_REFERENCE,
-        "vcn_v": vcn,
-        "vcp_v": vcp,
-        "vcn_diode_v": vgs_dn,
-        "vcp_diode_v": vdd - vgs_dp,
-        "fold_v": v_fold,
-        "source_v": v_source,
+        "half_units": half_units,
+        "vcn_v": fam["vcn"],
+        "vcp_v": fam["vcp"],
+        "vcn_diode_v": fam["diode_n"][3],
+        "vcp_diode_v": vdd - fam["diode_p"][3],
+        "fold_v": fam["fold_v"],
+        "source_v": fam["source_v"],
         "load": {"ci_ff": target.ci_ff, "cs_ff": target.cs_ff, "load_ff": target.load_ff,
                  "parasitic_ff": target.parasitic_ff},
         "devices": devices,
@@ -278,10 +310,10 @@ def _input_vds(pmos, device, current_ua, vdd, v_fold):
 
 
 def _rout(target, devices, nmos, pmos, unit, vdd, vout, v_fold=VFOLD, v_source=VSOURCE,
-          points=None):
+          points=None, half_units=UNITS_HALF):
     """Output resistance of one side with that output at vout."""
     by_name = {d["name"]: d for d in devices}
-    half = UNITS_HALF * unit
+    half = half_units * unit
     sink = _small_signal(nmos, by_name["MS1"], half, v_fold, 0.0)
     control = _small_signal(nmos, by_name["MQ1"], half, v_fold, 0.0)
     input_vds = _input_vds(pmos, by_name["M1"], half, vdd, v_fold)
@@ -304,14 +336,15 @@ def _rout(target, devices, nmos, pmos, unit, vdd, vout, v_fold=VFOLD, v_source=V
     return 1.0 / (1.0 / r_down + 1.0 / r_up), inp
 
 
-def predict(target, devices, nmos, pmos, unit, vdd, v_fold, v_source):
+def predict(target, devices, nmos, pmos, unit, vdd, v_fold, v_source, half_units=UNITS_HALF):
     vcm = vdd / 2
     points = {}
-    rout, inp = _rout(target, devices, nmos, pmos, unit, vdd, vcm, v_fold, v_source, points)
+    rout, inp = _rout(target, devices, nmos, pmos, unit, vdd, vcm, v_fold, v_source, points,
+                      half_units)
     gm = inp["gm"]
     gain = gm * rout
     edges = [_rout(target, devices, nmos, pmos, unit, vdd, vcm + sign * target.swing_v,
-                   v_fold, v_source)[0] for sign in (-1, 1)]
+                   v_fold, v_source, half_units=half_units)[0] for sign in (-1, 1)]
     gain_edge = gm * min(edges)
 
     ci = target.ci_ff * 1e-15
@@ -329,7 +362,7 @@ def predict(target, devices, nmos, pmos, unit, vdd, v_fold, v_source):
         "beta": beta,
         "load_eff_ff": c_eff * 1e15,
         "tau_us": tau * 1e6,
-        "slew_ua": UNITS_HALF * unit,
+        "slew_ua": half_units * unit,
         "devices": points,
     }
 

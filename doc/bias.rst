@@ -1,0 +1,55 @@
+=====================================
+Bias, VCM and fast start
+=====================================
+
+1 Design
+========
+
+The bias cell makes the gate voltages of both integrator OTAs and the common-mode voltage VCM of mod2. It is sized by ``tumsize size bias --fast-start`` and drawn from sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim only.
+
+A constant-gm (beta-multiplier) reference sets one mirror unit of current. Its NMOS pair (MR1, and MR2 of K fingers over a series string of rppd units) runs in weak inversion, so the unit follows n kT / q ln K / R and the gm of the OTA input pairs stays nearly constant over temperature. A PMOS mirror (MR3 to MR5) closes the loop and copies one unit into VBN. The OTA bias network of cascoded composite references (MB1 to MB7) turns that unit into VBN, VBP, VCN and VCP for both OTAs, so the OTAs carry no bias generator of their own. The vcn leg takes its gate from the reference (vpr) and not from VBP, since the cascode loop of VBP and VCN can otherwise rest with no current. MOS capacitors on both reference gates damp the loop.
+
+A start-up leg of three diode-connected PMOS devices in series feeds the reference diode while its gate is low and carries a few nanoamperes once the reference runs. The VCM divider is a string of 40 rppd units (1.9 Mohm) from a PMOS switch at VDD to VSS, tapped in the middle and decoupled by two 5 pF cap_cmim capacitors.
+
+The ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground, VSS also ties the substrate
+   * - PD
+     - input
+     - power-down when high
+   * - VBN, VBP
+     - output
+     - gates of the OTA sinks and sources, one unit a finger
+   * - VCN, VCP
+     - output
+     - gates of the OTA cascodes
+   * - VCM
+     - output
+     - VDD / 2, tied to VSS in power-down
+
+2 Power-down and fast start
+===========================
+
+With PD high, the divider switch (MV1) and the start-up switch (MS0) are open, VCM is tied to VSS (MV2), and clamps hold the reference gates, VBN and VCN at VSS and VBP and VCP at VDD. No path from VDD to VSS is left, and every start begins from the same state.
+
+The fast-start divider is two more units of the same rppd strip, one twentieth of the VCM divider, switched at both ends: a PMOS (MFP) at VDD and an NMOS (MFN) at VSS. Both switches carry about 1.5 kohm, against the 47.5 kohm of each half, so the divider lands VCM by ratio with a time constant of about 0.24 us. A one-shot made of a slowly discharged node (three long NMOS devices in series and a MOS capacitor), a squaring inverter and a NOR gate holds both switches closed for about 1.3 us after the release at tt. The bottom switch opens one gate delay before the top one, so VCM never sees one end of the fast divider alone. The same pulse kicks the reference through its start-up leg (MKS). Without ``--fast-start`` the cell is written without the switches, the fast divider, the one-shot and the kick, and VCM settles with the 4.75 us time constant of the slow divider.
+
+3 Sizing
+========
+
+The unit is one eighth of the slew current of ota1. The sizing solves the reference on the gm/ID tables at tt and 27 C, with the PMOS mirror copy read at its own drain voltage, and picks the finger ratio K and the number of rppd units whose current lies nearest the unit. Every resistor is a strip of one unit, 0.5 um by 92.2 um (47.5 kohm at 260 ohm/sq with 35 ohm um at each end), laid out as one array with a dummy strip at each end. The prediction check (``tumsize predict``) holds the predicted currents of MR1 and MR2 to an ngspice operating point at tt within 15 %, and tests/test_bias.py does the same for the bias alone.
+
+4 Start-up
+==========
+
+benches/startup.sp feeds ota1 and ota2 from the bias cell, each in its integrator's capacitors. While PD is high for 20 us, bench switches hold each output, and the summing node behind its feedback capacitor, at a rail. Three transients start from both outputs at VDD, both at VSS and at opposite rails, and run to 60 us after the release. The post step (``python3 -m tumsize.startup``) takes the final value of VBN, VBP, VCN, VCP, VCM and each output common mode from the last 5 us of a run, refuses a run whose final 5 us move by more than 1 mV, and gives the time from the release after which every trace stays within 10 mV of its final value. The worst start is startup_us.
+
+The bench sets two ngspice options. A resistance of 1 Tohm from every node to ground gives the nodes that power-down leaves floating one operating point, so each start begins from the same state, at 3 pA a node or less. Gear integration with reltol 1e-4 is used because the trapezoidal rule stopped some mismatch samples with a collapsed time step when the one-shot released the reference.
