@@ -188,7 +188,7 @@ def size_bias(target, otas, nmos, pmos, vdd, fast_start=True):
         *ota.bias_network(fam, pmos_gate="vpr"),
 
         # VCM divider
-        _device("MV1", p, "vt", "PD", "VDD", "VDD", 1.0, SWITCH_L, 1, "divider switch", "clamp"),
+        _device("MV1", p, "vt", "PD", "VDD", "VDD", 4.0, SWITCH_L, 1, "divider switch", "clamp"),
         _device("MV2", n, "VCM", "PD", "VSS", "VSS", 1.0, SWITCH_L, 1, "VCM tie", "clamp"),
         *_string("RV", "vt", "VCM", divider_units // 2, length, "res"),
         *_string("RW", "VCM", "VSS", divider_units // 2, length, "res"),
