@@ -107,24 +107,23 @@ def test_power_down_opens_every_path_from_vdd(records):
 # ----------------------------------------------------------------------------
 # Design inputs
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("change, message", [("fast_ratio = 20", "fast_ratio = 15"),
-                                             ("unit_ohm   = 47.5e3", "unit_ohm   = 46e3")])
-def test_divider_that_the_unit_does_not_divide_is_refused(tmp_path, change, message):
-    text = (ROOT / "specs/motion_adc.toml").read_text().replace(change, message)
-    text = text.replace('limits = "../signoff', f'limits = "{ROOT}/signoff')
+def edited_spec(tmp_path, old, new):
+    text = (ROOT / "specs/motion_adc.toml").read_text()
+    assert old in text
+    text = text.replace(old, new).replace('limits = "../signoff', f'limits = "{ROOT}/signoff')
     path = tmp_path / "spec.toml"
     path.write_text(text)
-    with pytest.raises(SpecError, match="units"):
-        read_design(path)
+    return path
 
 
-def test_missing_bias_key_is_refused(tmp_path):
-    text = (ROOT / "specs/motion_adc.toml").read_text().replace("pulse_us   = 1.5\n", "")
-    text = text.replace('limits = "../signoff', f'limits = "{ROOT}/signoff')
-    path = tmp_path / "spec.toml"
-    path.write_text(text)
-    with pytest.raises(SpecError, match="pulse_us"):
-        read_design(path)
+@pytest.mark.parametrize("old, new, message", [
+    ("fast_ratio = 20", "fast_ratio = 15", "units"),
+    ("unit_ohm   = 47.5e3", "unit_ohm   = 46e3", "units"),
+    ("pulse_us   = 1.5\n", "", "pulse_us"),
+    ("vcm_pf     = 10", 'vcm_pf     = "ten"', "vcm_pf")])
+def test_garbled_bias_inputs_are_refused(tmp_path, old, new, message):
+    with pytest.raises(SpecError, match=message):
+        read_design(edited_spec(tmp_path, old, new))
 
 
 # ----------------------------------------------------------------------------

@@ -287,21 +287,30 @@ def to_klayout(circuit, klayout_db):
     return netlist
 
 
+def device_class(classes, netlist, klayout_db, make, name, compared):
+    """One device class of the comparer, made once, compared on the given parameters."""
+    if name not in classes:
+        made = make()
+        made.name = name
+        rules = [klayout_db.EqualDeviceParameters(parameter, 0.0, 0.01)
+                 for parameter in compared(made)]
+        equal = rules[0]
+        for rule in rules[1:]:
+            equal += rule
+        made.equal_parameters = equal
+        netlist.add(made)
+        classes[name] = made
+    return classes[name]
+
+
 def add_resistor(top, classes, netlist, klayout_db, device, net):
     if len(device.nets) != 3:
         raise ExtractError(f"{device.name}: rppd has {len(device.nets)} terminals, not 3")
-    if "rppd" not in classes:
-        device_class = klayout_db.DeviceClassResistorWithBulk()
-        device_class.name = "rppd"
-        compare = klayout_db.EqualDeviceParameters(device_class.PARAM_W, 0.0, 0.01)
-        compare += klayout_db.EqualDeviceParameters(device_class.PARAM_L, 0.0, 0.01)
-        device_class.equal_parameters = compare
-        netlist.add(device_class)
-        classes["rppd"] = device_class
-    device_class = classes["rppd"]
-    instance = top.create_device(device_class, device.name)
-    instance.set_parameter(device_class.PARAM_W, device.params["w"] * 1e6)
-    instance.set_parameter(device_class.PARAM_L, device.params["l"] * 1e6)
+    made = device_class(classes, netlist, klayout_db, klayout_db.DeviceClassResistorWithBulk,
+                        "rppd", lambda cls: (cls.PARAM_W, cls.PARAM_L))
+    instance = top.create_device(made, device.name)
+    instance.set_parameter(made.PARAM_W, device.params["w"] * 1e6)
+    instance.set_parameter(made.PARAM_L, device.params["l"] * 1e6)
     for terminal, name in zip(("A", "B", "W"), device.nets):
         instance.connect_terminal(terminal, net(name))
 
@@ -309,16 +318,10 @@ def add_resistor(top, classes, netlist, klayout_db, device, net):
 def add_mim(top, classes, netlist, klayout_db, device, net):
     if len(device.nets) != 2:
         raise ExtractError(f"{device.name}: cap_cmim has {len(device.nets)} terminals, not 2")
-    if "cap_cmim" not in classes:
-        device_class = klayout_db.DeviceClassCapacitor()
-        device_class.name = "cap_cmim"
-        device_class.equal_parameters = klayout_db.EqualDeviceParameters(
-            device_class.PARAM_A, 0.0, 0.01)
-        netlist.add(device_class)
-        classes["cap_cmim"] = device_class
-    device_class = classes["cap_cmim"]
-    instance = top.create_device(device_class, device.name)
-    instance.set_parameter(device_class.PARAM_A, device.params["w"] * device.params["l"] * 1e12)
+    made = device_class(classes, netlist, klayout_db, klayout_db.DeviceClassCapacitor,
+                        "cap_cmim", lambda cls: (cls.PARAM_A,))
+    instance = top.create_device(made, device.name)
+    instance.set_parameter(made.PARAM_A, device.params["w"] * device.params["l"] * 1e12)
     for terminal, name in zip(("A", "B"), device.nets):
         instance.connect_terminal(terminal, net(name))
 

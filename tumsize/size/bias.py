@@ -14,6 +14,7 @@ PORTS = ("VDD", "VSS", "PD", "VBN", "VBP", "VCN", "VCP", "VCM")
 # ----------------------------------------------------------------------------
 TEMP          = 27.0
 REF_FINGER    = 4.0        # reference NMOS pair, weak inversion
+REF_DIODE     = 2          # fingers of the NMOS diode; the other side has K times more
 REF_LENGTH    = 4.0
 REF_RATIOS    = range(2, 9)
 REF_UNITS     = range(1, 17)
@@ -74,18 +75,23 @@ def reference_current(nmos, pmos, ratio, resistance, vdd, wf_p, l_p):
     """Current of the beta multiplier, solved on the tables.
 
     The loop holds VGS1 = VGS2 + I R, with the PMOS mirror copying the
-    current of the K-finger side into the diode at its own drain voltage.
+    current of the K-times wider side into the diode at its own drain
+    voltage. Each PMOS of the mirror is a composite of two branches of two
+    fingers in series, read as one finger of twice the length and half the
+    current.
     """
+    diode = REF_FINGER * REF_DIODE
+
     def residual(current):
-        vsg3 = pmos.at_current(wf_p, l_p, TEMP, 0.0, 0.8, current / wf_p)["vgs"]
+        vsg3 = pmos.at_current(wf_p, 2 * l_p, TEMP, 0.0, 0.8, current / 2 / wf_p)["vgs"]
         vnr = 0.6
         for _ in range(4):
-            copy = pmos.point(wf_p, l_p, TEMP, 0.0, vdd - vnr, vsg3)["id"] * wf_p
-            vnr = nmos.at_current(REF_FINGER, REF_LENGTH, TEMP, 0.0, vnr, copy / REF_FINGER)["vgs"]
+            copy = 2 * pmos.point(wf_p, 2 * l_p, TEMP, 0.0, vdd - vnr, vsg3)["id"] * wf_p
+            vnr = nmos.at_current(REF_FINGER, REF_LENGTH, TEMP, 0.0, vnr, copy / diode)["vgs"]
         source = current * resistance
         vds2 = max(vdd - vsg3 - source, 0.05)
         point = nmos.point(REF_FINGER, REF_LENGTH, TEMP, min(source, 1.8), vds2, vnr - source)
-        return point["id"] * REF_FINGER * ratio - current, copy, vnr, vsg3
+        return point["id"] * diode * ratio - current, copy, vnr, vsg3
 
     low, high = 2e-9, 5e-6
     if residual(low)[0] <= 0 or residual(high)[0] >= 0:
@@ -105,11 +111,12 @@ def reference_current(nmos, pmos, ratio, resistance, vdd, wf_p, l_p):
 
 def resistance_for(nmos, current, ratio):
     """Resistor that puts the K-finger side at the diode's current, pair alone."""
-    first = nmos.at_current(REF_FINGER, REF_LENGTH, TEMP, 0.0, 0.6, current / REF_FINGER)
+    diode = REF_FINGER * REF_DIODE
+    first = nmos.at_current(REF_FINGER, REF_LENGTH, TEMP, 0.0, 0.6, current / diode)
     source = 0.0
     for _ in range(5):
         second = nmos.at_current(REF_FINGER, REF_LENGTH, TEMP, min(source, 1.8), 0.6,
-                                 current / ratio / REF_FINGER)
+                                 current / ratio / diode)
         source = first["vgs"] - second["vgs"]
     return source / current
 
@@ -157,11 +164,11 @@ def size_bias(target, otas, nmos, pmos, vdd, fast_start=True):
     n, p = "n", "p"
     devices = [
         # reference
-        _device("MR1", n, "vnr", "vnr", "VSS", "VSS", REF_FINGER, REF_LENGTH, 1, "reference diode", "ref"),
-        _device("MR2", n, "vpr", "vnr", "rs", "VSS", REF_FINGER, REF_LENGTH, ratio, "reference", "ref"),
-        _device("MR3", p, "vpr", "vpr", "VDD", "VDD", wf_p, l_p, 1, "reference diode", "pref"),
-        _device("MR4", p, "vnr", "vpr", "VDD", "VDD", wf_p, l_p, 1, "reference mirror", "pref"),
-        _device("MR5", p, "VBN", "vpr", "VDD", "VDD", wf_p, l_p, 1, "unit into VBN", "pref"),
+        _device("MR1", n, "vnr", "vnr", "VSS", "VSS", REF_FINGER, REF_LENGTH, REF_DIODE, "reference diode", "ref"),
+        _device("MR2", n, "vpr", "vnr", "rs", "VSS", REF_FINGER, REF_LENGTH, REF_DIODE * ratio, "reference", "ref"),
+        *ota._reference("MR3", p, "vpr", "vpr", "VDD", "VDD", wf_p, l_p, "reference diode", "pref"),
+        *ota._reference("MR4", p, "vnr", "vpr", "VDD", "VDD", wf_p, l_p, "reference mirror", "pref"),
+        *ota._reference("MR5", p, "VBN", "vpr", "VDD", "VDD", wf_p, l_p, "unit into VBN", "pref"),
         *_string("RR", "rs", "VSS", ref_units, length, "res"),
         _device("MRC", p, "VDD", "vpr", "VDD", "VDD", REF_CAP, REF_CAP, 1, "reference compensation", "pref"),
         _device("MRD", n, "VSS", "vnr", "VSS", "VSS", REF_CAP, REF_CAP, 1, "reference compensation", "ref"),
