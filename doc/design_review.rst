@@ -50,7 +50,7 @@ The findings below come from the review of the mod2 plan, held before any design
      - A fast-start charge pulse trimmed at tt leaves VCM 0.54 V low at ss_hot, and a floating VCM recovers in 30 us after a short gap.
      - major
      - VCM is tied to VSS in power-down, and a divider of one twentieth of the resistance pulls it up by ratio.
-     - Not covered yet. The startup bench comes with the bias (step 4).
+     - In part. benches/startup.sp probes VCM at every corner and in 8 mismatch samples (rows startup_us and startup_mc_us), and the no_fast_start fault shows the slow divider alone taking more than 20 us at every corner (doc/bias.rst). The duty bench with power-down gaps comes with step 8.
    * - R8
      - ``tumsize lut --temps -20,27,85`` exits 2 under plain argparse.
      - major
@@ -162,7 +162,7 @@ A later review read the changed plan for the own extraction, the OTA range and t
      - The two OTAs take 84 merged instances, and the least that the other circuits need brings mod2 to about 197 instances, which costs about 62 minutes of CI on 2 cores at the measured 1.45 ms for each instance and cycle.
      - major
      - The budget counts instances from the drawn cells, the OTAs give their bias generators to the bias cell, and the three ways of closing the gap are chosen by the first timed SNDR run of mod2.
-     - In part. tests/test_extraction_compare.py counts the instances of each cell before and after the merge (41 for each OTA in the clean-clone CI run of commit 32e49c1). The bias cell takes the OTA bias in step 5, and the timed SNDR run comes with step 6.
+     - In part. The OTAs take their gate voltages from the bias cell and come down to 22 merged instances each, and tests/test_extraction_compare.py counts them before and after the merge. The bias cell itself takes 119 merged instances (65 MOS, 52 rppd strips and 2 MIM capacitors) against the 16 of the budget, which stands in signoff/pending as tumsize:miss:bias_instances. The timed SNDR run comes with step 6.
    * - F2
      - A time-point setting accepted on a 0.5 dB SNDR agreement passes or fails by chance, since one flipped decision makes the two runs independent.
      - major
@@ -182,4 +182,4 @@ A later review read the changed plan for the own extraction, the OTA range and t
      - With only the top of the fast-start divider switched, its lower half holds VCM at 0.15 V after the pulse, and the no_fast_start fault would fail for the wrong reason.
      - critical
      - Both ends of the fast divider are switched, and the switch resistance counts in the ratio and the time constant.
-     - Not covered yet. The startup bench at every corner, with VCM probed, comes with the bias cell (step 5).
+     - tests/test_bias.py holds both switches, a PMOS at VDD and an NMOS at VSS, and the fast divider at one twentieth of the VCM divider. In the clean-clone CI run of commit 0c8c6e6, benches/startup.sp with VCM probed met the startup rows at every corner and in 8 samples on the extracted netlists, and the no_fast_start fault, which deletes both switches, failed the startup row at every corner with the output common modes last to settle (doc/bias.rst).

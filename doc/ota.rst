@@ -82,7 +82,7 @@ The current of each half-width leg that feeds a cascode-bias diode is read from 
 3 Characterisation
 ==================
 
-The figures below were printed by benches/ota.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 4542fd2, on the netlists of the own extraction with merged fingers (doc/extraction.rst), and read from ``build/signoff/mod2/spec/ota/*/run.log``. Gain is read at 1 Hz, GBW is the unity-gain frequency of the open-loop gain in the integrator's load, and the phase margin is that of the loop gain through the feedback capacitor. The gain at a swing point is the lower of the gains with both outputs held that far above and below VDD / 2: 0.66 V is the larger integrator peak of the plan at -3 dBFS, 0.8 V the most that the swing row lets an integrator use, and 1.0 V the range that the plan first asked of the OTA. The current includes the bias current fed into IBN.
+The figures below were printed by benches/ota.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 0c8c6e6, on the netlists of the own extraction with merged fingers (doc/extraction.rst), and read from ``build/signoff/mod2/spec/ota/*/run.log``. Gain is read at 1 Hz, GBW is the unity-gain frequency of the open-loop gain in the integrator's load, and the phase margin is that of the loop gain through the feedback capacitor. The gain at a swing point is the lower of the gains with both outputs held that far above and below VDD / 2: 0.66 V is the larger integrator peak of the plan at -3 dBFS, 0.8 V the most that the swing row lets an integrator use, and 1.0 V the range that the plan first asked of the OTA. One bias cell feeds both OTAs, so its corner and its mismatch move their currents, and the current in the table is the OTA's own. The bias cell drew 2.51, 2.37, 2.18 and 2.99 uA at tt, ss_hot, ss_cold and ff_hot, VCM divider included.
 
 .. list-table::
    :header-rows: 1
@@ -98,76 +98,76 @@ The figures below were printed by benches/ota.sp in the ``signoff run signoff/mo
      - Gain at 1.0 V dB
    * - tt
      - ota1
-     - 87.9
-     - 6.29
-     - 69.5
-     - 5.57
-     - 81.7
-     - 75.3
-     - 63.6
+     - 87.8
+     - 6.57
+     - 69.3
+     - 5.29
+     - 81.6
+     - 75.5
+     - 63.7
    * - tt
      - ota2
-     - 83.2
-     - 5.93
-     - 72.8
-     - 3.69
-     - 78.3
-     - 73.5
-     - 63.2
+     - 88.3
+     - 6.55
+     - 73.6
+     - 3.53
+     - 82.2
+     - 76.1
+     - 64.2
    * - ss_hot
+     - ota1
+     - 85.8
+     - 5.83
+     - 70.6
+     - 5.57
+     - 77.9
+     - 69.9
+     - 45.0
+   * - ss_hot
+     - ota2
+     - 86.2
+     - 5.78
+     - 74.7
+     - 3.71
+     - 78.4
+     - 70.4
+     - 45.5
+   * - ss_cold
+     - ota1
+     - 89.0
+     - 6.05
+     - 69.1
+     - 4.05
+     - 80.3
+     - 71.8
+     - 60.5
+   * - ss_cold
+     - ota2
+     - 89.5
+     - 6.04
+     - 73.3
+     - 2.70
+     - 80.8
+     - 72.3
+     - 61.1
+   * - ff_hot
      - ota1
      - 85.9
-     - 5.38
-     - 70.9
-     - 5.57
-     - 79.2
-     - 72.2
-     - 54.8
-   * - ss_hot
-     - ota2
-     - 79.9
-     - 5.00
-     - 74.3
-     - 3.69
-     - 75.3
-     - 69.9
-     - 56.3
-   * - ss_cold
-     - ota1
-     - 88.7
-     - 6.95
-     - 68.4
-     - 5.57
-     - 81.8
-     - 73.1
-     - 61.5
-   * - ss_cold
-     - ota2
-     - 84.8
-     - 6.62
-     - 71.7
-     - 3.69
-     - 79.2
-     - 71.9
-     - 62.0
-   * - ff_hot
-     - ota1
-     - 86.1
-     - 5.56
-     - 70.5
-     - 5.57
-     - 80.6
-     - 76.8
-     - 65.5
+     - 7.31
+     - 69.2
+     - 7.35
+     - 79.1
+     - 72.0
+     - 49.0
    * - ff_hot
      - ota2
-     - 80.4
-     - 5.17
-     - 73.9
-     - 3.69
-     - 76.3
+     - 86.4
+     - 7.28
      - 73.6
-     - 64.7
+     - 4.90
+     - 79.6
+     - 72.6
+     - 49.5
 
 The mismatch figures of the same run are listed in the following table, as the least and greatest over 8 samples.
 
@@ -183,34 +183,34 @@ The mismatch figures of the same run are listed in the following table, as the l
      - Output offset mV
    * - tt
      - ota1
-     - 86.9 to 88.1
-     - 75.6 to 82.2
-     - 70.3 to 78.4
-     - 5.41 to 5.66
-     - 0.43 to 5.95
+     - 87.5 to 88.7
+     - 77.0 to 84.0
+     - 68.0 to 81.8
+     - 4.96 to 5.28
+     - 0.50 to 6.33
    * - tt
      - ota2
-     - 82.8 to 83.9
-     - 72.0 to 78.5
-     - 64.4 to 76.6
-     - 3.53 to 3.80
-     - 0.86 to 5.25
+     - 88.0 to 89.1
+     - 76.1 to 84.8
+     - 69.2 to 82.6
+     - 3.34 to 3.54
+     - 0.23 to 6.74
    * - ss_hot
      - ota1
-     - 84.6 to 86.2
-     - 75.1 to 79.7
-     - 68.7 to 72.9
-     - 5.43 to 5.65
-     - 0.55 to 6.07
+     - 85.4 to 86.8
+     - 75.5 to 80.9
+     - 66.8 to 72.6
+     - 5.29 to 5.56
+     - 0.47 to 6.40
    * - ss_hot
      - ota2
-     - 79.5 to 80.8
-     - 71.5 to 75.4
-     - 64.0 to 74.0
-     - 3.55 to 3.78
-     - 0.89 to 5.20
+     - 85.8 to 87.2
+     - 75.2 to 81.8
+     - 66.9 to 78.2
+     - 3.55 to 3.72
+     - 0.19 to 6.83
 
-The own rows hold the gain at 0.8 V to at least 60 dB and at 0.66 V to at least 70 dB, at every corner and in the samples at tt and at ss_hot, and all of them were met in this run (least 64.0 and 71.5 dB, both ota2 at ss_hot). Commit 4542fd2 changed the vcp diode of ota2 from 0.5 um by 16 um to 0.3 um by 10 um, when the sizing began to read the current of the half-width legs from the tables; against the run of commit 32e49c1 its figures moved by at most 0.6 dB. The currents stay inside the budgets of 6 and 4 uA. A merged instance draws its mismatch once for the whole device where Magic's netlist draws it once a finger, so single samples differ from those of the runs on Magic's netlists, and the spread is the same in distribution only. On Magic's netlists, in the clean-clone CI run of commit 315d93e, the gain at 0.8 V at tt fell to 65.6 dB under mismatch.
+The own rows hold the gain at 0.8 V to at least 60 dB and at 0.66 V to at least 70 dB, at every corner and in the samples at tt and at ss_hot, and all of them were met in this run (least 66.8 and 75.2 dB, both at ss_hot). The OTAs now share one mirror unit of 0.144 uA, so ota2 runs 5 units a side instead of 8 units of 0.094 uA, and its gain at every swing point went up against the run of commit 4542fd2 (75.3 to 78.4 dB at 0.66 V at ss_hot). In the clean-clone CI run of commit 7094332, whose bias cell had single-finger PMOS references, the unit spread so far under mismatch that ota1 drew 6.02 uA in one ss_hot sample and its gain at 0.66 V fell to 69.5 dB. The composite references of commit 0c8c6e6 narrowed the ota1 current over the ss_hot samples to 5.29 to 5.56 uA. The currents stay inside the budgets of 6 and 4 uA. A merged instance draws its mismatch once for the whole device where Magic's netlist draws it once a finger, so single samples differ from those of the runs on Magic's netlists, and the spread is the same in distribution only. On Magic's netlists, in the clean-clone CI run of commit 315d93e, the gain at 0.8 V at tt fell to 65.6 dB under mismatch.
 
 4 Limits
 ========
@@ -219,8 +219,8 @@ The gain of at least 70 dB across +-1.0 V on each output, which the plan asks of
 
 A PMOS pair steers fully when the device that faces the rising output reaches its threshold while the VCM-side device carries the whole tail, so its range is VSG(whole tail) - Vth. The tail node then sits at VCM + VSG(whole tail), and the tail source needs about 0.2 V to stay a current source, so the range is at most VDD - VCM - 0.2 V - Vth. Source degeneration does not help, since its drop raises the same tail node. With Vth near 0.63 V (a square-law fit to the points of the sg13_hv_pmos table that ``make lut`` builds in the clean-clone CI run of commit 315d93e, for the CMFB device, 0.3 um finger and 10 um length, at tt and 27 C: VSG 1.18 V at one unit and 1.41 V at two), the range ends near 0.82 V from VCM at tt, and lower at ss_hot, where VSG at the whole tail is 1.53 V. A range of 1.0 V needs another kind of common-mode sense, switched-capacitor for instance, and the continuous CMFB is a choice of the plan, so the 1.0 V target stays open (design review D1).
 
-The integrators use at most 0.66 V at -3 dBFS, where the gain stayed at least 73.7 dB over the corners and the mismatch samples of the run above, and the swing row holds them to 0.8 V.
+The integrators use at most 0.66 V at -3 dBFS, where the gain stayed at least 75.2 dB over the corners and the mismatch samples of the run above, and the swing row holds them to 0.8 V.
 
-The references of the mirrors are four unit fingers each, two in series on each of two branches. Single-finger references set the current spread under mismatch: in the clean-clone CI run of commit 2c5a669, ota2 drew 4.13 uA, bias included, in one of 8 samples, above its budget of 4 uA (design review D4).
+The references of the mirrors, in the bias cell, are four unit fingers each, two in series on each of two branches. Single-finger references set the current spread under mismatch: in the clean-clone CI run of commit 2c5a669, ota2 drew 4.13 uA, bias included, in one of 8 samples, above its budget of 4 uA (design review D4).
 
-Magic's netlist holds one device for each finger, 149 for ota1 and 157 for ota2, against 43 in the schematic, and the own extraction merges them to 41 (the two shorted dummies left out). Each OTA layout takes about 16000 um2 (16511 and 16112 um2 in the run of commit 4542fd2), against the 3000 um2 for each OTA that the plan estimates (design review D5). One run of the ota bench at tt, with fourteen OTA copies, took 65.7 s on one core on Magic's netlists, 15.5 s on the merged ones and 13.6 s on the schematic netlists, timed once at commit 32e49c1. In the same timing runs the schematic netlists gave a GBW of 7.70 and 8.02 MHz and a phase margin of 74.5 and 76.9 deg, against 6.29 and 5.93 MHz and 69.5 and 72.8 deg on the merged ones, so extraction costs a fifth to a quarter of the GBW and 4 to 5 deg of phase margin.
+Since the OTAs take their gate voltages from the bias cell, Magic's netlist holds 130 devices for ota1 and 96 for ota2, against 24 in each schematic, and the own extraction merges them to 22 (the two shorted dummies left out). The layouts take 12061 and 9188 um2 in the run of commit 0c8c6e6, against the 3000 um2 for each OTA that the plan estimates (design review D5). One run of the ota bench at tt, with fourteen OTA copies, took 65.7 s on one core on Magic's netlists, 15.5 s on the merged ones and 13.6 s on the schematic netlists, timed once at commit 32e49c1. In the same timing runs the schematic netlists gave a GBW of 7.70 and 8.02 MHz and a phase margin of 74.5 and 76.9 deg, against 6.29 and 5.93 MHz and 69.5 and 72.8 deg on the merged ones, so extraction costs a fifth to a quarter of the GBW and 4 to 5 deg of phase margin.
