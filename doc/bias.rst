@@ -40,7 +40,7 @@ The ports are listed in the following table.
 
 With PD high, the divider switch (MV1) and the start-up switch (MS0) are open, VCM is tied to VSS (MV2), and clamps hold the reference gates, VBN and VCN at VSS and VBP and VCP at VDD. No path from VDD to VSS is left, and every start begins from the same state.
 
-The fast-start divider is two more units of the same rppd strip, one twentieth of the VCM divider, switched at both ends: a PMOS (MFP) at VDD and an NMOS (MFN) at VSS. Both switches carry about 1.5 kohm, against the 47.5 kohm of each half, so the divider lands VCM by ratio with a time constant of about 0.24 us. A one-shot made of a slowly discharged node (three long NMOS devices in series and a MOS capacitor), a squaring inverter and a NOR gate holds both switches closed for about 1.3 us after the release at tt. The bottom switch opens one gate delay before the top one, so VCM never sees one end of the fast divider alone. The same pulse kicks the reference through its start-up leg (MKS). Without ``--fast-start`` the cell is written without the switches, the fast divider, the one-shot and the kick, and VCM settles with the 4.75 us time constant of the slow divider.
+The fast-start divider is two more units of the same rppd strip, one twentieth of the VCM divider, switched at both ends: a PMOS (MFP) at VDD and an NMOS (MFN) at VSS. Both switches carry about 1.5 kohm at full gate drive, as read from the gm/ID tables at tt, against the 47.5 kohm of each half, so the divider lands VCM by ratio with the time constant of 0.24 us that the sizing prints. A one-shot made of a slowly discharged node (three long NMOS devices in series and a MOS capacitor), a squaring inverter and a NOR gate holds both switches closed after the release, for 1.25 us at tt in a probe of benches/startup.sp on the schematic netlists of the design of commit be270d7 (the one-shot has not changed since). The bottom switch opens one gate delay before the top one, so VCM never sees one end of the fast divider alone. The same pulse kicks the reference through its start-up leg (MKS). Without ``--fast-start`` the cell is written without the switches, the fast divider, the one-shot and the kick, and VCM settles with the 4.75 us time constant of the slow divider.
 
 3 Sizing
 ========
@@ -103,7 +103,7 @@ The figures below were printed by benches/startup.sp and its post step in the ``
      - 2.99
      - 1.49
 
-In the 8 mismatch samples at tt of the same run, startup_us lay between 11.35 and 12.04 us and the bias current between 2.48 and 2.52 uA. The startup rows (at most 20 us at every corner and in every sample) were met, and the stretch row of 5 us was missed at every corner. ota1 drew 0.11 to 0.25 nA in power-down over the corners.
+The sizing predicts 2.47 uA for the running cell at tt (both reference branches, the unit into VBN, the vbp leg, the two cascode legs and the divider), 1.5 % below the 2.51 uA of the run. In the 8 mismatch samples at tt of the same run, startup_us lay between 11.35 and 12.04 us and the bias current between 2.48 and 2.52 uA. The startup rows (at most 20 us at every corner and in every sample) were met, and the stretch row of 5 us was missed at every corner. ota1 drew 0.11 to 0.25 nA in power-down over the corners.
 
 The no_fast_start fault deletes both fast-start switches. In the same run it failed the startup row at every corner, between 20.51 us (ff_hot) and 30.37 us (ss_hot), with an output common mode last to settle as it follows VCM along the slow divider. Without the fast start, ff_hot is the corner nearest the limit.
 
@@ -112,8 +112,8 @@ The no_fast_start fault deletes both fast-start switches. In the same run it fai
 6 Limits
 ========
 
-The stretch row of 5 us is not met. On the schematic netlists of commit be270d7 the same bench read 5.9 to 6.9 us over the corners, and the extraction adds most of the rest, because two bias nodes charge large gate loads from small currents: VCN, at half a unit, the cascode gates of both OTAs, and VBP, at one unit, their PMOS mirror gates. Two mends were tried on the design of commit be270d7 and not kept. Legs of four units for VCN and VCP took tt from 10.65 to 8.58 us, left ss_cold at 12.39 us, and cost 1 uA more. Holding VBP to the reference gate during the pulse made tt and ss_cold slower (10.33 and 13.13 us).
+The stretch row of 5 us is not met. On the schematic netlists of the design of commit be270d7, ``signoff sim`` of the same bench read 5.9 to 6.9 us over the corners, and the extraction adds most of the rest, because two bias nodes charge large gate loads from small currents: VCN, at half a unit, the cascode gates of both OTAs, and VBP, at one unit, their PMOS mirror gates. Two mends were tried on the design of commit be270d7, each in one ``signoff sim`` of the bench on its extracted netlists, and not kept. Legs of four units for VCN and VCP took tt from 10.65 to 8.58 us, left ss_cold at 12.39 us, and cost 1 uA more. Holding VBP to the reference gate during the pulse made tt and ss_cold slower (10.33 and 13.13 us).
 
-The bias cell takes 119 instances against the 16 of the instance budget (design review F1), listed in signoff/pending as tumsize:miss:bias_instances. A strip of rppd costs about a quarter of a MOS instance in ngspice: the bias alone ran an 80 us start-up in 1.72 s, and in 1.44 s with each series string merged into one resistor (median of three runs on one core, farm-bench). Merging the strings in the own extraction is the first mend, once the sign-off's netlist match is shown to accept it.
+The bias cell takes 119 instances against the 16 of the instance budget (design review F1), listed in signoff/pending as tumsize:miss:bias_instances. A strip of rppd costs about a quarter of a MOS instance in ngspice: the bias alone ran an 80 us start-up in 1.72 s, and in 1.44 s with each series string merged into one resistor (median of three runs on one core, timed with farm-bench on the extracted netlist of commit 0c8c6e6). Merging the strings in the own extraction is the first mend, once the sign-off's netlist match is shown to accept it.
 
-While the pulse lasts, the fast divider draws about 35 uA from VDD. The start-up bench keeps the sampling capacitors off the summing nodes, as a gated clock would, and models a leaked state by holding each output at a rail with an empty feedback capacitor. The switches of mod2, which hold each Ci at VCM until the fast start ends (review case S2), replace that state once they are built.
+While the pulse lasts, the fast divider draws 3.3 V over 95 kohm, 35 uA, from VDD. The start-up bench keeps the sampling capacitors off the summing nodes, as a gated clock would, and models a leaked state by holding each output at a rail with an empty feedback capacitor. The switches of mod2, which hold each Ci at VCM until the fast start ends (review case S2), replace that state once they are built.

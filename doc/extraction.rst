@@ -40,7 +40,7 @@ The rules of the merge are listed in the following table.
 
 PSP evaluates an instance with ng fingers finger by finger, so the merge changes no DC or small-signal result of a capacitance-only netlist. The kit draws the threshold and mobility mismatch of an instance from its whole area, which gives a merged instance the spread of its fingers together. The width offset of the mismatch model is drawn once for the merged instance and once for each finger of Magic's netlist, which is a small difference for fingers of 0.3 um and more.
 
-klayout-pex reports the plates of a MIM capacitor as a plain capacitor between its nets and leaves the device out of its netlist. The merge puts the kit's cap_cmim back, so the corners and the temperature coefficient of the MIM are simulated, and refuses a cell where klayout-pex found less than 90 % of the nominal plate capacitance, since that capacitance would then be counted twice. For the bias cell, klayout-pex found 10.042 pF between VCM and VSS against 10.006 pF nominal for the two 5 pF capacitors, and 36 fF of wiring stays.
+klayout-pex reports the plates of a MIM capacitor as a plain capacitor between its nets and leaves the device out of its netlist. The merge puts the kit's cap_cmim back, so the corners and the temperature coefficient of the MIM are simulated, and refuses a cell where klayout-pex found less than 90 % of the nominal plate capacitance, since that capacitance would then be counted twice. For the bias cell of commit be270d7, klayout-pex found 10.042 pF between VCM and VSS against 10.006 pF nominal for the two 5 pF capacitors, and 36 fF of wiring stayed.
 
 A netlist that does not match the schematic is still written, with its inner nets under layout names, and the command warns. The ``lvs`` check of ``signoff`` is the judge of that case.
 

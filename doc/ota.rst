@@ -223,4 +223,4 @@ The integrators use at most 0.66 V at -3 dBFS, where the gain stayed at least 75
 
 The references of the mirrors, in the bias cell, are four unit fingers each, two in series on each of two branches. Single-finger references set the current spread under mismatch: in the clean-clone CI run of commit 2c5a669, ota2 drew 4.13 uA, bias included, in one of 8 samples, above its budget of 4 uA (design review D4).
 
-Since the OTAs take their gate voltages from the bias cell, Magic's netlist holds 130 devices for ota1 and 96 for ota2, against 24 in each schematic, and the own extraction merges them to 22 (the two shorted dummies left out). The layouts take 12061 and 9188 um2 in the run of commit 0c8c6e6, against the 3000 um2 for each OTA that the plan estimates (design review D5). One run of the ota bench at tt, with fourteen OTA copies, took 65.7 s on one core on Magic's netlists, 15.5 s on the merged ones and 13.6 s on the schematic netlists, timed once at commit 32e49c1. In the same timing runs the schematic netlists gave a GBW of 7.70 and 8.02 MHz and a phase margin of 74.5 and 76.9 deg, against 6.29 and 5.93 MHz and 69.5 and 72.8 deg on the merged ones, so extraction costs a fifth to a quarter of the GBW and 4 to 5 deg of phase margin.
+Since the OTAs take their gate voltages from the bias cell, Magic's netlist holds 130 devices for ota1 and 96 for ota2, against 24 in each schematic, and the own extraction merges them to 22 (the two shorted dummies left out), as counted by tests/test_extraction_compare.py in the clean-clone CI run of commit 0c8c6e6. The layouts take 12061 and 9188 um2 in the run of commit 0c8c6e6, against the 3000 um2 for each OTA that the plan estimates (design review D5). One run of the ota bench at tt, with fourteen OTA copies, took 65.7 s on one core on Magic's netlists, 15.5 s on the merged ones and 13.6 s on the schematic netlists, timed once at commit 32e49c1. In the same timing runs the schematic netlists gave a GBW of 7.70 and 8.02 MHz and a phase margin of 74.5 and 76.9 deg, against 6.29 and 5.93 MHz and 69.5 and 72.8 deg on the merged ones, so extraction costs a fifth to a quarter of the GBW and 4 to 5 deg of phase margin.

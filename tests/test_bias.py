@@ -119,7 +119,7 @@ def edited_spec(tmp_path, old, new):
 @pytest.mark.parametrize("old, new, message", [
     ("fast_ratio = 20", "fast_ratio = 15", "units"),
     ("unit_ohm   = 47.5e3", "unit_ohm   = 46e3", "units"),
-    ("pulse_us   = 1.5\n", "", "pulse_us"),
+    ("vcm_mohm   = 1.9\n", "", "vcm_mohm"),
     ("vcm_pf     = 10", 'vcm_pf     = "ten"', "vcm_pf")])
 def test_garbled_bias_inputs_are_refused(tmp_path, old, new, message):
     with pytest.raises(SpecError, match=message):

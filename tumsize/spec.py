@@ -40,7 +40,6 @@ class BiasTarget:
     vcm_mohm: float         # VCM divider, both halves
     vcm_pf: float           # VCM decoupling
     fast_ratio: int         # fast-start divider, a fraction of the VCM divider
-    pulse_us: float         # fast-start one-shot
     unit_ohm: float         # rppd unit of every resistor
 
 
@@ -83,6 +82,13 @@ def _number(table, key, where, low=None, high=None, integer=False):
     if high is not None and value > high:
         raise SpecError(f"{where}: {key} = {value} is above {high}")
     return int(value) if integer else float(value)
+
+
+def _table(data, key, path):
+    where = f"{path} [{key}]"
+    if not isinstance(data[key], dict):
+        raise SpecError(f"{where}: must be a table")
+    return data[key], where
 
 
 def _read_toml(path):
@@ -182,9 +188,7 @@ def read_design(path):
 
     comparator = None
     if "comparator" in data:
-        table, where = data["comparator"], f"{path} [comparator]"
-        if not isinstance(table, dict):
-            raise SpecError(f"{where}: must be a table")
+        table, where = _table(data, "comparator", path)
         comparator = ComparatorTarget(
             decision_ns=_number(table, "decision_ns", where, 1, 1e4),
             input_mv=_number(table, "input_mv", where, 0.01, 100),
@@ -194,14 +198,11 @@ def read_design(path):
 
     bias = None
     if "bias" in data:
-        table, where = data["bias"], f"{path} [bias]"
-        if not isinstance(table, dict):
-            raise SpecError(f"{where}: must be a table")
+        table, where = _table(data, "bias", path)
         bias = BiasTarget(
             vcm_mohm=_number(table, "vcm_mohm", where, 0.01, 100),
             vcm_pf=_number(table, "vcm_pf", where, 0.1, 100),
             fast_ratio=_number(table, "fast_ratio", where, 2, 100, integer=True),
-            pulse_us=_number(table, "pulse_us", where, 0.05, 20),
             unit_ohm=_number(table, "unit_ohm", where, 1e3, 1e6))
         units = bias.vcm_mohm * 1e6 / bias.unit_ohm
         if abs(units - round(units)) > 1e-6 or round(units) % (2 * bias.fast_ratio):

@@ -233,7 +233,9 @@ def size_bias(target, otas, nmos, pmos, vdd, fast_start=True):
         ]
     devices += fast
 
-    # dummies at both ends of the resistor array and of each mirror row
+    # dummies at both ends of the resistor array, and around the matched
+    # devices of each mirror row, whose last device (a capacitor or a
+    # cascode-bias diode) stays outside
     resistors = [spec for spec in devices if spec["model"] == "rppd"]
     first = devices.index(resistors[0])
     devices.insert(first, {**_resistor("RD1", "VSS", "VSS", length, "res"), "role": "dummy"})
@@ -244,10 +246,9 @@ def size_bias(target, otas, nmos, pmos, vdd, fast_start=True):
                                         ("pbias", p, wf_p, l_p)):
         rail = "VSS" if kind == n else "VDD"
         members = [index for index, spec in enumerate(devices) if spec["group"] == group]
-        for tag, where in (("A", members[0]), ("B", members[-1] + 1)):
+        for tag, where in (("B", members[-1]), ("A", members[0])):
             devices.insert(where, _device(f"MX{group.upper()}{tag}", kind, rail, rail, rail, rail,
                                           finger, gate_l, 1, "dummy", group))
-            members = [index for index, spec in enumerate(devices) if spec["group"] == group]
     for spec in devices:
         if spec["group"] in MIXED_GROUPS:
             spec["group"] += "p" if spec["model"] == "sg13_hv_pmos" else "n"
@@ -266,8 +267,8 @@ def size_bias(target, otas, nmos, pmos, vdd, fast_start=True):
         "vcm_pf": c_vcm * 1e12,
         "vcm_tau_us": r_divider / 4 * c_vcm * 1e6,
         "fast_tau_us": fast_units * unit_ohm / 4 * c_vcm * 1e6 if fast_start else None,
-        "current_ua": (2 * point["current_ua"] + unit * (2 + 2 + fam["leg_n"] / unit
-                                                          + fam["leg_p"] / unit)
+        # reference branches, the unit into VBN, the vbp leg and the cascode legs
+        "current_ua": (2 * point["current_ua"] + 2 * unit + fam["leg_n"] + fam["leg_p"]
                        + vdd / r_divider * 1e6),
     }
     return {
