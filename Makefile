@@ -10,18 +10,19 @@ SPEC    := specs/motion_adc.toml
 BUILD   := build/mod2
 LUT     := build/lut
 CELLS   := ota1 ota2 comparator bias
+SCHEMATIC_CELLS := $(CELLS) switches1 switches2 capacitors1 capacitors2 clockgen mod2
 JOBS    ?= $(shell nproc)
 KPEX_PYTHON  ?= python3.12
 KPEX_VERSION := 0.11.1
 KPEX    := build/kpex/bin/kpex
 
 TABLES  := $(foreach d,sg13_hv_nmos sg13_hv_pmos,$(foreach c,mos_tt mos_ss mos_ff,$(LUT)/$(d).$(c).npz))
-NETLIST := $(foreach c,$(CELLS),$(BUILD)/spice/$(c).spice)
+NETLIST := $(foreach c,$(SCHEMATIC_CELLS),$(BUILD)/spice/$(c).spice)
 GDS     := $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 EXTRACTED := $(foreach c,$(CELLS),$(BUILD)/extracted/$(c).spice)
 
 .PHONY: all setup lut plan size prediction layout extract extraction-rc views signoff test \
-        unit clean
+        unit sndr-schematic clean
 .DELETE_ON_ERROR:
 
 all: plan signoff
@@ -60,11 +61,15 @@ $(BUILD)/plan.json: $(VENV)/installed $(SPEC) $(BUILD)/sizing.json tumsize/plan.
 
 size: $(BUILD)/sizing.json
 
-$(BUILD)/sizing.json $(NETLIST) &: $(TABLES) $(SPEC) tumsize/size/ota.py tumsize/size/bias.py \
-        tumsize/size/comparator.py tumsize/netlist.py tumsize/templates/cell.sch.j2
+$(BUILD)/sizing.json $(NETLIST) &: $(TABLES) $(SPEC) $(wildcard tumsize/size/*.py) \
+        tumsize/netlist.py $(wildcard tumsize/templates/*.j2)
 	$(TUMSIZE) size ota $(SPEC) --out $(BUILD) --lut $(LUT)
 	$(TUMSIZE) size comparator $(SPEC) --out $(BUILD) --lut $(LUT)
 	$(TUMSIZE) size bias --fast-start $(SPEC) --out $(BUILD) --lut $(LUT)
+	$(TUMSIZE) size switches $(SPEC) --out $(BUILD) --lut $(LUT)
+	$(TUMSIZE) size capacitors $(SPEC) --out $(BUILD) --lut $(LUT)
+	$(TUMSIZE) size clockgen $(SPEC) --out $(BUILD) --lut $(LUT)
+	$(TUMSIZE) size mod2 $(SPEC) --out $(BUILD) --lut $(LUT)
 
 # sizing predictions against an ngspice operating point at tt
 prediction: size
@@ -109,6 +114,10 @@ test: extract
 # one resistive extraction of ota1 against the stack engine's R report
 extraction-rc: extract
 	$(PYTHON) -m pytest -q -s -m rc tests/test_extraction_rc.py
+
+# one SNDR run of the mod2 schematic at tt, outside CI (hours on one core)
+sndr-schematic: size
+	$(TUMSIZE) sndr $(BUILD) --corner tt --out build/sndr-schematic
 
 clean:
 	rm -rf build

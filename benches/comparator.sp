@@ -42,7 +42,7 @@ xa vddc 0 inp inn clk qa qba comparator
 * ----------------------------------------------------------------------------
 * Comparator on the second integrator's outputs
 * ----------------------------------------------------------------------------
-xb  vddb 0 0 vbn vbp vcn vcp vcmb bias
+xb  vddb 0 0 vbn vbp vcn vcp vcmb fsb bias
 x2  vddk 0 s2p s2n o2p o2n vcm vbn vbp vcn vcp ota2
 cfp o2p s2n {ci2}
 cfn o2n s2p {ci2}

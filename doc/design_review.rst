@@ -183,3 +183,38 @@ A later review read the changed plan for the own extraction, the OTA range and t
      - critical
      - Both ends of the fast divider are switched, and the switch resistance counts in the ratio and the time constant.
      - tests/test_bias.py holds both switches, a PMOS at VDD and an NMOS at VSS, and the fast divider at one twentieth of the VCM divider. In the clean-clone CI run of commit 0c8c6e6, benches/startup.sp with VCM probed met the startup rows at every corner and in 8 samples on the extracted netlists, and the no_fast_start fault, which deletes both switches, failed the startup row at every corner with the output common modes last to settle (doc/bias.rst).
+
+6 Findings of the review of the switch and clock cells, the area, the CI state and the bench runner
+===================================================================================================
+
+A further review read the changed plan for the switch and clock cells, the area, the CI state and the bench runner. Each finding is listed with its fix and the test or run that covers it, or the step that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At the loop prototype's 2.2 to 2.7 ms for each instance and clock, the long benches of mod2 take 86 to 106 minutes on 2 cores on top of today's CI, past the hard limit of 120 minutes.
+     - critical
+     - One SNDR run of the mod2 schematic is timed outside CI first, and the long benches enter signoff/mod2.toml only when the projection stays below 100 minutes on 2 cores.
+     - In part. ``tumsize sndr`` timed the mod2 schematic at 3.45 s a clock at tt on a private copy of the model cards, since the kit's cards stop every transient within a few clocks (doc/mod2.rst, sections 5 and 6). The projection, about 11.5 hours on 2 cores, keeps the sndr, swing, supply and duty rows in signoff/pending, and tumsize:miss:ci_time_2_cores and tumsize:miss:sndr_convergence are listed.
+   * - G2
+     - A forced DAC sequence opens the loop, so integrator states drift apart by more than 0.1 % of full scale whatever the time-point setting.
+     - major
+     - A setting is judged on each integrator's step in each clock, less the step that the plan's ratios give from that run's own input samples, against a 5 ns reference, within 0.01 % of full scale.
+     - Not covered yet. No time-point setting gained enough to be tried (doc/mod2.rst, section 6), and the comparison needs a transient that completes on the kit's models.
+   * - G3
+     - A Dask runner loses slow runs to the default walltime and answers a changed design from a stale result file.
+     - major
+     - Results named by a hash of deck, netlists, models, ngspice version and seed; workers check their versions; the walltime is at least twice the longest run.
+     - Not covered yet; ``tumsize bench`` comes with step 9.
+   * - G4
+     - A fourfold smaller Ci2 reads 64 to 70 dB in the behavioural model, above the SNDR row, so an SNDR fault on it spends a long run on an expected miss.
+     - minor
+     - small_feedback_cap shrinks Ci1 fourfold against the SNDR row, and small_feedback_cap_swing shrinks Ci2 fourfold against the swing row; ``tumsize plan`` runs both in the model first.
+     - ``tumsize plan`` prints both faults; tests/test_plan.py holds Ci1/4 below 60 dB in every one of 8 seeds (26.2 to 28.6 dB) and Ci2/4 at 2.00 V differential against the 1.6 V row, with its SNDR at 69.2 to 72.2 dB. The fault entries come with the swing and SNDR benches (step 6b).

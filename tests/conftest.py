@@ -28,6 +28,18 @@ def tables(lut_tables):
     return (lut.Table(LUT / "sg13_hv_nmos.mos_tt.npz"), lut.Table(LUT / "sg13_hv_pmos.mos_tt.npz"))
 
 
+@pytest.fixture(scope="module")
+def corner_tables():
+    from tumsize.size import switches
+
+    paths = [LUT / f"sg13_hv_{kind}mos.{corner}.npz" for kind in "np"
+             for corner in switches.TABLE_CORNERS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        pytest.fail(f"tables missing, run make lut: {missing}")
+    return switches.load_tables(LUT)
+
+
 @pytest.fixture
 def design():
     from tumsize.spec import read_design

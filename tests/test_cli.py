@@ -73,11 +73,19 @@ def test_size_refuses_a_garbled_spec(tmp_path, capsys):
     assert not (tmp_path / "sizing.json").exists()
 
 
-def test_size_refuses_an_unbuilt_cell(tmp_path, capsys):
-    code = cli.main(["size", "switches", str(ROOT / "specs/motion_adc.toml"),
+def test_size_refuses_an_unknown_cell(tmp_path, capsys):
+    code = cli.main(["size", "decimator", str(ROOT / "specs/motion_adc.toml"),
                      "--out", str(tmp_path)])
     assert code != 0
-    assert "not built yet" in capsys.readouterr().err
+    assert "the cells are" in capsys.readouterr().err
+    assert not (tmp_path / "sizing.json").exists()
+
+
+def test_mod2_needs_its_cells_sized_first(tmp_path, capsys):
+    code = cli.main(["size", "mod2", str(ROOT / "specs/motion_adc.toml"),
+                     "--out", str(tmp_path)])
+    assert code != 0
+    assert "sizing.json" in capsys.readouterr().err
 
 
 def test_fast_start_belongs_to_the_bias(tmp_path, capsys):

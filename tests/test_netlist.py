@@ -43,7 +43,7 @@ def test_committed_views_equal_the_build(sized_build):
 
 def test_bench_bias_and_loads_follow_the_sizing(sizing):
     deck = (ROOT / "benches" / "ota.sp").read_text()
-    assert re.search(r"^xb +vddb 0 0 vbn vbp vcn vcp \w+ bias$", deck, re.M)
+    assert re.search(r"^xb +vddb 0 0 vbn vbp vcn vcp \w+ \w+ bias$", deck, re.M)
     for index, name in ((1, "ota1"), (2, "ota2")):
         assert re.search(rf"^x{index} .* vbn vbp vcn vcp {name}$", deck, re.M)
     for index, name in ((1, "ota1"), (2, "ota2")):

@@ -1,13 +1,15 @@
 # ============================================================================
-# test_plan.py  loop plan: coefficients, swing rule, budgets and agreement
+# test_plan.py  loop plan: coefficients, swing rule, budgets, agreement, faults
 # ============================================================================
 import json
+import math
 import time
+from dataclasses import replace
 
 import pytest
 
 from tumsize import cli, plan
-from tumsize.spec import read_design
+from tumsize.spec import SpecError, read_design
 
 from conftest import CASES, ROOT
 
@@ -90,7 +92,7 @@ def test_command_writes_the_plan(tmp_path, capsys):
     assert code == 0
     for title in ("Coefficients", "Capacitors", "Peak of each output", "OTA targets",
                   "Noise in the band", "Settling", "SQNR of the ideal loop",
-                  "Small feedback capacitor"):
+                  "Planted capacitor faults"):
         assert title in out
     data = json.loads((tmp_path / "plan.json").read_text())
     assert data["generator"] == "tumsize plan"
@@ -100,3 +102,71 @@ def test_sampling_capacitor_just_inside_and_just_past_its_ktc_need():
     plan.make_plan(read_design(CASES / "spec_ktc_inside.toml"))
     with pytest.raises(plan.PlanError, match="kT/C"):
         plan.make_plan(read_design(CASES / "spec_ktc_past.toml"))
+
+
+# ----------------------------------------------------------------------------
+# Planted capacitor faults
+# ----------------------------------------------------------------------------
+def test_plan_holds_both_planted_faults(shipped, study):
+    _, result, _ = shipped
+    faults = result["faults"]
+    assert set(faults) == {"small_feedback_cap", "small_feedback_cap_swing"}
+    assert faults["small_feedback_cap"]["capacitor_ff"] == pytest.approx(16 * 50 / 4)
+    assert faults["small_feedback_cap_swing"]["capacitor_ff"] == pytest.approx(8 * 50 / 4)
+    for name, fault in faults.items():
+        reached = [fault["peaks_v"][f"integrator{stage}"]["reached"] for stage in (1, 2)]
+        assert fault["differential_peak_v"] == pytest.approx(2 * max(reached))
+        assert fault["sndr_min_db"] <= fault["sndr_mean_db"] <= fault["sndr_max_db"]
+        peaks = ", ".join(f"{key} {p['asked']:.2f} V asked, {p['reached']:.2f} V reached"
+                          for key, p in fault["peaks_v"].items())
+        study.append(f"{name}: {peaks}; differential {fault['differential_peak_v']:.2f} V; "
+                     f"SNDR {fault['sndr_mean_db']:.1f} dB mean, {fault['sndr_min_db']:.1f} dB "
+                     f"least; past {fault['row']}: {fault['caught']}")
+
+
+def test_smaller_ci1_is_placed_below_the_sndr_row(shipped):
+    fault = shipped[1]["faults"]["small_feedback_cap"]
+    assert (fault["row"], fault["bound"], fault["limit"]) == ("sndr_typ_db", "min", 60)
+    assert fault["sndr_max_db"] < 60
+    assert fault["caught"]
+
+
+def test_smaller_ci2_is_placed_past_the_swing_row_only(shipped):
+    fault = shipped[1]["faults"]["small_feedback_cap_swing"]
+    assert (fault["row"], fault["bound"], fault["limit"]) == ("swing_v", "max", 1.6)
+    assert fault["differential_peak_v"] > 1.6
+    assert fault["caught"]
+    assert fault["sndr_min_db"] > 60
+
+
+@pytest.mark.parametrize("bound, value, inside, past", [
+    ("min", 60.0, 60.01, 59.99),
+    ("max", 1.6, 1.599, 1.601),
+])
+def test_caught_just_inside_and_just_past(bound, value, inside, past):
+    assert not plan.past_limit(inside, bound, value)
+    assert not plan.past_limit(value, bound, value)
+    assert plan.past_limit(past, bound, value)
+
+
+def test_unknown_bound_is_refused():
+    with pytest.raises(SpecError):
+        plan.past_limit(1.0, "typ", 1.0)
+
+
+@pytest.mark.parametrize("name, row", [
+    ("sndr_typ_db", None),
+    ("sndr_typ_db", {"figure": "sndr.sndr_db"}),
+    ("sndr_typ_db", {"figure": "sndr.sndr_db", "min": "sixty"}),
+    ("sndr_typ_db", {"figure": "sndr.sndr_db", "min": math.nan}),
+    ("swing_v", {"figure": "swing.swing_v", "max": True}),
+    ("swing_v", "1.6"),
+])
+def test_garbled_or_missing_limits_row_is_refused(design, name, row):
+    limits = dict(design.limits)
+    if row is None:
+        del limits[name]
+    else:
+        limits[name] = row
+    with pytest.raises(SpecError):
+        plan.make_plan(replace(design, limits=limits))

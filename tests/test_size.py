@@ -101,7 +101,7 @@ OP_DECK = """bias point of {name}
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vcm vcm 0 {vcm}
-xb vddb 0 0 vbn vbp vcn vcp vcmb bias
+xb vddb 0 0 vbn vbp vcn vcp vcmb fsb bias
 xd vdd 0 inp inn outp outn vcm vbn vbp vcn vcp {name}
 lp outp inn 1T
 ln outn inp 1T

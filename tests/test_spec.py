@@ -36,6 +36,8 @@ def test_limits_are_not_retyped():
     ("spec_no_ota.toml", "missing [ota]"),
     ("spec_no_limits.toml", "no such file"),
     ("spec_comparator_text.toml", "offset_mv must be a number"),
+    ("spec_switch_text.toml", "tau_max_ns must be a number"),
+    ("spec_gap_too_long.toml", "leave no phase"),
 ])
 def test_garbled_specs_fail(case, words):
     with pytest.raises(SpecError) as caught:
@@ -46,3 +48,14 @@ def test_garbled_specs_fail(case, words):
 def test_missing_file_fails():
     with pytest.raises(SpecError):
         read_design(CASES / "no_such_spec.toml")
+
+
+def test_switch_and_clock_targets_read():
+    design = read_design(ROOT / "specs/motion_adc.toml")
+    assert design.switches.tau_max_ns == 22
+    assert (design.clockgen.lead_ns, design.clockgen.gap_ns) == (10, 100)
+
+
+def test_a_gap_just_inside_half_a_clock_reads():
+    # 10 ns of lead and 1943 ns of gap against 1953.125 ns, 1945 ns fails
+    assert read_design(CASES / "spec_gap_just_fits.toml").clockgen.gap_ns == 1943

@@ -66,29 +66,41 @@ def command_lut(args):
     return 0
 
 
+CELL_KINDS = ("ota", "comparator", "bias", "switches", "capacitors", "clockgen", "mod2")
+
+
 def command_size(args):
     from . import netlist
     from .size import bias as size_bias
+    from .size import capacitors as size_capacitors
+    from .size import clockgen as size_clockgen
     from .size import comparator as size_comparator
+    from .size import mod2 as size_mod2
     from .size import ota as size_ota
+    from .size import switches as size_switches
     from .spec import read_design
 
     design = read_design(args.spec)
     kitmod.check_kit(design.kit)
     out = Path(args.out)
-    if args.cell not in ("ota", "comparator", "bias"):
-        raise UsageError(f"size {args.cell} is not built yet; ota, comparator and bias are")
+    if args.cell not in CELL_KINDS:
+        raise UsageError(f"size {args.cell}: the cells are {', '.join(CELL_KINDS)}")
     if args.fast_start and args.cell != "bias":
         raise UsageError("--fast-start belongs to size bias")
-    nmos = lut.Table(lut.table_path(args.lut, "sg13_hv_nmos", "mos_tt"))
-    pmos = lut.Table(lut.table_path(args.lut, "sg13_hv_pmos", "mos_tt"))
-    records, problems = {}, []
+    records, problems, table = {}, [], None
+    if args.cell in ("capacitors", "mod2"):
+        nmos = pmos = None
+    else:
+        nmos = lut.Table(lut.table_path(args.lut, "sg13_hv_nmos", "mos_tt"))
+        pmos = lut.Table(lut.table_path(args.lut, "sg13_hv_pmos", "mos_tt"))
+
     if args.cell == "ota":
         unit = size_ota.common_unit(design.otas.values())
         for name, target in design.otas.items():
             record = size_ota.size_ota(target, nmos, pmos, design.vdd, unit)
             records[name] = record
             problems += [f"{name}: {text}" for text in size_ota.check(record, target)]
+        table = netlist.report_table(records)
     elif args.cell == "bias":
         if design.bias is None:
             raise UsageError(f"{args.spec} has no [bias] table")
@@ -96,18 +108,47 @@ def command_size(args):
                                      fast_start=args.fast_start)
         records["bias"] = record
         problems += [f"bias: {text}" for text in size_bias.check(record, design.bias)]
-    else:
+        table = netlist.bias_table(record)
+    elif args.cell == "comparator":
         record = size_comparator.size_comparator(design.comparator, nmos, pmos, design.vdd)
         records["comparator"] = record
         problems += [f"comparator: {text}"
                      for text in size_comparator.check(record, design.comparator)]
+        table = netlist.comparator_table(record)
+    elif args.cell == "switches":
+        if design.switches is None:
+            raise UsageError(f"{args.spec} has no [switches] table")
+        tables = size_switches.load_tables(args.lut)
+        for name in size_switches.PORTS:
+            record = size_switches.size_switches(name, design.capacitors, design.switches,
+                                                 tables, design.vdd)
+            records[name] = record
+            problems += [f"{name}: {text}" for text in size_switches.check(record)]
+        table = netlist.switch_table(records)
+    elif args.cell == "capacitors":
+        for name in size_capacitors.PORTS:
+            records[name] = size_capacitors.size_capacitors(name, design.capacitors)
+        table = netlist.capacitor_table(records)
+    elif args.cell == "clockgen":
+        if design.clockgen is None or design.comparator is None:
+            raise UsageError(f"{args.spec} needs [clockgen] and [comparator] tables")
+        tables = size_switches.load_tables(args.lut)
+        record = size_clockgen.size_clockgen(design.clockgen, design.comparator.decision_ns,
+                                             tables, design.vdd)
+        records["clockgen"] = record
+        problems += [f"clockgen: {text}" for text in size_clockgen.check(record)]
+        table = netlist.clockgen_table(record)
+    else:
+        sized = netlist.read_sizing(out)
+        cells = {name: record for kind in CELL_KINDS if kind != "mod2"
+                 for name, record in sized.get(kind, {}).items()}
+        records["mod2"] = size_mod2.size_mod2(cells)
+        table = netlist.instance_table(records["mod2"], cells)
+
     netlist.write_sizing(out, args.cell, records)
     for name, record in records.items():
         netlist.write_cell(out, name, record, design.kit)
-    tables = {"ota": lambda: netlist.report_table(records),
-              "bias": lambda: netlist.bias_table(records["bias"]),
-              "comparator": lambda: netlist.comparator_table(records["comparator"])}
-    print(tables[args.cell]())
+    print(table)
     for text in problems:
         print(f"warning: {text}")
     return 0
@@ -174,11 +215,31 @@ def command_predict(args):
     return 1 if failed else 0
 
 
+def command_sndr(args):
+    from . import deck
+    from . import sndr
+
+    build = Path(args.build)
+    cells = [build / "spice" / f"{name}.spice" for name in sndr.CELLS]
+    corners = deck.read_corners(args.limits)
+    if args.corner not in corners:
+        raise UsageError(f"--corner: no corner {args.corner!r} in {args.limits}")
+    try:
+        report = sndr.run(Path(args.bench), cells, corners[args.corner], Path(args.out),
+                          cycles=args.cycles)
+    except (sndr.SndrError, deck.DeckError, kitmod.KitError) as err:
+        print(f"sndr: cannot run: {err}", file=sys.stderr)
+        return 1
+    print(sndr.report(report))
+    return 0
+
+
 # ----------------------------------------------------------------------------
 # Parser
 # ----------------------------------------------------------------------------
 VALUE_OPTIONS = ("--device", "--corners", "--temps", "--kit", "--out", "--jobs", "--lut",
-                 "--cells", "--sizing", "--engine", "--kpex", "--corner")
+                 "--cells", "--sizing", "--engine", "--kpex", "--corner", "--cycles", "--bench",
+                 "--limits")
 
 
 def make_parser():
@@ -196,7 +257,7 @@ def make_parser():
     lut_parser.set_defaults(run=command_lut)
 
     size_parser = commands.add_parser("size", help="size a cell and write its netlist")
-    size_parser.add_argument("cell", help="ota, comparator or bias")
+    size_parser.add_argument("cell", help=", ".join(CELL_KINDS))
     size_parser.add_argument("--fast-start", action="store_true",
                              help="bias: add the fast-start divider and its one-shot")
     size_parser.add_argument("spec", help="design inputs, e.g. specs/motion_adc.toml")
@@ -228,6 +289,16 @@ def make_parser():
     predict_parser.add_argument("build", help="e.g. build/mod2")
     predict_parser.add_argument("--corner", default="tt")
     predict_parser.set_defaults(run=command_predict)
+
+    sndr_parser = commands.add_parser("sndr", help="one sndr bench run of the mod2 schematic")
+    sndr_parser.add_argument("build", help="e.g. build/mod2")
+    sndr_parser.add_argument("--corner", default="tt")
+    sndr_parser.add_argument("--cycles", type=int, default=None,
+                             help="clocks after the release; the deck's 4160 unless given")
+    sndr_parser.add_argument("--bench", default="benches/sndr.sp")
+    sndr_parser.add_argument("--limits", default="signoff/mod2.limits.toml")
+    sndr_parser.add_argument("--out", default="build/sndr-schematic")
+    sndr_parser.set_defaults(run=command_sndr)
     return parser
 
 

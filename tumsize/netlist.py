@@ -12,8 +12,15 @@ import jinja2
 from . import kit as kitmod
 
 PORT_KINDS = {"INP": "ipin", "INN": "ipin", "CLK": "ipin", "PD": "ipin",
-              "OUTP": "opin", "OUTN": "opin", "Q": "opin", "QB": "opin"}
-INPUTS_OF = {"ota": ("VCM", "VBN", "VBP", "VCN", "VCP")}
+              "OUTP": "opin", "OUTN": "opin", "Q": "opin", "QB": "opin", "DOUT": "opin"}
+INPUTS_OF = {"ota": ("VCM", "VBN", "VBP", "VCN", "VCP"),
+             "switches": ("VCM", "P1", "P1B", "P1E", "P2", "P2E", "DH", "DL", "DHB", "DLB",
+                          "RST"),
+             "clockgen": ("FS", "Q", "QB")}
+OUTPUTS_OF = {"bias": ("FS",),
+              "clockgen": ("P1", "P1B", "P1E", "P2", "P2E", "DH", "DL", "DHB", "DLB",
+                           "STROBE", "RST")}
+DIRECTIONS = {"ipin": "in", "opin": "out", "iopin": "inout"}
 XSCHEM_TIMEOUT = 120
 
 
@@ -57,8 +64,27 @@ def read_sizing(build):
 # ----------------------------------------------------------------------------
 # Schematic and netlist
 # ----------------------------------------------------------------------------
+def kind_of(record):
+    name = record.get("name", "")
+    if "half_units" in record:
+        return "ota"
+    for kind in ("switches", "capacitors", "clockgen", "bias", "comparator", "mod2"):
+        if name.startswith(kind):
+            return kind
+    raise NetlistError(f"cannot tell the kind of cell {name!r}")
+
+
 def title(record):
-    if record.get("name") == "bias":
+    kind = kind_of(record)
+    if kind == "switches":
+        return f"switches of integrator {record['name'][-1]}"
+    if kind == "capacitors":
+        return f"unit capacitor arrays of integrator {record['name'][-1]}"
+    if kind == "clockgen":
+        return "non-overlapping clock generator and DAC selection"
+    if kind == "mod2":
+        return "second-order 1-bit delta-sigma modulator"
+    if kind == "bias":
         return ("beta-multiplier bias, VCM divider and fast start" if record["fast_start"]
                 else "beta-multiplier bias and VCM divider")
     if "unit_ua" in record:
@@ -66,12 +92,29 @@ def title(record):
     return "StrongARM comparator with buffered SR latch"
 
 
-def render_schematic(name, record):
-    inputs = INPUTS_OF["ota"] if "half_units" in record else ()
-    ports = [{"name": port, "kind": "ipin" if port in inputs else PORT_KINDS.get(port, "iopin")}
-             for port in record["ports"]]
+def port_kinds(record):
+    kind = kind_of(record)
+    inputs, outputs = INPUTS_OF.get(kind, ()), OUTPUTS_OF.get(kind, ())
+    return [{"name": port, "kind": "ipin" if port in inputs else
+             "opin" if port in outputs else PORT_KINDS.get(port, "iopin")}
+            for port in record["ports"]]
+
+
+def render_schematic(name, record, symbols=None):
+    ports = port_kinds(record)
+    if "instances" in record:
+        instances = [{**instance, "symbol": str(Path(symbols) / f"{instance['cell']}.sym")}
+                     for instance in record["instances"]]
+        return environment().get_template("top.sch.j2").render(
+            name=name, ports=ports, instances=instances, title=title(record))
     return environment().get_template("cell.sch.j2").render(
         name=name, ports=ports, devices=record["devices"], title=title(record))
+
+
+def render_symbol(record):
+    ports = [{"name": port["name"], "dir": DIRECTIONS[port["kind"]]}
+             for port in port_kinds(record)]
+    return environment().get_template("symbol.sym.j2").render(ports=ports)
 
 
 def run_xschem(schematic, out_dir, kit="ihp-sg13g2"):
@@ -105,7 +148,11 @@ def clean_netlist(path, record):
     if len(header) != 1 or header[0].split()[2:] != record["ports"]:
         raise NetlistError(f"{path}: subcircuit ports are not {record['ports']}")
     devices = [line for line in lines if line[:1].upper() == "X"]
-    nets = {net for line in devices for net in line.split()[1:5] if "=" not in net}
+    instances = record.get("instances", ())
+    if instances:
+        nets = {net for line in devices for net in line.split()[1:-1]}
+    else:
+        nets = {net for line in devices for net in line.split()[1:5] if "=" not in net}
     nets |= set(record["ports"])
     folded = {}
     for net in sorted(nets):
@@ -114,8 +161,9 @@ def clean_netlist(path, record):
     if clashes:
         # SPICE, ngspice and netgen fold case, so these would be one net
         raise NetlistError(f"{path}: nets differ only in case: {clashes[0]}")
-    if len(devices) != len(record["devices"]):
-        raise NetlistError(f"{path}: {len(devices)} devices, expected {len(record['devices'])}")
+    expected = len(record["devices"]) + len(instances)
+    if len(devices) != expected:
+        raise NetlistError(f"{path}: {len(devices)} devices, expected {expected}")
     Path(path).write_text("\n".join(lines) + "\n")
     return path
 
@@ -125,8 +173,9 @@ def write_cell(out, name, record, kit="ihp-sg13g2"):
     schematics, spice = out / "xschem", out / "spice"
     schematics.mkdir(parents=True, exist_ok=True)
     spice.mkdir(parents=True, exist_ok=True)
+    (schematics / f"{name}.sym").write_text(render_symbol(record))
     schematic = schematics / f"{name}.sch"
-    schematic.write_text(render_schematic(name, record))
+    schematic.write_text(render_schematic(name, record, schematics.resolve()))
     return clean_netlist(run_xschem(schematic, spice, kit), record)
 
 
@@ -173,3 +222,54 @@ def bias_table(record):
     widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
     return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(row, widths))
                      for row in rows)
+
+
+def _columns(rows):
+    widths = [max(len(row[i]) for row in rows) for i in range(len(rows[0]))]
+    return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(row, widths))
+                     for row in rows)
+
+
+def switch_table(records):
+    rows = [("cell", "switch", "kind", "between", "gate", "W/finger um", "fingers", "C fF",
+             "worst R kohm", "at", "R C ns")]
+    for name, record in records.items():
+        for item in record["switches"]:
+            rows.append((name, item["switch"], item["kind"], f"{item['a']}-{item['b']}",
+                         item["gate"], f"{item['finger_um']:g}", str(item["fingers"]),
+                         f"{item['cap_ff']:g}", f"{item['ohm'][item['worst_corner']] / 1e3:.1f}",
+                         item["worst_corner"], f"{item['tau_ns']:.2f}"))
+    return _columns(rows)
+
+
+def capacitor_table(records):
+    rows = [("cell", "capacitor", "units", "top", "bottom", "fF")]
+    for name, record in records.items():
+        for item in record["capacitors"]:
+            rows.append((name, item["capacitor"], str(item["units"]), item["top"],
+                         item["bottom"], f"{item['ff']:.1f}"))
+    unit = next(iter(records.values()))
+    return (_columns(rows) + f"\nunit cap_cmim {unit['unit_side_um']:g} um square, "
+            f"{unit['unit_ff']:.2f} fF at cap_typ")
+
+
+def clockgen_table(record):
+    pred = record["predicted"]
+    rows = [("stage", "weak device", "capacitor L um", "fingers", "least ns", "most ns")]
+    for key, stage in record["stages"].items():
+        rows.append((key, f"{stage['weak']}MOS", f"{stage['cap_l']:g}", str(stage["cap_fingers"]),
+                     f"{min(stage['delay_ns'].values()):.1f}",
+                     f"{max(stage['delay_ns'].values()):.1f}"))
+    return (_columns(rows) + f"\nstrobe to phase 2 at least {pred['strobe_least_ns']:.1f} ns, "
+            f"{len(record['devices'])} devices")
+
+
+def instance_table(record, cells):
+    rows = [("instance", "cell", "devices")]
+    total = 0
+    for instance in record["instances"]:
+        count = len(cells[instance["cell"]]["devices"])
+        total += count
+        rows.append((instance["name"], instance["cell"], str(count)))
+    rows.append(("", "total", str(total)))
+    return _columns(rows)

@@ -1,5 +1,5 @@
 # ============================================================================
-# plan.py  loop coefficients, capacitors and budgets of the modulator
+# plan.py  loop coefficients, capacitors, budgets and planted faults
 # ============================================================================
 import json
 import math
@@ -27,6 +27,16 @@ THERMAL_MARGIN = 10.0           # dB of thermal noise below the stretch SNDR
 CI1_RANGE      = range(4, 33)
 CS2_RANGE      = range(1, 9)
 CI2_RANGE      = range(2, 17)
+FAULT_SHRINK   = 4
+FAULT_POINTS   = 4096
+
+# planted faults: capacitor shrunk, limits row, bound and the figure held to it;
+# the SNDR fault counts as caught only if every seed falls below the row
+FAULTS = {
+    "small_feedback_cap":       ("ci1", "sndr_typ_db", "min", "sndr_max_db"),
+    "small_feedback_cap_swing": ("ci2", "swing_v",     "max", "differential_peak_v"),
+}
+BOUND_WORDS = {"min": "at least", "max": "at most"}
 
 
 class PlanError(SpecError):
@@ -56,6 +66,30 @@ class Units:
     @property
     def total(self):
         return self.cs1 + self.ci1 + self.cs2 + self.ci2 + self.cd2
+
+
+# ----------------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------------
+def row_limit(limits, name, bound):
+    """A bound of the locked limits, which must be a finite number."""
+    row = limits.get(name)
+    if row is not None and not isinstance(row, dict):
+        raise SpecError(f"the limits row {name} is not a table")
+    raw = (row or {}).get(bound)
+    if raw is not None and (isinstance(raw, bool) or not isinstance(raw, (int, float))
+                            or not math.isfinite(raw)):
+        raise SpecError(f"the {bound} of {name} in the limits file is {raw!r}, not a number")
+    return limit(limits, name, bound)
+
+
+def past_limit(figure, bound, value):
+    """Whether a figure fails a min or a max row; a figure on the limit meets it."""
+    if bound == "min":
+        return figure < value
+    if bound == "max":
+        return figure > value
+    raise SpecError(f"a limit is a min or a max, not {bound!r}")
 
 
 # ----------------------------------------------------------------------------
@@ -164,7 +198,7 @@ def noise_budget(design, units, sqnr_db):
 def least_cs1(design):
     """Sampling capacitor that keeps thermal noise the margin below the stretch SNDR, F."""
     signal = (design.vdd * 10 ** (design.input_dbfs / 20)) ** 2 / 2
-    target = limit(design.limits, "sndr_stretch_db", "min") + THERMAL_MARGIN
+    target = row_limit(design.limits, "sndr_stretch_db", "min") + THERMAL_MARGIN
     kt = loopmod.BOLTZMANN * (max(design.temp_c) + 273.15)
     return 4 * OTA_NOISE * kt / (design.osr * signal * 10 ** (-target / 10))
 
@@ -186,10 +220,55 @@ def sndr_of(result, samples, osr):
 
 
 # ----------------------------------------------------------------------------
+# Planted faults
+# ----------------------------------------------------------------------------
+def fault_limits(design):
+    return {name: row_limit(design.limits, row, bound)
+            for name, (_, row, bound, _) in FAULTS.items()}
+
+
+def planted_faults(design, units, linear, held):
+    """Each planted capacitor fault in the loop model, without and with the OTA limit."""
+    unit_ff = design.capacitors["unit_ff"]
+    limited = {"first": {"limit": linear[1]},
+               "second": {"limit": linear.get(2, min(linear.values()))}}
+    u = loopmod.tone(FAULT_POINTS, SIGNAL_BINS[FAULT_POINTS], design.input_dbfs, design.vdd)
+    faults = {}
+    for name, (capacitor, row, bound, figure) in FAULTS.items():
+        small = replace(units, **{capacitor: getattr(units, capacitor) / FAULT_SHRINK})
+        free = loopmod.simulate(model(design, small), u, seeds=SEEDS)
+        clipped = loopmod.simulate(model(design, small, **limited), u, seeds=SEEDS)
+        sndr = sndr_of(clipped, FAULT_POINTS, design.osr)
+        peaks = {f"integrator{stage}": {"asked": float(free.peak(stage).max()),
+                                        "reached": float(clipped.peak(stage).max())}
+                 for stage in (1, 2)}
+        entry = {
+            "capacitor":           capacitor,
+            "capacitor_ff":        getattr(small, capacitor) * unit_ff,
+            "shrink":              FAULT_SHRINK,
+            "peaks_v":             peaks,
+            "differential_peak_v": 2 * max(p["reached"] for p in peaks.values()),
+            "sndr_mean_db":        float(sndr.mean()),
+            "sndr_min_db":         float(sndr.min()),
+            "sndr_max_db":         float(sndr.max()),
+            "seeds":               len(SEEDS),
+            "points":              FAULT_POINTS,
+            "row":                 row,
+            "bound":               bound,
+            "limit":               held[name],
+            "figure":              figure,
+        }
+        entry["caught"] = bool(past_limit(entry[figure], bound, held[name]))
+        faults[name] = entry
+    return faults
+
+
+# ----------------------------------------------------------------------------
 # Plan
 # ----------------------------------------------------------------------------
 def make_plan(design, sizing=None):
-    swing_max = limit(design.limits, "swing_v", "max") / 2
+    swing_max = row_limit(design.limits, "swing_v", "max") / 2
+    held = fault_limits(design)
     linear = {ota.stage: ota.swing_v for ota in design.otas.values()}
     linear_max = min(linear.values())
     peaks = (normalised_peaks(design, design.input_dbfs), normalised_peaks(design, LOUD_DBFS))
@@ -222,14 +301,6 @@ def make_plan(design, sizing=None):
                          "mean_db": float(values.mean()), "std_db": float(values.std()),
                          "seeds": len(SEEDS)}
 
-    # small feedback capacitor of the second stage, with the OTA output limit
-    small = replace(units, ci2=units.ci2 / 4, cd2=units.cd2)
-    limited = {"first": {"limit": linear[1]}, "second": {"limit": linear.get(2, linear_max)}}
-    fault_model = model(design, small, **limited)
-    u = loopmod.tone(4096, SIGNAL_BINS[4096], design.input_dbfs, design.vdd)
-    fault = loopmod.simulate(fault_model, u, seeds=SEEDS)
-    fault_unclipped = loopmod.simulate(model(design, small), u, seeds=SEEDS)
-
     targets = ota_targets(design, units, steps)
     plan = {
         "generator": "tumsize plan",
@@ -249,12 +320,7 @@ def make_plan(design, sizing=None):
                      "error": SETTLE_ERROR,
                      "time_constants": math.log(1 / SETTLE_ERROR)},
         "ota": targets,
-        "small_feedback_cap": {
-            "ci2_ff": small.ci2 * design.capacitors["unit_ff"],
-            "swing2_unlimited_v": float(fault_unclipped.peak(2).max()),
-            "swing2_v": float(fault.peak(2).max()),
-            "sndr_mean_db": float(sndr_of(fault, 4096, design.osr).mean()),
-            "sndr_min_db": float(sndr_of(fault, 4096, design.osr).min())},
+        "faults": planted_faults(design, units, linear, held),
     }
     plan["agreement"] = agreement(design, targets, sizing)
     if design.comparator is not None:
@@ -383,8 +449,33 @@ def report(plan):
         parts.append(f"  at an offset of {c['offset_mv']:g} mV the loop model reads "
                      f"{c['sndr_mean_at_offset_db']:.1f} dB SNDR, against "
                      f"{c['sndr_mean_db']:.1f} dB without it (mean of {c['seeds']} seeds)")
-    f = plan["small_feedback_cap"]
-    parts.append(f"Small feedback capacitor (Ci2 = {f['ci2_ff']:g} fF, OTA limited): integrator 2 "
-                 f"asks for {f['swing2_unlimited_v']:.2f} V and reaches {f['swing2_v']:.2f} V; "
-                 f"SNDR {f['sndr_mean_db']:.1f} dB mean, {f['sndr_min_db']:.1f} dB least")
+    parts.append(fault_report(plan["faults"]))
     return "\n\n".join(parts)
+
+
+def fault_report(faults):
+    rows = []
+    for name, f in faults.items():
+        p1, p2 = f["peaks_v"]["integrator1"], f["peaks_v"]["integrator2"]
+        rows.append((name, f"{f['capacitor'].capitalize()} {f['capacitor_ff']:g} fF",
+                     f"{p1['asked']:.2f} / {p1['reached']:.2f}",
+                     f"{p2['asked']:.2f} / {p2['reached']:.2f}",
+                     f"{f['differential_peak_v']:.2f}", f"{f['sndr_mean_db']:.1f}",
+                     f"{f['sndr_min_db']:.1f}", f"{f['sndr_max_db']:.1f}",
+                     f"{f['row']} {BOUND_WORDS[f['bound']]} {f['limit']:g}",
+                     "yes" if f["caught"] else "NO"))
+    some = next(iter(faults.values()))
+    lines = [_table(f"Planted capacitor faults ({some['shrink']}-fold smaller, {some['seeds']} "
+                    f"seeds of {some['points']} points)",
+                    ("fault", "shrunk", "int 1 asked / reached V", "int 2 asked / reached V",
+                     "differential V", "SNDR mean dB", "SNDR least dB", "SNDR most dB", "row",
+                     "past the row"),
+                    rows),
+             "  peaks are asked without the OTA output limit and reached with it; "
+             "SNDR is with the limit"]
+    for name, f in faults.items():
+        if not f["caught"]:
+            lines.append(f"  {name} is NOT past {f['row']}: the model reads {f['figure']} "
+                         f"{f[f['figure']]:.2f} against {BOUND_WORDS[f['bound']]} "
+                         f"{f['limit']:g}, so no transistor run is spent on it")
+    return "\n".join(lines)

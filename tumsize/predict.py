@@ -39,7 +39,7 @@ def ota_deck(name, record, netlist, corner_lines, bias_netlist):
              "vdd vdd 0 {vdd}", "vcm vcm 0 {vdd/2}", "vac drive 0 dc 0 ac 1",
              "eap acp vcm drive 0 0.5", "ean acn vcm drive 0 -0.5",
              f"x1 vdd 0 inp inn outp outn vcm vbn vbp vcn vcp {name}",
-             "xb vdd 0 0 vbn vbp vcn vcp vcmb bias",
+             "xb vdd 0 0 vbn vbp vcn vcp vcmb fsb bias",
              "lp outp sp 1T", "vp sp inn 0", "ln outn sn 1T", "vn sn inp 0",
              "cp acp inp 1", "cn acn inn 1",
              f"cfp outp xn {load['ci_ff']}f", f"cfn outn xp {load['ci_ff']}f",
@@ -68,12 +68,16 @@ def comparator_deck(name, record, netlist, corner_lines):
     return "\n".join(lines) + "\n"
 
 
+BIAS_NETS = {"VDD": "vdd", "VSS": "0", "PD": "0"}
+
+
 def bias_deck(name, record, netlist, corner_lines):
     """Bias cell running, PD low: the reference's operating point."""
     probes = [probe("x1", device, record_model(record, device), "ids")
               for device in record["predicted"]["devices"]]
+    nets = " ".join(BIAS_NETS.get(port, port.lower()) for port in record["ports"])
     lines = [f"prediction {name}", *corner_lines, f".include {Path(netlist).resolve()}",
-             "vdd vdd 0 {vdd}", f"x1 vdd 0 0 vbn vbp vcn vcp vcm {name}",
+             "vdd vdd 0 {vdd}", f"x1 {nets} {name}",
              ".control", "set num_threads=1", "op"]
     lines += [f"print {item}" for item in probes]
     lines += ["quit", ".endc", ".end"]

@@ -44,6 +44,17 @@ class BiasTarget:
 
 
 @dataclass(frozen=True)
+class SwitchTarget:
+    tau_max_ns: float       # on-resistance times capacitor, every switch and corner
+
+
+@dataclass(frozen=True)
+class ClockTarget:
+    lead_ns: float          # early phase ahead of its delayed phase, fastest corner
+    gap_ns: float           # slow stage of each non-overlap gap, fastest corner
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     name: str
@@ -62,6 +73,8 @@ class Design:
     limits: dict
     comparator: ComparatorTarget = None
     bias: BiasTarget = None
+    switches: SwitchTarget = None
+    clockgen: ClockTarget = None
 
 
 # ----------------------------------------------------------------------------
@@ -209,7 +222,21 @@ def read_design(path):
             raise SpecError(f"{where}: the VCM divider is not an even number of units "
                             f"that the fast ratio divides")
 
+    switches = None
+    if "switches" in data:
+        table, where = _table(data, "switches", path)
+        switches = SwitchTarget(tau_max_ns=_number(table, "tau_max_ns", where, 0.1, 1e4))
+
+    clockgen = None
+    if "clockgen" in data:
+        table, where = _table(data, "clockgen", path)
+        clockgen = ClockTarget(lead_ns=_number(table, "lead_ns", where, 0.1, 1e3),
+                               gap_ns=_number(table, "gap_ns", where, 1, 1e4))
+        if clockgen.gap_ns + clockgen.lead_ns >= 0.5e9 / fs_hz:
+            raise SpecError(f"{where}: lead and gap leave no phase at {fs_hz:g} Hz")
+
     return Design(path=path, name=str(conv.get("name", "mod2")), order=order, bits=bits,
                   osr=osr, fs_hz=fs_hz, band_hz=band_hz, input_dbfs=input_dbfs, vdd=vdd,
                   temp_c=tuple(temps), kit=kit, devices=tuple(devices), capacitors=caps,
-                  otas=otas, limits=limits, comparator=comparator, bias=bias)
+                  otas=otas, limits=limits, comparator=comparator, bias=bias,
+                  switches=switches, clockgen=clockgen)

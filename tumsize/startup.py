@@ -36,7 +36,7 @@ def _column_name(word):
     return (match.group(1) if match else word).lower()
 
 
-def read_trace(path):
+def read_trace(path, required=("pd",)):
     """Columns of an ngspice wrdata file by vector name, time first."""
     path = Path(path)
     if not path.is_file():
@@ -48,9 +48,9 @@ def read_trace(path):
         raise StartupError(f"{path} is empty")
 
     names = [_column_name(word) for word in lines[0][1]]
-    if names[0] != "time" or "pd" not in names:
+    if names[0] != "time" or not set(required) <= set(names):
         raise StartupError(f"{path}: the header {' '.join(lines[0][1])!r} does not start with "
-                           f"time and hold pd; set wr_vecnames before wrdata")
+                           f"time and hold {', '.join(required)}; set wr_vecnames before wrdata")
     if len(set(names)) != len(names):
         raise StartupError(f"{path}: the header repeats a name; set wr_singlescale before wrdata")
     if len(names) < 3:

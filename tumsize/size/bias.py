@@ -8,6 +8,7 @@ from . import ota
 from .ota import SizingError, _device
 
 PORTS = ("VDD", "VSS", "PD", "VBN", "VBP", "VCN", "VCP", "VCM")
+FAST_PORTS = ("FS",)       # fast-start pulse, for the integrator resets
 
 # ----------------------------------------------------------------------------
 # Design constants
@@ -273,7 +274,7 @@ def size_bias(target, otas, nmos, pmos, vdd, fast_start=True):
     }
     return {
         "name": "bias",
-        "ports": list(PORTS),
+        "ports": list(PORTS) + (list(FAST_PORTS) if fast_start else []),
         "fast_start": fast_start,
         "unit_ua": unit,
         "unit_ohm": unit_ohm,

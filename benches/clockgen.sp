@@ -1,0 +1,110 @@
+clockgen bench  non-overlap gaps, leads, strobe and power-down state
+* ============================================================================
+* clockgen.sp  phases of the clock generator into the switch cells
+* ============================================================================
+* The clock generator drives both switch cells, whose plates sit at VCM, and
+* strobes the comparator, whose inputs alternate 10 mV about VCM on
+* successive clocks, so the DAC selection takes both bits. PD is high for
+* the first 2 us, and FS, the fast-start pulse of the bias cell, is a bench
+* pulse of 1.2 us after the release. The edges of the fifth clock give the
+* gaps, the leads and the strobe; each is the time from the first edge to
+* the second at half supply, so an edge out of order reads negative. PD is
+* high again from 24 us with CLK still running, and every output must hold
+* its reset state from 26 to 36 us.
+
+.include ../build/mod2/spice/clockgen.spice
+.include ../build/mod2/spice/switches1.spice
+.include ../build/mod2/spice/switches2.spice
+.include ../build/mod2/spice/comparator.spice
+
+.param vdd=3.3
+.param tclk=3.90625u
+.param t0={0.244u + 4 * tclk}
+
+* ----------------------------------------------------------------------------
+* Supplies, clock, power-down and fast start
+* ----------------------------------------------------------------------------
+vdd  vdd  0 {vdd}
+vcm  vcm  0 {vdd/2}
+vclk clk  0 pulse(0 {vdd} 0.244u 5n 5n {tclk / 2 - 5n} {tclk})
+vpd  pd   0 pwl(0 {vdd} 2u {vdd} 2.01u 0 24u 0 24.01u {vdd})
+vfs  fs   0 pwl(0 0 2.01u 0 2.02u {vdd} 3.21u {vdd} 3.22u 0)
+
+* ----------------------------------------------------------------------------
+* Comparator on alternating inputs
+* ----------------------------------------------------------------------------
+vsign sign 0 pulse(1 -1 0 1n 1n {tclk - 1n} {2 * tclk})
+bcp cp 0 v = {vdd/2} + 5m * v(sign)
+bcn cn 0 v = {vdd/2} - 5m * v(sign)
+xq vdd 0 cp cn strobe q qb comparator
+
+* ----------------------------------------------------------------------------
+* Clock generator and its loads
+* ----------------------------------------------------------------------------
+xc vdd 0 clk pd fs q qb p1 p1b p1e p2 p2e dh dl dhb dlb strobe rst dout clockgen
+x1 vdd 0 vcm vcm vcm p1 p1b p1e p2e dh dl dhb dlb rst vcm vcm vcm vcm vcm vcm vcm vcm switches1
+x2 vdd 0 vcm vcm vcm p1 p1b p1e p2 p2e dh dl dhb dlb rst vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm switches2
+cdout dout 0 50f
+
+* The operating point is the power-down state, which ngspice did not find
+* from a flat start at ss_cold; the node set starts it there. Internal edges
+* of the clock generator start between the source breakpoints, and a long
+* step across one sent the Newton iterations on the kit's PSP models off
+* without recovery; a 5 ns step limit keeps every edge short.
+.nodeset v(p1)=3.3 v(p1b)=0 v(p1e)=3.3 v(p2)=0 v(p2e)=0 v(strobe)=0 v(rst)=3.3
+.nodeset v(dh)=0 v(dl)=0 v(dhb)=3.3 v(dlb)=3.3
+.option method=gear
+
+.control
+set num_threads=1
+tran 1n 36u 0 5n
+let half = 1.65
+let t0 = 0.244e-6 + 4 * 3.90625e-6
+let t1 = t0 + 3.90625e-6 / 2
+
+* ----------------------------------------------------------------------------
+* Gaps, leads and strobe of the fifth clock
+* ----------------------------------------------------------------------------
+meas tran gap12 trig v(p1) val=1.65 fall=1 td=$&t0 targ v(p2e) val=1.65 rise=1 td=$&t0
+meas tran gap21 trig v(p2) val=1.65 fall=1 td=$&t1 targ v(p1e) val=1.65 rise=1 td=$&t1
+meas tran lead1 trig v(p1e) val=1.65 fall=1 td=$&t0 targ v(p1) val=1.65 fall=1 td=$&t0
+meas tran lead2 trig v(p2e) val=1.65 fall=1 td=$&t1 targ v(p2) val=1.65 fall=1 td=$&t1
+meas tran strobe_rise trig v(strobe) val=1.65 rise=1 td=$&t0 targ v(p2) val=1.65 rise=1 td=$&t0
+meas tran dac_rise trig v(strobe) val=1.65 rise=1 td=$&t0 targ v(dhb) val=1.65 fall=1 td=$&t0
+meas tran phase2 trig v(p2) val=1.65 rise=1 td=$&t0 targ v(p2) val=1.65 fall=1 td=$&t1
+let gap_ns = gap12 * 1e9
+echo "gap_ns = $&gap_ns"
+let gap_ns = gap21 * 1e9
+echo "gap_ns = $&gap_ns"
+let lead_ns = lead1 * 1e9
+echo "lead_ns = $&lead_ns"
+let lead_ns = lead2 * 1e9
+echo "lead_ns = $&lead_ns"
+let strobe_ns = strobe_rise * 1e9
+echo "strobe_ns = $&strobe_ns"
+let phase2_ns = phase2 * 1e9
+echo "phase2_ns = $&phase2_ns"
+
+* ----------------------------------------------------------------------------
+* Power-down with CLK running: no toggle, reset state held
+* ----------------------------------------------------------------------------
+let toggles = 0
+let wrong = 0
+foreach node p1 p1b p1e p2 p2e dh dl dhb dlb strobe rst
+  meas tran top max v($node) from=26u to=36u
+  meas tran bottom min v($node) from=26u to=36u
+  let toggles = toggles + ((top - bottom) gt half)
+end
+foreach node p1 p1e dhb dlb rst
+  meas tran level find v($node) at=35.9u
+  let wrong = wrong + (level lt half)
+end
+foreach node p1b p2 p2e dh dl strobe
+  meas tran level find v($node) at=35.9u
+  let wrong = wrong + (level gt half)
+end
+echo "pd_toggles = $&toggles"
+echo "pd_wrong_state = $&wrong"
+quit
+.endc
+.end

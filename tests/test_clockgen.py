@@ -1,0 +1,92 @@
+# ============================================================================
+# test_clockgen.py  clock generator sizing, netlist and the hand calculation
+# ============================================================================
+
+import pytest
+
+from tumsize import deck
+from tumsize.size import clockgen
+
+from conftest import BUILD, ROOT
+
+CELLS = ("clockgen", "switches1", "switches2", "comparator")
+
+
+@pytest.fixture(scope="module")
+def record(corner_tables):
+    from tumsize.spec import read_design
+
+    design = read_design(ROOT / "specs/motion_adc.toml")
+    return clockgen.size_clockgen(design.clockgen, design.comparator.decision_ns,
+                                  corner_tables, design.vdd)
+
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+def test_slow_stages_reach_their_targets_at_the_fastest_corner(record):
+    targets = record["targets"]
+    for key in ("lead1", "lead2"):
+        assert min(record["stages"][key]["delay_ns"].values()) >= targets["lead_ns"]
+    assert min(record["stages"]["gap2"]["delay_ns"].values()) >= targets["gap_ns"]
+    assert record["predicted"]["strobe_least_ns"] >= targets["strobe_ns"]
+    assert clockgen.check(record) == []
+
+
+def test_strobe_target_just_inside_and_just_past(record):
+    least = record["predicted"]["strobe_least_ns"]
+    inside = {**record, "targets": {**record["targets"], "strobe_ns": least * 0.999}}
+    past = {**record, "targets": {**record["targets"], "strobe_ns": least * 1.001}}
+    assert clockgen.check(inside) == []
+    assert "below" in clockgen.check(past)[0]
+
+
+def test_a_longer_gap_takes_a_larger_capacitor(corner_tables, record):
+    stage = record["stages"]["gap2"]
+    gates, next_l = stage["gates"], stage["next_l"]
+    least = min(stage["delay_ns"].values())
+    same = clockgen.size_stage(corner_tables, "p", gates, next_l, least * 0.999, 3.3)
+    larger = clockgen.size_stage(corner_tables, "p", gates, next_l, least * 1.001, 3.3)
+    area = lambda s: s["cap_l"] * s["cap_fingers"]
+    assert area(same) == area(stage)
+    assert area(larger) > area(stage)
+
+
+def test_an_unreachable_gap_is_refused(corner_tables, record):
+    stage = record["stages"]["gap2"]
+    with pytest.raises(clockgen.SizingError, match="no MOS capacitor"):
+        clockgen.size_stage(corner_tables, "p", stage["gates"], stage["next_l"], 1e5, 3.3)
+
+
+def test_two_gates_on_one_net_are_found(record):
+    assert clockgen.driven_twice(record["devices"]) == []
+    shorted = [dict(device) for device in record["devices"]]
+    for device in shorted:
+        if device["name"] == "MF1BP" or device["name"] == "MF1BN":
+            device["d"] = "f1b"
+    assert clockgen.driven_twice(shorted) == ["f1b"]
+
+
+def test_reset_holds_phase_one_at_the_first_gate(record):
+    gate = [device for device in record["devices"] if device["name"].startswith("MGC")]
+    assert {device["g"] for device in gate} == {"CLK", "RST"}
+    assert all(device["g"] != "CLK" for device in record["devices"]
+               if not device["name"].startswith("MGC"))
+
+
+# ----------------------------------------------------------------------------
+# Bench against the hand calculation
+# ----------------------------------------------------------------------------
+def test_gaps_agree_with_the_hand_calculation(record, tmp_path, pdk, study):
+    """Gaps at tt, 27 C within 45 % of charge over weak current, which a factor of 2 misses."""
+    cells = [BUILD / "spice" / f"{name}.spice" for name in CELLS]
+    figures = deck.run_bench(ROOT / "benches" / "clockgen.sp", cells,
+                             deck.read_corners()["tt"], tmp_path / "run")
+    gap12, gap21 = figures["gap_ns"]
+    predicted12 = record["stages"]["gap1"]["delay_ns"]["tt 27"]
+    predicted21 = record["stages"]["gap2"]["delay_ns"]["tt 27"]
+    study.append(f"clockgen gaps at tt: {gap12:.1f} and {gap21:.1f} ns, hand calculation "
+                 f"{predicted12:.1f} and {predicted21:.1f} ns")
+    assert gap12 == pytest.approx(predicted12, rel=0.45)
+    assert gap21 == pytest.approx(predicted21, rel=0.45)
+    assert figures["pd_toggles"] == [0.0] and figures["pd_wrong_state"] == [0.0]

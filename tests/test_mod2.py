@@ -1,0 +1,51 @@
+# ============================================================================
+# test_mod2.py  modulator top cell
+# ============================================================================
+import json
+
+import pytest
+
+from tumsize.size import mod2
+
+from conftest import BUILD
+
+
+@pytest.fixture
+def cells(sized_build):
+    sizing = json.loads((sized_build / "sizing.json").read_text())
+    return {name: record for kind in ("ota", "comparator", "bias", "switches", "capacitors",
+                                      "clockgen")
+            for name, record in sizing.get(kind, {}).items()}
+
+
+def test_every_port_is_on_its_net(cells):
+    record = mod2.size_mod2(cells)
+    nets = {net for instance in record["instances"] for net in instance["nets"]}
+    assert set(mod2.PORTS) <= nets and set(mod2.PROBED) <= nets
+    by_name = {instance["name"]: instance for instance in record["instances"]}
+    ota1 = dict(zip(by_name["x1"]["ports"], by_name["x1"]["nets"]))
+    assert (ota1["INN"], ota1["OUTP"]) == ("g1p", "o1p")
+    comparator = dict(zip(by_name["xq"]["ports"], by_name["xq"]["nets"]))
+    assert (comparator["INP"], comparator["INN"], comparator["CLK"]) == ("o2p", "o2n", "strobe")
+
+
+def test_a_missing_cell_is_refused(cells):
+    del cells["clockgen"]
+    with pytest.raises(mod2.SizingError, match="clockgen"):
+        mod2.size_mod2(cells)
+
+
+def test_a_port_left_open_is_refused(cells):
+    cells["bias"] = {**cells["bias"], "ports": cells["bias"]["ports"] + ["EXTRA"]}
+    with pytest.raises(mod2.SizingError, match="EXTRA"):
+        mod2.size_mod2(cells)
+
+
+def test_netlist_instances_follow_the_record(cells):
+    record = mod2.size_mod2(cells)
+    text = (BUILD / "spice" / "mod2.spice").read_text()
+    lines = [line.split() for line in text.splitlines() if line[:1].lower() == "x"]
+    assert len(lines) == len(record["instances"])
+    for words, instance in zip(lines, record["instances"]):
+        assert words[0] == instance["name"]
+        assert words[1:-1] == instance["nets"] and words[-1] == instance["cell"]

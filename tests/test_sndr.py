@@ -1,0 +1,123 @@
+# ============================================================================
+# test_sndr.py  bitstream and integrator peaks of the sndr bench
+# ============================================================================
+import numpy as np
+import pytest
+
+from tumsize import loop as loopmod
+from tumsize import sndr, spectrum
+
+CLOCKS = 4160
+STEP = 3.90625e-6 / sndr.POINTS_A_CLOCK
+
+
+@pytest.fixture(scope="module")
+def modulated():
+    model = loopmod.from_units(50e-15, 2, 16, 4, 8, 1, noise=False)
+    u = loopmod.tone(4096, 5, -6, 3.3, warmup=CLOCKS - 4096)
+    result = loopmod.simulate(model, u)
+    return result.bits[0], result.y1[0], result.y2[0]
+
+
+def columns(bits, y1, y2):
+    """A linearised trace as the deck writes it, eight points a clock."""
+    points = len(bits) * sndr.POINTS_A_CLOCK + 1
+    held = lambda values: np.append(np.repeat(values, sndr.POINTS_A_CLOCK), values[-1])
+    dout = held(np.where(bits > 0, 3.3, 0.0))
+    return {"time": np.arange(points) * STEP, "dout": dout,
+            "xdut.o1p": 1.65 + held(y1) / 2, "xdut.o1n": 1.65 - held(y1) / 2,
+            "xdut.o2p": 1.65 + held(y2) / 2, "xdut.o2n": 1.65 - held(y2) / 2}
+
+
+def write(path, data):
+    names = list(data)
+    lines = [" ".join(["time" if name == "time" else f"v({name})" for name in names])]
+    for index in range(len(data["time"])):
+        lines.append(" ".join(f"{data[name][index]:.9e}" for name in names))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Against the loop model and a direct spectrum
+# ----------------------------------------------------------------------------
+def test_sndr_and_peaks_of_a_known_bitstream(modulated, tmp_path):
+    bits, y1, y2 = modulated
+    result = sndr.measure(sndr.read(write(tmp_path / "t.txt", columns(bits, y1, y2))))
+    direct = spectrum.sndr(bits[-4096:], 5, 128)
+    assert result.sndr_db == pytest.approx(direct.sndr_db, abs=1e-9)
+    assert result.peak1_v == pytest.approx(np.abs(y1[-4096:]).max(), rel=1e-6)
+    assert result.peak2_v == pytest.approx(np.abs(y2[-4096:]).max(), rel=1e-6)
+    assert 40 < result.ones_pct < 60
+
+
+@pytest.mark.parametrize("first, second", [(0.9, -1.0), (-1.0, 0.9)])
+def test_peak_is_the_largest_in_either_order(modulated, first, second):
+    bits, y1, y2 = modulated
+    y1 = np.zeros_like(y1)
+    y1[-3000], y1[-100] = first, second
+    y1[10] = 3.0
+    result = sndr.measure(columns(bits, y1, y2))
+    assert result.peak1_v == pytest.approx(1.0)
+
+
+# ----------------------------------------------------------------------------
+# Refused records
+# ----------------------------------------------------------------------------
+def test_a_short_run_is_refused(modulated):
+    bits, y1, y2 = modulated
+    with pytest.raises(sndr.SndrError, match="fewer than 4096"):
+        sndr.measure(columns(bits[:4095], y1[:4095], y2[:4095]))
+
+
+def test_an_undecided_bit_is_refused(modulated):
+    bits, y1, y2 = modulated
+    data = columns(bits, y1, y2)
+    data["dout"][8 * (len(bits) - 100) + sndr.BIT_POINT] = 1.7
+    with pytest.raises(sndr.SndrError, match="between the logic levels"):
+        sndr.measure(data)
+
+
+def test_an_uneven_step_is_refused(modulated, tmp_path):
+    bits, y1, y2 = modulated
+    data = columns(bits[:50], y1[:50], y2[:50])
+    data["time"][20] += STEP / 3
+    with pytest.raises(sndr.SndrError, match="one time step"):
+        sndr.read(write(tmp_path / "t.txt", data))
+
+
+def test_garbled_and_missing_traces_are_refused(modulated, tmp_path):
+    bits, y1, y2 = modulated
+    path = write(tmp_path / "t.txt", columns(bits[:50], y1[:50], y2[:50]))
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(sndr.SndrError, match="cannot read"):
+        sndr.read(path)
+    with pytest.raises(sndr.SndrError, match="no trace"):
+        sndr.read(tmp_path / "none.txt")
+    data = columns(bits[:50], y1[:50], y2[:50])
+    del data["xdut.o2n"]
+    with pytest.raises(sndr.SndrError, match="xdut.o2n"):
+        sndr.read(write(tmp_path / "u.txt", data))
+
+
+# ----------------------------------------------------------------------------
+# Deck length and cost
+# ----------------------------------------------------------------------------
+def test_deck_is_cut_to_the_asked_clocks():
+    text = "tran 1u $&stop\nlet stop = 3.90625e-6 * 4160.5\n"
+    assert sndr.shortened(text, None) == (text, 4160)
+    cut, clocks = sndr.shortened(text, 12)
+    assert clocks == 12 and "* 12.5" in cut
+    with pytest.raises(sndr.SndrError, match="single"):
+        sndr.shortened("let stop = 1\n", 12)
+    with pytest.raises(sndr.SndrError, match="not a run"):
+        sndr.shortened(text, 0)
+
+
+def test_cost_needs_every_count():
+    log = "accepted_points = 500\nTransient iterations = 4000\nTransient timepoints = 620\n"
+    assert sndr.cost(log) == {"points": 500, "iterations": 4000, "timepoints": 620}
+    with pytest.raises(sndr.SndrError, match="iterations"):
+        sndr.cost("accepted_points = 500\nTransient timepoints = 620\n")

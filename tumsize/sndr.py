@@ -1,0 +1,170 @@
+# ============================================================================
+# sndr.py  bitstream and integrator peaks of the sndr bench
+# ============================================================================
+import math
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import deck as deckmod
+from . import kit as kitmod
+from . import spectrum
+from .startup import StartupError, read_trace
+
+TRACE          = "sndr_trace.txt"
+POINTS_A_CLOCK = 8
+BIT_POINT      = 7             # late in phase 2, where DOUT is valid
+LENGTH         = 4096
+SIGNAL_BIN     = 5
+OSR            = 128
+VDD            = 3.3
+COLUMNS        = ("dout", "xdut.o1p", "xdut.o1n", "xdut.o2p", "xdut.o2n")
+CELLS          = ("mod2", "bias", "ota1", "ota2", "comparator", "clockgen", "switches1",
+                  "switches2", "capacitors1", "capacitors2")
+STOP           = re.compile(r"^(let stop = \S+ \* )(\d+)(\.5)$", re.M)
+RUN_TIMEOUT    = 8 * 3600
+
+
+class SndrError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    sndr_db: float
+    snr_db: float
+    thd_db: float
+    peak1_v: float
+    peak2_v: float
+    ones_pct: float
+
+
+# ----------------------------------------------------------------------------
+# Trace
+# ----------------------------------------------------------------------------
+def read(path):
+    """Columns of the linearised trace, checked for an even time step."""
+    try:
+        columns = read_trace(path, required=COLUMNS)
+    except StartupError as err:
+        raise SndrError(str(err)) from err
+    time = np.asarray(columns["time"])
+    steps = np.diff(time)
+    if steps.size == 0 or np.ptp(steps) > 1e-3 * steps.mean():
+        raise SndrError(f"{path}: the trace is not linearised to one time step")
+    return {name: np.asarray(values) for name, values in columns.items()}
+
+
+def measure(columns, length=LENGTH, signal_bin=SIGNAL_BIN, osr=OSR, vdd=VDD):
+    """SNDR of the last `length` bits and the peaks of both integrators over them."""
+    time = columns["time"]
+    clock = (time[1] - time[0]) * POINTS_A_CLOCK
+    if time[0] > 1e-12 * clock:
+        raise SndrError("the trace does not start at zero")
+    cycles = (time.size - BIT_POINT - 1) // POINTS_A_CLOCK + 1
+    if cycles < length:
+        raise SndrError(f"the trace holds {cycles} clocks, fewer than {length}")
+    first = cycles - length
+    dout = columns["dout"][first * POINTS_A_CLOCK + BIT_POINT::POINTS_A_CLOCK][:length]
+    undecided = np.count_nonzero(np.abs(dout - vdd / 2) < 0.4 * vdd)
+    if undecided:
+        raise SndrError(f"DOUT lies between the logic levels in {undecided} clocks")
+    bits = np.where(dout > vdd / 2, 1.0, -1.0)
+
+    window = slice(first * POINTS_A_CLOCK, None)
+    peak1 = float(np.max(np.abs(columns["xdut.o1p"][window] - columns["xdut.o1n"][window])))
+    peak2 = float(np.max(np.abs(columns["xdut.o2p"][window] - columns["xdut.o2n"][window])))
+    try:
+        found = spectrum.sndr(bits, signal_bin, osr, length=length)
+    except spectrum.SpectrumError as err:
+        raise SndrError(f"bitstream: {err}") from err
+    return Result(sndr_db=found.sndr_db, snr_db=found.snr_db, thd_db=found.thd_db,
+                  peak1_v=peak1, peak2_v=peak2,
+                  ones_pct=100 * float(np.count_nonzero(bits > 0)) / length)
+
+
+# ----------------------------------------------------------------------------
+# One run with its cost
+# ----------------------------------------------------------------------------
+def shortened(text, cycles):
+    """The deck with its run cut to the given number of clocks after the release."""
+    found = STOP.findall(text)
+    if len(found) != 1:
+        raise SndrError("the deck has no single 'let stop = PERIOD * CLOCKS.5' line")
+    if cycles is None:
+        return text, int(found[0][1])
+    if cycles < 1:
+        raise SndrError(f"{cycles} clocks is not a run")
+    return STOP.sub(lambda match: f"{match.group(1)}{cycles}{match.group(3)}", text), cycles
+
+
+def cost(log_text):
+    """Accepted time points and Newton iterations that ngspice reports."""
+    figures = {}
+    for key, pattern in (("points", r"accepted_points = (\d+)"),
+                         ("iterations", r"Transient iterations\s*=\s*(\d+)"),
+                         ("timepoints", r"Transient timepoints\s*=\s*(\d+)")):
+        found = re.search(pattern, log_text)
+        if not found:
+            raise SndrError(f"the log has no {key} count")
+        figures[key] = int(found.group(1))
+    return figures
+
+
+def run(bench, cells, corner, out, cycles=None):
+    """Run the sndr deck once on the given netlists and measure it."""
+    text, cycles = shortened(Path(bench).read_text(), cycles)
+    out = kitmod.prepare_run_dir(out)
+    local = out / "bench.sp"
+    local.write_text(text)
+    (out / "run.sp").write_text(deckmod.bench_deck(local, cells, corner))
+    start = time.monotonic()
+    log = kitmod.run_ngspice(out / "run.sp", out, timeout=RUN_TIMEOUT)
+    wall = time.monotonic() - start
+    found = cost(log)
+    report = {"corner": corner["name"], "cycles": cycles, "wall_s": wall, **found,
+              "points_a_cycle": found["points"] / cycles,
+              "iterations_a_point": found["iterations"] / found["timepoints"],
+              "seconds_a_cycle": wall / cycles, "result": None}
+    if cycles >= LENGTH:
+        report["result"] = measure(read(out / TRACE))
+    return report
+
+
+def report(found):
+    lines = [f"corner {found['corner']}: {found['cycles']} clocks in {found['wall_s']:.0f} s, "
+             f"{found['seconds_a_cycle']:.2f} s a clock, {found['points_a_cycle']:.0f} accepted "
+             f"points a clock, {found['iterations_a_point']:.1f} Newton iterations a point"]
+    result = found["result"]
+    if result is None:
+        lines.append(f"fewer than {LENGTH} clocks: no SNDR")
+    else:
+        lines += [f"{name} = {getattr(result, name):.4f}"
+                  for name in ("sndr_db", "snr_db", "thd_db", "peak1_v", "peak2_v", "ones_pct")]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = measure(read(folder / TRACE))
+    except SndrError as err:
+        print(f"sndr: error: {err}", file=sys.stderr)
+        return 1
+    for name in ("sndr_db", "snr_db", "thd_db", "peak1_v", "peak2_v", "ones_pct"):
+        value = getattr(result, name)
+        if not math.isfinite(value):
+            print(f"sndr: error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
