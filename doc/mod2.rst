@@ -233,4 +233,4 @@ The levers of the plan were measured or bounded as follows. No time-point settin
 7 SNDR at tt
 ============
 
-The SNDR of the mod2 schematic on the kit's models has not been measured, since no transient runs to its end (section 5). The behavioural model of the plan reads about 82 dB at tt with these coefficients and kT/C noise. In the 100-clock runs on the private model copy of section 5, the loop was stable: the bitstream alternated about a mean of zero, both output common modes sat at 1.653 V, and the first integrator's differential output stayed within 0.67 V, against the 1.11 V that the plan's 0.557 V on each output allows.
+The SNDR of the mod2 schematic on the kit's models has not been measured, since no transient runs to its end (section 5). The behavioural model of the plan reads about 82 dB at tt with these coefficients and kT/C noise. In the 100-clock run on the private model copy of section 5 (gear, 100 ns step limit, the bench deck cut to 100 clocks, on the working tree of this step), the loop stayed in regulation: 59 of the 100 bits were high while the sine rose through its first eighth, the first integrator's settled differential output (late in phase 1) stayed within 0.90 V, and the second's within 0.78 V. About 50 ns into each phase 2, however, the first integrator's differential output swung out to as much as 2.19 V and its common mode down to 1.18 V before it settled. The DAC moves the bottom plate of Cs1 by up to 2.5 V as phase 2 begins, and the step reaches the summing node and the output ahead of the OTA. The sndr post step therefore prints both the settled peak (peak1_v, peak2_v) and the largest excursion (excursion1_v, excursion2_v); which of the two the swing row of step 6 (b) holds is a choice for that step, and the excursion is listed as tumsize:miss:phase2_excursion.

@@ -48,6 +48,7 @@ def test_sndr_and_peaks_of_a_known_bitstream(modulated, tmp_path):
     assert result.sndr_db == pytest.approx(direct.sndr_db, abs=1e-9)
     assert result.peak1_v == pytest.approx(np.abs(y1[-4096:]).max(), rel=1e-6)
     assert result.peak2_v == pytest.approx(np.abs(y2[-4096:]).max(), rel=1e-6)
+    assert result.excursion1_v == pytest.approx(result.peak1_v, rel=1e-6)
     assert 40 < result.ones_pct < 60
 
 
@@ -59,6 +60,18 @@ def test_peak_is_the_largest_in_either_order(modulated, first, second):
     y1[10] = 3.0
     result = sndr.measure(columns(bits, y1, y2))
     assert result.peak1_v == pytest.approx(1.0)
+    assert result.excursion1_v == pytest.approx(1.0)
+
+
+def test_an_excursion_inside_a_phase_is_kept_apart(modulated):
+    bits, y1, y2 = modulated
+    data = columns(bits, y1, y2)
+    spike = 8 * (len(bits) - 50) + 5
+    data["xdut.o1p"][spike] += 1.5
+    result = sndr.measure(data)
+    assert result.peak1_v == pytest.approx(np.abs(y1[-4096:]).max(), rel=1e-6)
+    expected = max(np.abs(y1[-4096:]).max(), abs(y1[-50] + 1.5))
+    assert result.excursion1_v == pytest.approx(expected, rel=1e-6)
 
 
 # ----------------------------------------------------------------------------

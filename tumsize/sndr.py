@@ -19,6 +19,7 @@ from .startup import StartupError, read_trace
 TRACE          = "sndr_trace.txt"
 POINTS_A_CLOCK = 8
 BIT_POINT      = 7             # late in phase 2, where DOUT is valid
+SETTLED_POINT  = 4             # late in phase 1, where both integrators hold
 LENGTH         = 4096
 SIGNAL_BIN     = 5
 OSR            = 128
@@ -28,6 +29,10 @@ CELLS          = ("mod2", "bias", "ota1", "ota2", "comparator", "clockgen", "swi
                   "switches2", "capacitors1", "capacitors2")
 STOP           = re.compile(r"^(let stop = \S+ \* )(\d+)(\.5)$", re.M)
 RUN_TIMEOUT    = 8 * 3600
+
+
+FIGURES = ("sndr_db", "snr_db", "thd_db", "peak1_v", "peak2_v", "excursion1_v", "excursion2_v",
+           "ones_pct")
 
 
 class SndrError(Exception):
@@ -41,6 +46,8 @@ class Result:
     thd_db: float
     peak1_v: float
     peak2_v: float
+    excursion1_v: float
+    excursion2_v: float
     ones_pct: float
 
 
@@ -76,15 +83,22 @@ def measure(columns, length=LENGTH, signal_bin=SIGNAL_BIN, osr=OSR, vdd=VDD):
         raise SndrError(f"DOUT lies between the logic levels in {undecided} clocks")
     bits = np.where(dout > vdd / 2, 1.0, -1.0)
 
+    # settled peaks late in phase 1, and the largest excursion at any point
     window = slice(first * POINTS_A_CLOCK, None)
-    peak1 = float(np.max(np.abs(columns["xdut.o1p"][window] - columns["xdut.o1n"][window])))
-    peak2 = float(np.max(np.abs(columns["xdut.o2p"][window] - columns["xdut.o2n"][window])))
+    settled = slice(first * POINTS_A_CLOCK + SETTLED_POINT, None, POINTS_A_CLOCK)
+    differential = {stage: columns[f"xdut.o{stage}p"] - columns[f"xdut.o{stage}n"]
+                    for stage in (1, 2)}
+    peaks = {stage: float(np.max(np.abs(values[settled][:length])))
+             for stage, values in differential.items()}
+    excursions = {stage: float(np.max(np.abs(values[window])))
+                  for stage, values in differential.items()}
     try:
         found = spectrum.sndr(bits, signal_bin, osr, length=length)
     except spectrum.SpectrumError as err:
         raise SndrError(f"bitstream: {err}") from err
     return Result(sndr_db=found.sndr_db, snr_db=found.snr_db, thd_db=found.thd_db,
-                  peak1_v=peak1, peak2_v=peak2,
+                  peak1_v=peaks[1], peak2_v=peaks[2], excursion1_v=excursions[1],
+                  excursion2_v=excursions[2],
                   ones_pct=100 * float(np.count_nonzero(bits > 0)) / length)
 
 
@@ -145,7 +159,7 @@ def report(found):
         lines.append(f"fewer than {LENGTH} clocks: no SNDR")
     else:
         lines += [f"{name} = {getattr(result, name):.4f}"
-                  for name in ("sndr_db", "snr_db", "thd_db", "peak1_v", "peak2_v", "ones_pct")]
+                  for name in FIGURES]
     return "\n".join(lines)
 
 
@@ -157,7 +171,7 @@ def main(argv=None):
     except SndrError as err:
         print(f"sndr: error: {err}", file=sys.stderr)
         return 1
-    for name in ("sndr_db", "snr_db", "thd_db", "peak1_v", "peak2_v", "ones_pct"):
+    for name in FIGURES:
         value = getattr(result, name)
         if not math.isfinite(value):
             print(f"sndr: error: {name} is not finite", file=sys.stderr)
