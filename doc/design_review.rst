@@ -202,7 +202,7 @@ A further review read the changed plan for the switch and clock cells, the area,
      - At the loop prototype's 2.2 to 2.7 ms for each instance and clock, the long benches of mod2 take 86 to 106 minutes on 2 cores on top of today's CI, past the hard limit of 120 minutes.
      - critical
      - One SNDR run of the mod2 schematic is timed outside CI first, and the long benches enter signoff/mod2.toml only when the projection stays below 100 minutes on 2 cores.
-     - In part. ``tumsize sndr`` timed the mod2 schematic at 3.45 s a clock at tt on a private copy of the model cards, since the kit's cards stop every transient within a few clocks (doc/mod2.rst, sections 5 and 6). The projection, about 11.5 hours on 2 cores, keeps the sndr, swing, supply and duty rows in signoff/pending, and tumsize:miss:ci_time_2_cores and tumsize:miss:sndr_convergence are listed.
+     - In part. The deck of ``tumsize sndr`` timed the mod2 schematic at 3.45 s a clock at tt on a private copy of the model cards, since the kit's cards stop every transient within a few clocks and no run has reached 4160 clocks (doc/mod2.rst, sections 5 and 6). The projection, about 11.5 hours on 2 cores, keeps the sndr, swing, supply and duty rows in signoff/pending, and tumsize:miss:ci_time_2_cores and tumsize:miss:sndr_convergence are listed.
    * - G2
      - A forced DAC sequence opens the loop, so integrator states drift apart by more than 0.1 % of full scale whatever the time-point setting.
      - major

@@ -120,7 +120,7 @@ benches/switches.sp drives every plate of both switch cells from a bench source 
      - clockgen.pd_wrong_state
      - 0
 
-Since the cells have no layout, ``signoff`` fails each row and judges the schematics under the item ROW/schematic. The rows stand in signoff/pending until the layouts exist. In ``signoff run signoff/mod2.toml --only spec`` on the working tree of this step, every schematic item was met at the four corners and in the 8 samples at tt; the figures are listed below, the worst of each row first.
+Since the cells have no layout, ``signoff`` fails each row and judges the schematics under the item ROW/schematic. The rows stand in signoff/pending until the layouts exist. In the ``signoff run`` of ``.ci/run`` on a clean clone of commit d9912bc (2 cores, 1347 s in all), every schematic item was met at the four corners and in the 8 samples at tt; the figures are listed below, the worst of each row first.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ Since the cells have no layout, ``signoff`` fails each row and judges the schema
    * - cg_gap_ns
      - 130.9 ns at ss_cold
      - 130.9 to 240.6 ns
-     - 151.2 ns
+     - 149.6 ns
    * - cg_lead_ns
      - 23.2 ns at ss_cold
      - 23.2 to 35.1 ns
@@ -159,7 +159,7 @@ The hand calculations were compared once with a simulation. The VCM switch and t
 
 No transistor-level transient of mod2 ran to the end on the kit's models. Every run of benches/sndr.sp on the mod2 schematic at tt stopped with "Timestep too small" between 3.1 and 24 us, one to six clocks after the release, whatever the setting: Gear or trapezoidal integration, a step limit of 100, 50, 20 or 2 ns, reltol from 5e-3 to 1e-4, vntol, abstol, itl4, cshunt of 5 fF to 30 fF, rshunt, or KLU. The clock generator alone stopped the same way after 2 us to 350 us, and so did a subset of its first 18 devices.
 
-The cause was traced with a copy of the kit's PSP103 Verilog-A source compiled with OpenVAF, with a strobe on terminal voltages beyond 20 V. Newton iterates reached 1e2 to 1e7 V on logic nodes and on the internal junction nodes of the devices, and after the step was cut, each retry started from the same diverged voltages until they turned to NaN. The OSDI models have no voltage limiting, and the iterate is not reset to a predicted value after a rejected step. The kit's hv model cards put a bulk resistance of 5000 l/w ohm between each junction and the bulk (rjunso, rjundo), up to 266 kohm for a 0.3/16 um device, which leaves each junction node weakly tied. In a private copy of the model cards with both set to zero, the clock generator alone completed 2 ms in every setting that had stopped on the kit's cards, and mod2 ran 100 clocks at Gear with a 100 ns step limit; trapezoidal integration and a 400 ns step limit still stopped within 20 clocks. The private copy is a diagnosis only: it is not the kit's process, no row is judged on it, and it is not committed.
+The cause was traced with a copy of the kit's PSP103 Verilog-A source compiled with OpenVAF, with a strobe on terminal voltages beyond 20 V. Newton iterates reached 1e2 to 1e7 V on logic nodes and on the internal junction nodes of the devices, and after the step was cut, each retry started from the same diverged voltages until they turned to NaN. The OSDI models have no voltage limiting, and the iterate is not reset to a predicted value after a rejected step. The kit's hv model cards put a bulk resistance of 5000 l/w ohm between each junction and the bulk (rjunso, rjundo), up to 266 kohm for a 0.3/16 um device, which leaves each junction node weakly tied. In a private copy of the model cards with both set to zero, the clock generator alone completed 2 ms in every setting that had stopped on the kit's cards, and mod2 ran 100 clocks, twice, at Gear with a 100 ns step limit. The copy does not cure it: trapezoidal integration and a 400 ns step limit still stopped within 20 clocks, and a run of the whole 4160 clocks at Gear with a 100 ns limit stopped after 248 clocks (969 us, 999 s), in the same way. The private copy is a diagnosis only: it is not the kit's process, no row is judged on it, and it is not committed.
 
 Two changes of the design came out of this work and are kept on their own merits: the reset holds phase 1 rather than opening every switch (section 2), and the gap stages hand sharp edges to stacked gates. The bench for the clock generator starts its operating point from the power-down state, which ngspice did not find from a flat start at ss_cold. The miss stands in signoff/pending as tumsize:miss:sndr_convergence.
 
@@ -233,4 +233,4 @@ The levers of the plan were measured or bounded as follows. No time-point settin
 7 SNDR at tt
 ============
 
-The SNDR of the mod2 schematic on the kit's models has not been measured, since no transient runs to its end (section 5). The behavioural model of the plan reads about 82 dB at tt with these coefficients and kT/C noise. In the 100-clock run on the private model copy of section 5 (gear, 100 ns step limit, the bench deck cut to 100 clocks, on the working tree of this step), the loop stayed in regulation: 59 of the 100 bits were high while the sine rose through its first eighth, the first integrator's settled differential output (late in phase 1) stayed within 0.90 V, and the second's within 0.78 V. About 50 ns into each phase 2, however, the first integrator's differential output swung out to as much as 2.19 V and its common mode down to 1.18 V before it settled. The DAC moves the bottom plate of Cs1 by up to 2.5 V as phase 2 begins, and the step reaches the summing node and the output ahead of the OTA. The sndr post step therefore prints both the settled peak (peak1_v, peak2_v) and the largest excursion (excursion1_v, excursion2_v); which of the two the swing row of step 6 (b) holds is a choice for that step, and the excursion is listed as tumsize:miss:phase2_excursion.
+No SNDR of the mod2 schematic has been measured, on the kit's models or on the private copy, since no transient ran to its end (section 5); the longest run held 248 clocks against the 4160 that the bench needs. The 10 dB check of the issue against the model therefore could not be made. The behavioural model of the plan reads about 82 dB at tt with these coefficients and kT/C noise. In the 100-clock run on the private model copy of section 5 (gear, 100 ns step limit, the bench deck cut to 100 clocks, on the working tree of this step), the loop stayed in regulation: 59 of the 100 bits were high while the sine rose through its first eighth, the first integrator's settled differential output (late in phase 1) stayed within 0.90 V, and the second's within 0.78 V. About 50 ns into each phase 2, however, the first integrator's differential output swung out to as much as 2.19 V and its common mode down to 1.18 V before it settled. The DAC moves the bottom plate of Cs1 by up to 2.5 V as phase 2 begins, and the step reaches the summing node and the output ahead of the OTA. The sndr post step therefore prints both the settled peak (peak1_v, peak2_v) and the largest excursion (excursion1_v, excursion2_v); which of the two the swing row of step 6 (b) holds is a choice for that step, and the excursion is listed as tumsize:miss:phase2_excursion.
