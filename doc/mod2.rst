@@ -152,7 +152,7 @@ Since the cells have no layout, ``signoff`` fails each row and judges the schema
 
 The largest switch time constant is that of the Ci1 reset switches; the sampling and DAC switches stay below 6 ns. ss_cold is the fastest corner of the clock generator, whose 16 um devices lose more to temperature than they gain from the slow process. The second phase lasts 1.71 to 1.78 us over the corners (phase2_ns, printed and not a row), against the 1.75 us of integration time in the plan.
 
-The hand calculations were compared once with a simulation. The VCM switch and the DAC switch to VDD read 12.32 and 12.27 kohm in benches/switches.sp at tt, against 12.3 kohm from the tables (tests/test_switches.py holds them within 15 %). The gaps read 189.9 and 151.7 ns in benches/clockgen.sp at tt, against 136.9 and 129.1 ns by hand, 39 % and 18 % high, since the hand calculation leaves out the Miller charge of the next gate and the three restoring inverters (tests/test_clockgen.py holds them within 45 %, which a factor of 2 misses). These figures were printed by the runs of ``make test`` on the working tree before the commit of this step.
+The hand calculations were compared once with a simulation. The VCM switch and the DAC switch to VDD read 12.32 and 12.27 kohm in benches/switches.sp at tt, against 12.3 kohm from the tables (tests/test_switches.py holds them within 15 %). The gaps read 188.9 and 152.0 ns in benches/clockgen.sp at tt, against 136.9 and 129.1 ns from the sizing's estimate of charge over the weak device's current, 38 % and 18 % high, since the estimate leaves out the Miller charge of the next gate and the three restoring inverters (tests/test_clockgen.py holds them within 45 %, which a factor of 2 misses). The gaps were printed among the study figures of ``make test`` in the clean-clone CI run of commit d9912bc, and the resistances by benches/switches.sp at tt in the ``signoff run`` of the same CI run.
 
 5 Transient convergence
 =======================
