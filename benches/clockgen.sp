@@ -4,13 +4,13 @@ clockgen bench  non-overlap gaps, leads, strobe and power-down state
 * ============================================================================
 * The clock generator drives both switch cells, whose plates sit at VCM, and
 * strobes the comparator, whose inputs alternate 10 mV about VCM on
-* successive clocks, so the DAC selection takes both bits. PD is high for
-* the first 2 us, and FS, the fast-start pulse of the bias cell, is a bench
-* pulse of 1.2 us after the release. The edges of the fifth clock give the
-* gaps, the leads and the strobe; each is the time from the first edge to
-* the second at half supply, so an edge out of order reads negative. PD is
-* high again from 24 us with CLK still running, and every output must hold
-* its reset state from 26 to 36 us.
+* successive clocks, so the DAC selection takes both bits. RST, the bias
+* cell's reset, is a bench source: high for the first 3.2 us (power-down and
+* the one-shot after the release), low from there. The edges of the fifth
+* clock give the gaps, the leads and the strobe; each is the time from the
+* first edge to the second at half supply, so an edge out of order reads
+* negative. RST is high again from 24 us with CLK still running, and every
+* output must hold its reset state from 26 to 36 us.
 
 .include ../build/mod2/spice/clockgen.spice
 .include ../build/mod2/spice/switches1.spice
@@ -22,13 +22,12 @@ clockgen bench  non-overlap gaps, leads, strobe and power-down state
 .param t0={0.244u + 4 * tclk}
 
 * ----------------------------------------------------------------------------
-* Supplies, clock, power-down and fast start
+* Supplies, clock and reset
 * ----------------------------------------------------------------------------
 vdd  vdd  0 {vdd}
 vcm  vcm  0 {vdd/2}
 vclk clk  0 pulse(0 {vdd} 0.244u 5n 5n {tclk / 2 - 5n} {tclk})
-vpd  pd   0 pwl(0 {vdd} 2u {vdd} 2.01u 0 24u 0 24.01u {vdd})
-vfs  fs   0 pwl(0 0 2.01u 0 2.02u {vdd} 3.21u {vdd} 3.22u 0)
+vrst rst  0 pwl(0 {vdd} 3.21u {vdd} 3.22u 0 24u 0 24.01u {vdd})
 
 * ----------------------------------------------------------------------------
 * Comparator on alternating inputs
@@ -41,17 +40,14 @@ xq vdd 0 cp cn strobe q qb comparator
 * ----------------------------------------------------------------------------
 * Clock generator and its loads
 * ----------------------------------------------------------------------------
-xc vdd 0 clk pd fs q qb p1 p1b p1e p2 p2e dh dl dhb dlb strobe rst dout clockgen
+xc vdd 0 clk rst q qb p1 p1b p1e p2 p2e dh dl dhb dlb strobe dout clockgen
 x1 vdd 0 vcm vcm vcm p1 p1b p1e p2e dh dl dhb dlb rst vcm vcm vcm vcm vcm vcm vcm vcm switches1
 x2 vdd 0 vcm vcm vcm p1 p1b p1e p2 p2e dh dl dhb dlb rst vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm switches2
 cdout dout 0 50f
 
-* The operating point is the power-down state, which ngspice did not find
-* from a flat start at ss_cold; the node set starts it there. Internal edges
-* of the clock generator start between the source breakpoints, and a long
-* step across one sent the Newton iterations on the kit's PSP models off
-* without recovery; a 5 ns step limit keeps every edge short.
-.nodeset v(p1)=3.3 v(p1b)=0 v(p1e)=3.3 v(p2)=0 v(p2e)=0 v(strobe)=0 v(rst)=3.3
+* The operating point is the reset state; the node set starts ngspice there.
+* The 5 ns step limit resolves each edge of the phases that the bench times.
+.nodeset v(p1)=3.3 v(p1b)=0 v(p1e)=3.3 v(p2)=0 v(p2e)=0 v(strobe)=0
 .nodeset v(dh)=0 v(dl)=0 v(dhb)=3.3 v(dlb)=3.3
 .option method=gear
 
@@ -86,16 +82,16 @@ let phase2_ns = phase2 * 1e9
 echo "phase2_ns = $&phase2_ns"
 
 * ----------------------------------------------------------------------------
-* Power-down with CLK running: no toggle, reset state held
+* Reset with CLK running: no toggle, reset state held
 * ----------------------------------------------------------------------------
 let toggles = 0
 let wrong = 0
-foreach node p1 p1b p1e p2 p2e dh dl dhb dlb strobe rst
+foreach node p1 p1b p1e p2 p2e dh dl dhb dlb strobe
   meas tran top max v($node) from=26u to=36u
   meas tran bottom min v($node) from=26u to=36u
   let toggles = toggles + ((top - bottom) gt half)
 end
-foreach node p1 p1e dhb dlb rst
+foreach node p1 p1e dhb dlb
   meas tran level find v($node) at=35.9u
   let wrong = wrong + (level lt half)
 end

@@ -59,7 +59,7 @@ vdd2 vdd2 0 {vdd}
 vdde vdde 0 {vdd}
 vddb vddb 0 {vdd}
 vcm  vcm  0 {vdd/2}
-xb   vddb 0 0 vbn vbp vcn vcp vcmb fsb bias
+xb   vddb 0 0 vbn vbp vcn vcp vcmb rstb bias
 vac  drive 0 dc 0 ac 1
 eap  acp vcm drive 0 0.5
 ean  acn vcm drive 0 -0.5

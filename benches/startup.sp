@@ -41,7 +41,7 @@ vsn  setn 0 3.3
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-xb vddb 0 pd vbn vbp vcn vcp vcm fs bias
+xb vddb 0 pd vbn vbp vcn vcp vcm rst bias
 
 * ----------------------------------------------------------------------------
 * ota1: Ci1 800 fF, summing node 20 fF, load Cs2 200 fF and 20 fF

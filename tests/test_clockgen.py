@@ -47,14 +47,14 @@ def test_a_longer_gap_takes_a_larger_capacitor(corner_tables, record):
     least = min(stage["delay_ns"].values())
     same = clockgen.size_stage(corner_tables, "p", gates, next_l, least * 0.999, 3.3)
     larger = clockgen.size_stage(corner_tables, "p", gates, next_l, least * 1.001, 3.3)
-    area = lambda s: s["cap_l"] * s["cap_fingers"]
+    area = lambda s: s["cap_side"] ** 2
     assert area(same) == area(stage)
     assert area(larger) > area(stage)
 
 
 def test_an_unreachable_gap_is_refused(corner_tables, record):
     stage = record["stages"]["gap2"]
-    with pytest.raises(clockgen.SizingError, match="no MOS capacitor"):
+    with pytest.raises(clockgen.SizingError, match="no cap_cmim"):
         clockgen.size_stage(corner_tables, "p", stage["gates"], stage["next_l"], 1e5, 3.3)
 
 
@@ -62,15 +62,35 @@ def test_two_gates_on_one_net_are_found(record):
     assert clockgen.driven_twice(record["devices"]) == []
     shorted = [dict(device) for device in record["devices"]]
     for device in shorted:
-        if device["name"] == "MF1BP" or device["name"] == "MF1BN":
+        if device["name"] in ("MF2P", "MF2N"):
             device["d"] = "f1b"
     assert clockgen.driven_twice(shorted) == ["f1b"]
+
+
+def test_device_budget_and_delay_elements(record, corner_tables):
+    """At most 48 devices; each slow edge a weak device of l/w at most 4 on a
+    cap_cmim, no MOS capacitor, and minimum length everywhere else."""
+    devices = record["devices"]
+    assert len(devices) <= 48
+    mos = [device for device in devices if device["model"] != "cap_cmim"]
+    caps = [device for device in devices if device["model"] == "cap_cmim"]
+    assert len(caps) == 4 and all(device["minus"] == "VSS" for device in caps)
+    assert all(device["d"] != device["s"] for device in mos)
+    weak = [device for device in mos if "slow" in device["role"]]
+    assert len(weak) == 4
+    assert all(device["l"] / device["w"] <= 4 for device in weak)
+    shortest = {"n": float(corner_tables[("n", "mos_tt")].lengths[0]),
+                "p": float(corner_tables[("p", "mos_tt")].lengths[0])}
+    for device in mos:
+        if device not in weak:
+            kind = "n" if "nmos" in device["model"] else "p"
+            assert device["l"] == shortest[kind], device["name"]
 
 
 def test_reset_holds_phase_one_at_the_first_gate(record):
     gate = [device for device in record["devices"] if device["name"].startswith("MGC")]
     assert {device["g"] for device in gate} == {"CLK", "RST"}
-    assert all(device["g"] != "CLK" for device in record["devices"]
+    assert all(device.get("g") != "CLK" for device in record["devices"]
                if not device["name"].startswith("MGC"))
 
 

@@ -101,6 +101,56 @@ def test_resistor_on_a_device_terminal_is_refused():
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# rppd strings
+# ----------------------------------------------------------------------------
+STRING = """.subckt s A B VSS
+XR1 A n1 VSS rppd w=0.5u l=92.2u
+XR2 n2 n1 VSS rppd w=0.5u l=92.2u
+XR3 n2 B VSS rppd w=0.5u l=50u
+M1 B A VSS VSS sg13_hv_nmos w=1u l=1u
+C1 n1 VSS 2f
+C2 n2 A 1f
+.ends s
+"""
+
+
+def test_series_strips_become_one_device_of_the_string_resistance():
+    merged = extract.merge(extract.read_netlist(STRING))
+    strips = [device for device in merged.devices if device.model == "rppd"]
+    assert len(strips) == 1 and set(strips[0].nets) == {"A", "B", "VSS"}
+    # each joint adds two ends of 70 ohm, 140 ohm x 0.506 um / 260 ohm/sq of body
+    joint = 2 * 70 * 0.506e-6 / 260
+    assert strips[0].params["l"] == pytest.approx(234.4e-6 + 2 * joint, rel=1e-9)
+    sheet, ends = 260 / 0.506e-6, 2 * 70
+    three = sum(sheet * length + ends for length in (92.2e-6, 92.2e-6, 50e-6))
+    assert sheet * strips[0].params["l"] + ends == pytest.approx(three, rel=1e-9)
+
+
+def test_joint_capacitance_goes_half_to_each_end():
+    merged = extract.merge(extract.read_netlist(STRING))
+    caps = {frozenset((first, second)): value for _, first, second, value in merged.capacitors}
+    assert caps[frozenset(("A", "VSS"))] == pytest.approx(1e-15)
+    assert caps[frozenset(("B", "VSS"))] == pytest.approx(1e-15)
+    assert caps[frozenset(("A", "B"))] == pytest.approx(0.5e-15)
+    assert sum(caps.values()) == pytest.approx(2.5e-15)
+
+
+@pytest.mark.parametrize("old, new", [("XR3 n2 B VSS rppd w=0.5u", "XR3 n2 B VSS rppd w=1u"),
+                                      ("XR3 n2 B VSS", "XR3 n2 B VDD"),
+                                      ("M1 B A VSS", "M1 n2 A VSS")])
+def test_strips_of_another_width_bulk_or_a_tapped_joint_stay_apart(old, new):
+    merged = extract.merge(extract.read_netlist(STRING.replace(old, new)))
+    strips = sorted(device.name for device in merged.devices if device.model == "rppd")
+    assert strips == ["XR1", "XR3"]
+
+
+def test_a_ring_of_strips_is_refused():
+    ring = ".subckt r A\nXR1 n1 n2 A rppd w=0.5u l=1u\nXR2 n2 n1 A rppd w=0.5u l=1u\n.ends r\n"
+    with pytest.raises(ExtractError, match="ring"):
+        extract.merge(extract.read_netlist(ring))
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(ExtractError, match="no netlist"):
         extract.read_netlist_file(tmp_path / "absent.spice")

@@ -129,8 +129,29 @@ def test_deck_is_cut_to_the_asked_clocks():
         sndr.shortened(text, 0)
 
 
+LOG = ("Transient iterations = 4000\nTransient timepoints = 620\nAccepted timepoints = 500\n"
+       "Total analysis time (seconds) = 12.5\n")
+
+
 def test_cost_needs_every_count():
-    log = "accepted_points = 500\nTransient iterations = 4000\nTransient timepoints = 620\n"
-    assert sndr.cost(log) == {"points": 500, "iterations": 4000, "timepoints": 620}
+    assert sndr.cost(LOG) == {"points": 500, "iterations": 4000, "timepoints": 620,
+                              "cpu_s": 12.5}
     with pytest.raises(sndr.SndrError, match="iterations"):
-        sndr.cost("accepted_points = 500\nTransient timepoints = 620\n")
+        sndr.cost(LOG.replace("Transient iterations = 4000\n", ""))
+    with pytest.raises(sndr.SndrError, match="cpu_s"):
+        sndr.cost(LOG.replace("Total analysis", "Total"))
+    with pytest.raises(sndr.SndrError, match="no transient time point"):
+        sndr.cost(LOG.replace("timepoints = 620", "timepoints = 0"))
+
+
+def test_a_stopped_run_names_its_node_and_clocks():
+    line = ('doAnalyses: TRAN:  Timestep too small; time = 9.45003e-06, timestep = 1.25e-19: '
+            'trouble with node "xdut.xb.r1"\n')
+    assert sndr.stopped(LOG) is None
+    assert sndr.stopped(LOG + line) == (9.45003e-06, "xdut.xb.r1")
+    # 9.45 us is 2.42 clocks from the start, 1.92 after the release
+    assert sndr.clocks_done(9.45003e-06) == 1
+    assert sndr.clocks_done(3.90625e-6 * 2.5 - 1e-12) == 1
+    assert sndr.clocks_done(3.90625e-6 * 2.5 + 1e-12) == 2
+    with pytest.raises(sndr.SndrError, match="stop time"):
+        sndr.stopped(line.replace("9.45003e-06", "nine"))

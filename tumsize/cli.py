@@ -143,6 +143,7 @@ def command_size(args):
         cells = {name: record for kind in CELL_KINDS if kind != "mod2"
                  for name, record in sized.get(kind, {}).items()}
         records["mod2"] = size_mod2.size_mod2(cells)
+        problems += [f"mod2: {text}" for text in size_mod2.check(records["mod2"], cells)]
         table = netlist.instance_table(records["mod2"], cells)
 
     netlist.write_sizing(out, args.cell, records)
@@ -231,7 +232,7 @@ def command_sndr(args):
         print(f"sndr: cannot run: {err}", file=sys.stderr)
         return 1
     print(sndr.report(report))
-    return 0
+    return 0 if report["node"] is None else 1
 
 
 # ----------------------------------------------------------------------------

@@ -20,6 +20,9 @@ ENGINES      = ("kpex", "stack")
 MIM_AREA     = 1.5e-3      # F/m2, cap_cmim at the typical corner
 MIM_EDGE     = 40e-12      # F/m
 MIM_FOUND    = 0.1         # kpex plate capacitance against the nominal, either way
+RPPD_SHEET   = 260.0       # ohm/sq, rppd body at tt
+RPPD_END     = 35e-6       # ohm m, each rppd contact end
+RPPD_WIDEN   = 0.006e-6    # m, drawn to electrical width
 
 
 class ExtractError(Exception):
@@ -225,8 +228,84 @@ def merge(circuit):
             params["ng"] += int(round(device.params.get("ng", 1)))
         params.update({key: value for key, value in totals.items() if value > 0})
         merged.append(Device(first.name, [drain, gate, source, bulk], first.model, params))
+    others = {net for device in merged for net in device.nets}
+    kept, capacitors = merge_strings(kept, set(circuit.ports) | others, circuit.capacitors)
     return Circuit(circuit.name, list(circuit.ports), merged + kept,
-                   merge_capacitors(circuit.capacitors), [])
+                   merge_capacitors(capacitors), [])
+
+
+def joint_length(width):
+    """Body length with the resistance of the two contact ends of one joint, at tt."""
+    return 2 * RPPD_END / width * (width + RPPD_WIDEN) / RPPD_SHEET
+
+
+def merge_strings(devices, held, capacitors):
+    """rppd strips in series as one device; (devices, capacitors).
+
+    A joint is a net on exactly two strips of one width and bulk and on
+    nothing else (no port, MOS or MIM terminal in held or among devices).
+    The merged device is as long as the strips plus joint_length for each
+    joint, so its resistance at tt is that of the string; the wiring
+    capacitance of a joint goes half to each end of its string.
+    """
+    resistors = [device for device in devices if device.model.lower() == "rppd"]
+    others = [device for device in devices if device.model.lower() != "rppd"]
+    for device in resistors:
+        if len(device.nets) != 3 or not {"w", "l"} <= set(device.params):
+            raise ExtractError(f"{device.name}: rppd needs three terminals, w and l")
+    touched = set(held) | {net for device in others for net in device.nets}
+    touched |= {device.nets[2] for device in resistors}
+    on = {}
+    for device in resistors:
+        for net in device.nets[:2]:
+            on.setdefault(net, []).append(device)
+    joints = {net for net, found in on.items() if len(found) == 2 and net not in touched
+              and found[0] is not found[1]
+              and found[0].nets[2] == found[1].nets[2]
+              and abs(found[0].params["w"] - found[1].params["w"]) < 1e-9}
+
+    merged, done, ends_of = [], set(), {}
+    for device in resistors:
+        if id(device) in done:
+            continue
+        # walk to one end of the string, then along it to the other
+        start, net = device, device.nets[0]
+        while net in joints:
+            step = next(item for item in on[net] if item is not start)
+            net = step.nets[1] if step.nets[0] == net else step.nets[0]
+            start = step
+            if start is device:
+                raise ExtractError(f"{device.name}: rppd strips close a ring")
+        first_end = net
+        chain, current = [], start
+        net = current.nets[1] if current.nets[0] == first_end else current.nets[0]
+        chain.append(current)
+        inner = []
+        while net in joints:
+            inner.append(net)
+            current = next(item for item in on[net] if item is not current)
+            chain.append(current)
+            net = current.nets[1] if current.nets[0] == net else current.nets[0]
+        done |= {id(item) for item in chain}
+        width = chain[0].params["w"]
+        params = dict(chain[0].params)
+        params["l"] = sum(item.params["l"] for item in chain) + (len(chain) - 1) \
+            * joint_length(width)
+        first = min(chain, key=lambda item: item.name)
+        merged.append(Device(first.name, [first_end, net, chain[0].nets[2]], first.model,
+                             params))
+        for joint in inner:
+            ends_of[joint] = (first_end, net)
+
+    def spread(net):
+        return [(end, 0.5) for end in ends_of[net]] if net in ends_of else [(net, 1.0)]
+
+    moved = []
+    for label, first, second, value in capacitors:
+        for one, share_one in spread(first):
+            for two, share_two in spread(second):
+                moved.append((label, one, two, value * share_one * share_two))
+    return others + merged, moved
 
 
 def merge_capacitors(capacitors):

@@ -16,10 +16,10 @@ PORT_KINDS = {"INP": "ipin", "INN": "ipin", "CLK": "ipin", "PD": "ipin",
 INPUTS_OF = {"ota": ("VCM", "VBN", "VBP", "VCN", "VCP"),
              "switches": ("VCM", "P1", "P1B", "P1E", "P2", "P2E", "DH", "DL", "DHB", "DLB",
                           "RST"),
-             "clockgen": ("FS", "Q", "QB")}
-OUTPUTS_OF = {"bias": ("FS",),
+             "clockgen": ("RST", "Q", "QB")}
+OUTPUTS_OF = {"bias": ("RST",),
               "clockgen": ("P1", "P1B", "P1E", "P2", "P2E", "DH", "DL", "DHB", "DLB",
-                           "STROBE", "RST")}
+                           "STROBE")}
 DIRECTIONS = {"ipin": "in", "opin": "out", "iopin": "inout"}
 XSCHEM_TIMEOUT = 120
 
@@ -85,8 +85,8 @@ def title(record):
     if kind == "mod2":
         return "second-order 1-bit delta-sigma modulator"
     if kind == "bias":
-        return ("beta-multiplier bias, VCM divider and fast start" if record["fast_start"]
-                else "beta-multiplier bias and VCM divider")
+        return ("beta-multiplier bias, VCM divider, reset and fast start"
+                if record["fast_start"] else "beta-multiplier bias, VCM divider and reset")
     if "unit_ua" in record:
         return f"folded-cascode integrator OTA, unit {record['unit_ua']:.3f} uA"
     return "StrongARM comparator with buffered SR latch"
@@ -255,21 +255,29 @@ def capacitor_table(records):
 
 def clockgen_table(record):
     pred = record["predicted"]
-    rows = [("stage", "weak device", "capacitor L um", "fingers", "least ns", "most ns")]
+    rows = [("stage", "weak device", "cap_cmim side um", "fF", "least ns", "most ns")]
     for key, stage in record["stages"].items():
-        rows.append((key, f"{stage['weak']}MOS", f"{stage['cap_l']:g}", str(stage["cap_fingers"]),
+        rows.append((key, f"{stage['weak']}MOS", f"{stage['cap_side']:g}",
+                     f"{stage['cap_ff']:.0f}",
                      f"{min(stage['delay_ns'].values()):.1f}",
                      f"{max(stage['delay_ns'].values()):.1f}"))
     return (_columns(rows) + f"\nstrobe to phase 2 at least {pred['strobe_least_ns']:.1f} ns, "
             f"{len(record['devices'])} devices")
 
 
+def counted(cell):
+    """Devices of a cell, the unit capacitors of the arrays not counted."""
+    return sum(1 for device in cell["devices"] if device.get("group") != "array")
+
+
 def instance_table(record, cells):
-    rows = [("instance", "cell", "devices")]
+    rows = [("instance", "cell", "devices", "unit capacitors")]
     total = 0
     for instance in record["instances"]:
-        count = len(cells[instance["cell"]]["devices"])
+        cell = cells[instance["cell"]]
+        count = counted(cell)
         total += count
-        rows.append((instance["name"], instance["cell"], str(count)))
-    rows.append(("", "total", str(total)))
+        rows.append((instance["name"], instance["cell"], str(count),
+                     str(len(cell["devices"]) - count)))
+    rows.append(("", "total", str(total), ""))
     return _columns(rows)

@@ -39,7 +39,7 @@ def ota_deck(name, record, netlist, corner_lines, bias_netlist):
              "vdd vdd 0 {vdd}", "vcm vcm 0 {vdd/2}", "vac drive 0 dc 0 ac 1",
              "eap acp vcm drive 0 0.5", "ean acn vcm drive 0 -0.5",
              f"x1 vdd 0 inp inn outp outn vcm vbn vbp vcn vcp {name}",
-             "xb vdd 0 0 vbn vbp vcn vcp vcmb fsb bias",
+             "xb vdd 0 0 vbn vbp vcn vcp vcmb rstb bias",
              "lp outp sp 1T", "vp sp inn 0", "ln outn sn 1T", "vn sn inp 0",
              "cp acp inp 1", "cn acn inn 1",
              f"cfp outp xn {load['ci_ff']}f", f"cfn outn xp {load['ci_ff']}f",

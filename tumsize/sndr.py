@@ -28,6 +28,10 @@ COLUMNS        = ("dout", "xdut.o1p", "xdut.o1n", "xdut.o2p", "xdut.o2n")
 CELLS          = ("mod2", "bias", "ota1", "ota2", "comparator", "clockgen", "switches1",
                   "switches2", "capacitors1", "capacitors2")
 STOP           = re.compile(r"^(let stop = \S+ \* )(\d+)(\.5)$", re.M)
+STOPPED        = re.compile(r"Timestep too small; time = (\S+), timestep = \S+: "
+                            r"trouble with node \"([^\"]+)\"")
+CLOCK_S        = 3.90625e-6
+RELEASE_CLOCKS = 0.5           # PD falls half a clock after the start
 RUN_TIMEOUT    = 8 * 3600
 
 
@@ -118,45 +122,83 @@ def shortened(text, cycles):
 
 
 def cost(log_text):
-    """Accepted time points and Newton iterations that ngspice reports."""
+    """Accepted time points, Newton iterations and CPU seconds that ngspice reports."""
     figures = {}
-    for key, pattern in (("points", r"accepted_points = (\d+)"),
+    for key, pattern in (("points", r"Accepted timepoints\s*=\s*(\d+)"),
                          ("iterations", r"Transient iterations\s*=\s*(\d+)"),
-                         ("timepoints", r"Transient timepoints\s*=\s*(\d+)")):
+                         ("timepoints", r"Transient timepoints\s*=\s*(\d+)"),
+                         ("cpu_s", r"Total analysis time \(seconds\)\s*=\s*(\S+)")):
         found = re.search(pattern, log_text)
         if not found:
             raise SndrError(f"the log has no {key} count")
-        figures[key] = int(found.group(1))
+        figures[key] = float(found.group(1)) if key == "cpu_s" else int(found.group(1))
+    if figures["timepoints"] == 0:
+        raise SndrError("the log reports no transient time point")
     return figures
 
 
+def stopped(log_text):
+    """(time in s, node) where ngspice gave up on a time step, or None."""
+    found = STOPPED.search(log_text)
+    if found is None:
+        return None
+    try:
+        return float(found.group(1)), found.group(2)
+    except ValueError as err:
+        raise SndrError(f"cannot read the stop time {found.group(1)!r}") from err
+
+
+def clocks_done(stop_s, clock_s=CLOCK_S):
+    """Whole clocks after the release up to a stop time."""
+    return max(0, math.floor(stop_s / clock_s - RELEASE_CLOCKS))
+
+
 def run(bench, cells, corner, out, cycles=None):
-    """Run the sndr deck once on the given netlists and measure it."""
+    """Run the sndr deck once on the given netlists and measure it.
+
+    A run that stops is reported with the clocks it completed and the node
+    that ngspice named, and has no SNDR.
+    """
     text, cycles = shortened(Path(bench).read_text(), cycles)
     out = kitmod.prepare_run_dir(out)
     local = out / "bench.sp"
     local.write_text(text)
     (out / "run.sp").write_text(deckmod.bench_deck(local, cells, corner))
     start = time.monotonic()
-    log = kitmod.run_ngspice(out / "run.sp", out, timeout=RUN_TIMEOUT)
+    try:
+        log = kitmod.run_ngspice(out / "run.sp", out, timeout=RUN_TIMEOUT)
+    except kitmod.KitError as err:
+        path = out / "run.log"
+        log = path.read_text() if path.is_file() else ""
+        if stopped(log) is None:
+            raise SndrError(str(err)) from err
     wall = time.monotonic() - start
     found = cost(log)
-    report = {"corner": corner["name"], "cycles": cycles, "wall_s": wall, **found,
-              "points_a_cycle": found["points"] / cycles,
+    stop = stopped(log)
+    done = cycles if stop is None else min(cycles, clocks_done(stop[0]))
+    per = max(done, 1)
+    report = {"corner": corner["name"], "cycles": cycles, "done": done, "wall_s": wall, **found,
+              "stop_s": stop[0] if stop else None, "node": stop[1] if stop else None,
+              "points_a_cycle": found["points"] / per,
               "iterations_a_point": found["iterations"] / found["timepoints"],
-              "seconds_a_cycle": wall / cycles, "result": None}
-    if cycles >= LENGTH:
+              "seconds_a_cycle": found["cpu_s"] / per, "result": None}
+    if stop is None and cycles >= LENGTH:
         report["result"] = measure(read(out / TRACE))
     return report
 
 
 def report(found):
-    lines = [f"corner {found['corner']}: {found['cycles']} clocks in {found['wall_s']:.0f} s, "
-             f"{found['seconds_a_cycle']:.2f} s a clock, {found['points_a_cycle']:.0f} accepted "
-             f"points a clock, {found['iterations_a_point']:.1f} Newton iterations a point"]
+    lines = [f"corner {found['corner']}: {found['done']} of {found['cycles']} clocks, "
+             f"{found['cpu_s']:.0f} CPU s ({found['wall_s']:.0f} s wall), "
+             f"{found['seconds_a_cycle']:.3f} CPU s a clock, {found['points_a_cycle']:.0f} "
+             f"accepted points a clock, {found['iterations_a_point']:.2f} Newton iterations "
+             f"a point"]
+    if found["node"] is not None:
+        lines.append(f"STOPPED at {found['stop_s'] * 1e6:.3f} us: timestep too small at node "
+                     f"{found['node']}")
     result = found["result"]
     if result is None:
-        lines.append(f"fewer than {LENGTH} clocks: no SNDR")
+        lines.append(f"no SNDR: {found['done']} clocks completed, {LENGTH} needed")
     else:
         lines += [f"{name} = {getattr(result, name):.4f}"
                   for name in FIGURES]

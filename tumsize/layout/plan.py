@@ -157,10 +157,38 @@ def kind_of(spec):
     return kind
 
 
+def strips_of(spec):
+    """Unit strips of one rppd string, in series from plus to minus.
+
+    A string is one device of the schematic drawn as equal strips joined at
+    their heads; the own extraction merges them back into one device.
+    """
+    count = spec.get("strips", 1)
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise PlanError(f"{spec.get('name', '?')}: strips = {count!r} is not a strip count")
+    if count == 1 and "strip_l" not in spec:
+        return [spec]
+    if "strip_l" not in spec:
+        raise PlanError(f"{spec.get('name', '?')}: a string of {count} strips lacks strip_l")
+    name = spec["name"]
+    nets = [spec["plus"], *[f"{name.lower()}{index}" for index in range(1, count)],
+            spec["minus"]]
+    return [{key: value for key, value in spec.items() if key not in ("strips", "strip_l")}
+            | {"name": f"{name}{index + 1}", "plus": nets[index], "minus": nets[index + 1],
+               "l": spec["strip_l"]}
+            for index in range(count)]
+
+
 def split_devices(devices):
     """MOS devices, rppd strips and cap_cmim units, each in record order."""
     kinds = {kind: [] for kind in KEYS}
+    expanded = []
     for spec in devices:
+        if isinstance(spec, dict) and spec.get("model") == "rppd":
+            expanded += strips_of(spec)
+        else:
+            expanded.append(spec)
+    for spec in expanded:
         kinds[kind_of(spec)].append(spec)
     return kinds["mos"], kinds["rppd"], kinds["cap_cmim"]
 

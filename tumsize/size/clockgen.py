@@ -6,21 +6,24 @@ import re
 from .. import lut
 from .ota import SizingError, _device
 
-PORTS = ("VDD", "VSS", "CLK", "PD", "FS", "Q", "QB", "P1", "P1B", "P1E", "P2", "P2E", "DH",
-         "DL", "DHB", "DLB", "STROBE", "RST", "DOUT")
+PORTS = ("VDD", "VSS", "CLK", "RST", "Q", "QB", "P1", "P1B", "P1E", "P2", "P2E", "DH", "DL",
+         "DHB", "DLB", "STROBE", "DOUT")
 
 # ----------------------------------------------------------------------------
 # Design constants
 # ----------------------------------------------------------------------------
 TABLE_CORNERS = ("mos_tt", "mos_ss", "mos_ff")
 FINGER        = 0.3        # every logic device
-WEAK_LENGTH   = 16.0       # the device that makes a slow edge
-RESTORE_L     = 4.0        # inverter after a slow node, to limit its crossover current
-CAP_FINGER    = 4.0        # MOS capacitor fingers on each slow node
-CAP_LENGTHS   = (1.0, 2.0, 4.0, 8.0, 10.0, 16.0)
-CAP_FINGERS   = range(1, 5)
+WEAK_FINGER   = 0.5        # the device that makes a slow edge, l/w of 4
+WEAK_LENGTH   = 2.0
+MIM_DENSITY   = 1.5        # fF/um2
+MIM_EDGE      = 0.04       # fF/um of perimeter
+MIM_LEAST     = 3.0        # um, side of the smallest delay capacitor
+MIM_STEP      = 0.1        # um
+MIM_MOST      = 75.0       # um, 5625 um2, the kit's largest cap_cmim (MIM.g)
 OUTSIDE_P1B   = 4          # input-gate PMOS of both integrators on P1B
-WIRE_FF       = 2.0        # wiring and drains on a slow node
+OUTSIDE_P2    = 3          # bottom-plate NMOS of the second integrator on P2
+WIRE_FF       = 5.0        # wiring, drains and the MIM's plate on a slow node
 
 
 # ----------------------------------------------------------------------------
@@ -52,33 +55,22 @@ def nor2(name, a, b, out, ln, lp):
             _n(f"M{name}NA", out, a, "VSS", ln), _n(f"M{name}NB", out, b, "VSS", ln)]
 
 
-def restore(name, inp, out, ln, lp):
-    """Three inverters after a slow node: a long one limits the crossover
-    current, and two short ones give the gate that follows a sharp edge.
-
-    A stacked gate fed by a slow edge leaves its inner node near-floating
-    while the input crosses, and ngspice's Newton steps on the kit's PSP
-    models diverged there (doc/mod2.rst).
-    """
-    first, second = f"{name.lower()}s", f"{name.lower()}t"
-    return [*[{**device, "l": RESTORE_L} for device in inverter(f"{name}A", inp, first, ln, lp)],
-            *inverter(f"{name}B", first, second, ln, lp),
-            *inverter(f"{name}C", second, out, ln, lp)]
-
-
 def slow_stage(name, inp, out, cap, stage, ln, lp, role):
-    """Inverter whose weak device, of the stage's polarity, makes the slow edge."""
+    """Inverter whose weak device, of the stage's polarity, charges a cap_cmim."""
     weak_p = stage["weak"] == "p"
+    side = stage["cap_side"]
     return [_p(f"M{name}P", out, inp, "VDD", WEAK_LENGTH if weak_p else lp,
+               finger=WEAK_FINGER if weak_p else FINGER,
                role=f"{role}, slow rise" if weak_p else role),
             _n(f"M{name}N", out, inp, "VSS", ln if weak_p else WEAK_LENGTH,
+               finger=FINGER if weak_p else WEAK_FINGER,
                role=role if weak_p else f"{role}, slow fall"),
-            mos_cap(cap, out, stage["cap_l"], stage["cap_fingers"])]
+            {"name": f"C{cap}", "model": "cap_cmim", "plus": out, "minus": "VSS",
+             "w": side, "l": side, "role": "delay capacitor", "group": "mim"}]
 
 
-def mos_cap(name, node, length, fingers):
-    return _device(f"M{name}", "n", "VSS", node, "VSS", "VSS", CAP_FINGER, length, fingers,
-                   "delay capacitor", "capn")
+def mim_ff(side):
+    return MIM_DENSITY * side * side + MIM_EDGE * 4 * side
 
 
 # ----------------------------------------------------------------------------
@@ -104,8 +96,8 @@ def stage_delay(tables, stage, corner, temp, vdd, target=None):
 
     The node starts at one rail and must reach the switching level of the
     inverter that follows. The weak device sees its full gate drive, and its
-    current, the MOS capacitor and the gates that the node drives are each
-    averaged over that move.
+    current and the gates that the node drives are each averaged over that
+    move; the cap_cmim is linear.
     """
     weak = tables[(stage["weak"], corner)]
     nmos, pmos = tables[("n", corner)], tables[("p", corner)]
@@ -115,17 +107,15 @@ def stage_delay(tables, stage, corner, temp, vdd, target=None):
     levels = [(target + (vdd - target) * index / 4) if stage["weak"] == "n"
               else target * index / 4 for index in range(5)]
     drains = [abs(level - (0.0 if stage["weak"] == "n" else vdd)) for level in levels]
-    current = sum(weak.point(FINGER, WEAK_LENGTH, temp, 0.0, max(vds, 0.05), vdd)["id"]
-                  for vds in drains) / len(drains) * FINGER
+    current = sum(weak.point(WEAK_FINGER, WEAK_LENGTH, temp, 0.0, max(vds, 0.05), vdd)["id"]
+                  for vds in drains) / len(drains) * WEAK_FINGER
     capacitance = 0.0
     for level in levels:
-        capacitance += nmos.point(CAP_FINGER, stage["cap_l"], temp, 0.0, 0.0,
-                                  level)["cgg"] * CAP_FINGER * stage["cap_fingers"]
-        for kind, length in stage["gates"]:
+        for kind, finger, length in stage["gates"]:
             table = nmos if kind == "n" else pmos
             drive = level if kind == "n" else vdd - level
-            capacitance += table.point(FINGER, length, temp, 0.0, vdd / 2, drive)["cgg"] * FINGER
-    capacitance = capacitance / len(levels) + WIRE_FF * 1e-15
+            capacitance += table.point(finger, length, temp, 0.0, vdd / 2, drive)["cgg"] * finger
+    capacitance = capacitance / len(levels) + (mim_ff(stage["cap_side"]) + WIRE_FF) * 1e-15
     return capacitance * swing / current
 
 
@@ -142,26 +132,36 @@ def delays(tables, stage, vdd, targets=None):
 
 
 def size_stage(tables, weak, gates, next_l, least_ns, vdd):
-    """Smallest MOS capacitor whose stage is at least least_ns at the fastest corner.
+    """Smallest cap_cmim whose stage is at least least_ns at the fastest corner.
 
-    gates lists the (polarity, length) of every gate on the slow node, and
-    next_l the lengths of the inverter whose switching level ends the edge.
+    gates lists the (polarity, finger, length) of every gate on the slow
+    node, and next_l the lengths of the inverter whose switching level ends
+    the edge.
     """
     targets = {(corner, temp): switching_level(tables, corner, temp, *next_l, vdd)
                for corner, temp in corners_of(tables)}
-    options = sorted(((length * fingers, length, fingers) for length in CAP_LENGTHS
-                      for fingers in CAP_FINGERS), key=lambda option: (option[0], -option[1]))
-    for _, length, fingers in options:
-        stage = {"weak": weak, "cap_l": length, "cap_fingers": fingers,
+    steps = round((MIM_MOST - MIM_LEAST) / MIM_STEP)
+
+    def stage_at(index):
+        side = round(MIM_LEAST + index * MIM_STEP, 2)
+        stage = {"weak": weak, "cap_side": side, "cap_ff": mim_ff(side),
                  "gates": [list(gate) for gate in gates], "next_l": list(next_l)}
-        try:
-            found = delays(tables, stage, vdd, targets)
-        except lut.LutError:
-            continue
-        if min(found.values()) >= least_ns:
-            return {**stage, "delay_ns": found}
-    raise SizingError(f"no MOS capacitor up to {max(CAP_FINGERS)} fingers makes a slow "
-                      f"stage of {least_ns} ns")
+        found = delays(tables, stage, vdd, targets)
+        return {**stage, "delay_ns": found}, min(found.values()) >= least_ns
+
+    # the delay grows with the capacitor, so the least side is found by halving
+    largest, enough = stage_at(steps)
+    if enough:
+        low, high, best = -1, steps, largest
+        while high - low > 1:
+            middle = (low + high) // 2
+            stage, enough = stage_at(middle)
+            if enough:
+                high, best = middle, stage
+            else:
+                low = middle
+        return best
+    raise SizingError(f"no cap_cmim up to {MIM_MOST} um makes a slow stage of {least_ns} ns")
 
 
 # ----------------------------------------------------------------------------
@@ -171,32 +171,28 @@ def netlist(stages, ln, lp):
     """Gates of the clock generator; stages holds the four slow stages."""
     lead1, lead2, gap1, gap2 = (stages[key] for key in ("lead1", "lead2", "gap1", "gap2"))
     devices = [
-        # run and reset; CLK meets RST at its first gate, which holds phase 1
-        # on and phase 2 off while PD is high and the fast start lasts
-        *nor2("RUN", "PD", "FS", "run", ln, lp),
-        *inverter("RST", "run", "RST", ln, lp),
+        # CLK meets RST at the first gate, which holds phase 1 on and phase 2
+        # off while the bias cell's reset lasts
         *nor2("GC", "CLK", "RST", "gc", ln, lp),
 
-        # phase 1: request, strobe, early phase, then the delayed pair
-        *nor2("R1", "gc", "f2", "r1", ln, lp),
-        *inverter("ST", "r1", "STROBE", ln, lp),
-        *inverter("E1", "STROBE", "P1E", ln, lp),
-        *slow_stage("D1", "P1E", "P1B", "C1", lead1, ln, lp, "lead"),
+        # phase 1: early phase, strobe, then the delayed pair
+        *nor2("R1", "gc", "f2", "P1E", ln, lp),
+        *inverter("ST", "P1E", "STROBE", ln, lp),
+        *slow_stage("D1", "P1E", "P1B", "1", lead1, ln, lp, "lead"),
         *inverter("P1", "P1B", "P1", ln, lp),
 
         # gap after phase 1: P1B rising releases phase 2 late
-        *slow_stage("G1", "P1B", "g1", "C2", gap1, ln, lp, "gap"),
-        *restore("F1", "g1", "f1b", ln, lp),
+        *slow_stage("G1", "P1B", "g1", "2", gap1, ln, lp, "gap"),
+        *inverter("F1", "g1", "f1b", ln, lp),
 
-        # phase 2
+        # phase 2: the early phase, and the delayed phase falling slowly
         *nand2("R2", "gc", "f1b", "r2b", ln, lp),
         *inverter("E2", "r2b", "P2E", ln, lp),
-        *slow_stage("D2", "P2E", "P2B", "C3", lead2, ln, lp, "lead"),
-        *inverter("P2", "P2B", "P2", ln, lp),
+        *slow_stage("D2", "r2b", "P2", "3", lead2, ln, lp, "lead"),
 
         # gap after phase 2: P2 falling releases phase 1 late
-        *slow_stage("G2", "P2", "g2", "C4", gap2, ln, lp, "gap"),
-        *restore("F2", "g2", "f2", ln, lp),
+        *slow_stage("G2", "P2", "g2", "4", gap2, ln, lp, "gap"),
+        *inverter("F2", "g2", "f2", ln, lp),
 
         # DAC selection during phase 2, and the bitstream
         *nand2("SH", "P2", "Q", "DHB", ln, lp),
@@ -222,7 +218,7 @@ def driven_twice(devices):
     """Nets on the drains of more than one gate, which would short two outputs."""
     gates = {}
     for device in devices:
-        if device["role"] == "delay capacitor":
+        if device["model"] == "cap_cmim":
             continue
         gate = GATE_SUFFIX.sub("", device["name"])
         for net in (device["d"], device["s"]):
@@ -243,18 +239,20 @@ def size_clockgen(target, strobe_ns, tables, vdd):
     ln = float(tables[("n", "mos_tt")].lengths[0])
     lp = float(tables[("p", "mos_tt")].lengths[0])
     short = (ln, lp)
-    restore = (RESTORE_L, RESTORE_L)
+    n_gate, p_gate = ("n", FINGER, ln), ("p", FINGER, lp)
     # P1B drives the P1 inverter, the gap stage after phase 1 and, outside,
-    # the PMOS of the input gates; P2B drives only the P2 inverter
-    lead1_gates = [("n", ln), ("p", lp), ("n", WEAK_LENGTH), ("p", lp)]
-    lead1_gates += [("p", lp)] * OUTSIDE_P1B
-    lead2_gates = [("n", ln), ("p", lp)]
-    gap_gates = [("n", RESTORE_L), ("p", RESTORE_L)]
+    # the PMOS of the input gates; P2 drives the gap stage after phase 2,
+    # both DAC gates and, outside, the bottom plates of the second integrator
+    lead1_gates = [n_gate, p_gate, ("n", WEAK_FINGER, WEAK_LENGTH), p_gate]
+    lead1_gates += [p_gate] * OUTSIDE_P1B
+    lead2_gates = [n_gate, ("p", WEAK_FINGER, WEAK_LENGTH), n_gate, p_gate, n_gate, p_gate]
+    lead2_gates += [n_gate] * OUTSIDE_P2
+    gap_gates = [n_gate, p_gate]
     stages = {"lead1": size_stage(tables, "p", lead1_gates, short, target.lead_ns, vdd),
-              "lead2": size_stage(tables, "p", lead2_gates, short, target.lead_ns, vdd),
-              "gap1": size_stage(tables, "n", gap_gates, restore,
+              "lead2": size_stage(tables, "n", lead2_gates, short, target.lead_ns, vdd),
+              "gap1": size_stage(tables, "n", gap_gates, short,
                                  max(target.gap_ns, strobe_ns - target.lead_ns), vdd),
-              "gap2": size_stage(tables, "p", gap_gates, restore, target.gap_ns, vdd)}
+              "gap2": size_stage(tables, "p", gap_gates, short, target.gap_ns, vdd)}
     devices = netlist(stages, ln, lp)
     strobe = {key: stages["lead1"]["delay_ns"][key] + stages["gap1"]["delay_ns"][key]
               for key in stages["gap1"]["delay_ns"]}

@@ -5,6 +5,7 @@ from .ota import SizingError
 
 PORTS = ("VDD", "VSS", "INP", "INN", "CLK", "PD", "DOUT")
 PROBED = ("vbn", "vbp", "vcm", "o1p", "o1n", "o2p", "o2n")
+DEVICE_BUDGET = 200        # devices of mod2, unit capacitors not counted (plan, section 5.6)
 
 # ----------------------------------------------------------------------------
 # Connections
@@ -13,21 +14,21 @@ PROBED = ("vbn", "vbp", "vcm", "o1p", "o1n", "o2p", "o2n")
 # from OUTP back to INN.
 SUPPLIES = {"VDD": "VDD", "VSS": "VSS"}
 PHASES = {name: name.lower() for name in ("P1", "P1B", "P1E", "P2", "P2E", "DH", "DL", "DHB",
-                                          "DLB", "RST")}
+                                          "DLB")}
 INSTANCES = (
     ("xb", "bias", {"PD": "PD", "VBN": "vbn", "VBP": "vbp", "VCN": "vcn", "VCP": "vcp",
-                    "VCM": "vcm", "FS": "fs"}),
+                    "VCM": "vcm", "RST": "rst"}),
     ("x1", "ota1", {"INP": "g1n", "INN": "g1p", "OUTP": "o1p", "OUTN": "o1n", "VCM": "vcm",
                     "VBN": "vbn", "VBP": "vbp", "VCN": "vcn", "VCP": "vcp"}),
     ("x2", "ota2", {"INP": "g2n", "INN": "g2p", "OUTP": "o2p", "OUTN": "o2n", "VCM": "vcm",
                     "VBN": "vbn", "VBP": "vbp", "VCN": "vcn", "VCP": "vcp"}),
     ("xq", "comparator", {"INP": "o2p", "INN": "o2n", "CLK": "strobe", "Q": "q", "QB": "qb"}),
-    ("xc", "clockgen", {"CLK": "CLK", "PD": "PD", "FS": "fs", "Q": "q", "QB": "qb",
+    ("xc", "clockgen", {"CLK": "CLK", "RST": "rst", "Q": "q", "QB": "qb",
                         "STROBE": "strobe", "DOUT": "DOUT", **PHASES}),
-    ("xs1", "switches1", {"INP": "INP", "INN": "INN", "VCM": "vcm", **PHASES,
+    ("xs1", "switches1", {"INP": "INP", "INN": "INN", "VCM": "vcm", "RST": "rst", **PHASES,
                           **{net: net.lower() for net in ("B1P", "B1N", "T1P", "T1N", "G1P",
                                                           "G1N", "O1P", "O1N")}}),
-    ("xs2", "switches2", {"VCM": "vcm", **PHASES,
+    ("xs2", "switches2", {"VCM": "vcm", "RST": "rst", **PHASES,
                           **{net: net.lower() for net in ("O1P", "O1N", "B2P", "B2N", "T2P",
                                                           "T2N", "D2P", "D2N", "G2P", "G2N",
                                                           "O2P", "O2N")}}),
@@ -62,3 +63,16 @@ def size_mod2(records):
         raise SizingError(f"mod2 leaves {missing} unconnected")
     return {"name": "mod2", "ports": list(PORTS), "instances": instances, "devices": [],
             "probed": list(PROBED)}
+
+
+def device_count(record, cells):
+    """Devices of every instance, the unit capacitors of the arrays not counted."""
+    return sum(sum(1 for device in cells[instance["cell"]]["devices"]
+                   if device.get("group") != "array") for instance in record["instances"])
+
+
+def check(record, cells):
+    count = device_count(record, cells)
+    if count > DEVICE_BUDGET:
+        return [f"{count} devices, above the budget of {DEVICE_BUDGET}"]
+    return []
