@@ -22,7 +22,7 @@ GDS     := $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 EXTRACTED := $(foreach c,$(CELLS),$(BUILD)/extracted/$(c).spice)
 
 .PHONY: all setup lut plan size prediction layout extract extraction-rc views signoff test \
-        unit sndr-schematic clean
+        unit sndr-schematic convergence clean
 .DELETE_ON_ERROR:
 
 all: plan signoff
@@ -118,6 +118,44 @@ extraction-rc: extract
 # one SNDR run of the mod2 schematic at tt, outside CI (hours on one core)
 sndr-schematic: size
 	$(TUMSIZE) sndr $(BUILD) --corner tt --out build/sndr-schematic
+
+# ----------------------------------------------------------------------------
+# Convergence runs outside CI (plan, section 5.6)
+# ----------------------------------------------------------------------------
+# The whole sndr stimulus with the bench's own setting at every corner where
+# signoff runs the sndr bench, and both capacitor faults at tt, each planted in
+# a copy of the tree. One ngspice thread a run; `make -j5 convergence` runs
+# them side by side. CLOCKS=500 gives the quick screen, which proves little.
+# Each run's report names the node of a stop; the target fails on any stop.
+CONVERGENCE_CORNERS ?= tt ss_hot ff_hot
+CONVERGENCE_FAULTS  := small_feedback_cap small_feedback_cap_swing
+CLOCKS ?= 4160
+CONV    := build/convergence
+CONV_RUNS := $(foreach c,$(CONVERGENCE_CORNERS),$(CONV)/corner/$(c).txt) \
+             $(foreach f,$(CONVERGENCE_FAULTS),$(CONV)/fault/$(f).txt)
+
+convergence: $(CONV_RUNS)
+	@cat $^
+	@! grep -l -e STOPPED -e "cannot run" $^
+
+$(CONV)/corner/%.txt: $(BUILD)/sizing.json benches/sndr.sp
+	mkdir -p $(dir $@)
+	-$(TUMSIZE) sndr $(BUILD) --corner $* --cycles $(CLOCKS) --out $(CONV)/corner/$*.run \
+	    > $@.part 2>&1
+	mv $@.part $@
+
+$(CONV)/fault/%.txt: $(BUILD)/sizing.json benches/sndr.sp tests/faults/%.patch
+	rm -rf $(CONV)/fault/$*.tree && mkdir -p $(CONV)/fault/$*.tree/build
+	cp -r tumsize specs benches signoff pyproject.toml $(CONV)/fault/$*.tree/
+	cp -r $(BUILD) $(CONV)/fault/$*.tree/build/
+	cd $(CONV)/fault/$*.tree && patch -s -p1 < $(CURDIR)/tests/faults/$*.patch
+	cd $(CONV)/fault/$*.tree && $(CURDIR)/$(PYTHON) -m tumsize.cli size capacitors $(SPEC) \
+	    --out build/mod2 --lut $(CURDIR)/$(LUT) > size.txt
+	cd $(CONV)/fault/$*.tree && $(CURDIR)/$(PYTHON) -m tumsize.cli size mod2 $(SPEC) \
+	    --out build/mod2 --lut $(CURDIR)/$(LUT) >> size.txt
+	-cd $(CONV)/fault/$*.tree && $(CURDIR)/$(PYTHON) -m tumsize.cli sndr build/mod2 --corner tt \
+	    --cycles $(CLOCKS) --out run > $(CURDIR)/$@.part 2>&1
+	mv $@.part $@
 
 clean:
 	rm -rf build

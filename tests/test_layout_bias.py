@@ -19,7 +19,8 @@ def record(sized_build):
 
 
 def resistors(record):
-    return [d for d in record["devices"] if d["model"] == "rppd"]
+    """The rppd strips that the plan draws, each string expanded, in record order."""
+    return planmod.split_devices(record["devices"])[1]
 
 
 def test_one_strip_per_resistor_in_record_order(record):
@@ -30,8 +31,9 @@ def test_one_strip_per_resistor_in_record_order(record):
     origins = [x for kind, _, x, _ in plan.pcells if kind == "rppd"]
     assert len(origins) == len(strips)
     assert origins == sorted(origins)
-    assert strips[0]["role"] == strips[-1]["role"] == "dummy"
-    assert all(d["role"] != "dummy" for d in strips[1:-1])
+    # each string of the record is drawn as its own count of strips
+    strings = [d for d in record["devices"] if d["model"] == "rppd"]
+    assert len(strips) == sum(d.get("strips", 1) for d in strings)
 
 
 def test_series_links_meet_at_one_end(record):
@@ -53,11 +55,14 @@ def test_capacitors_and_ports(record):
 
 def test_capacitors_too_tall_for_the_rows_go_beside_the_bus(record):
     grown = json.loads(json.dumps(record))
-    cap = next(d for d in grown["devices"] if d["model"] == "cap_cmim")
-    grown["devices"] += [dict(cap, name=f"CX{i}") for i in range(3)]
+    caps = [d for d in grown["devices"] if d["model"] == "cap_cmim"]
+    tallest = max(caps, key=lambda d: d["l"])
+    grown["devices"] += [dict(tallest, name=f"CX{i}") for i in range(3)]
     plan = planmod.build("bias", grown)
-    plates = [x for kind, _, x, _ in plan.pcells if kind == "cmim"]
-    assert len(plates) == 5
+    side = f"{tallest['l']:.3f}u"
+    plates = [x for kind, params, x, _ in plan.pcells if kind == "cmim" and params["l"] == side]
+    tall = sum(1 for d in caps if d["l"] == tallest["l"]) + 3
+    assert len(plates) == tall
     assert min(plates) > max(plan.columns.values())
 
 
@@ -68,10 +73,12 @@ def test_capacitors_too_tall_for_the_rows_go_beside_the_bus(record):
     ("l", "92.2", "is not a size"),
     ("w", -0.5, "is not a size"),
     ("b", 2, "bent"),
+    ("strip_l", "92.2", "is not a size"),
+    ("strips", 0, "is not a strip count"),
 ])
 def test_garbled_resistor_is_refused(record, key, value, message):
     broken = json.loads(json.dumps(record))
-    target = next(d for d in broken["devices"] if d["model"] == "rppd" and d["role"] != "dummy")
+    target = next(d for d in broken["devices"] if d["model"] == "rppd" and d.get("strips", 1) > 1)
     if value is DROP:
         del target[key]
     else:

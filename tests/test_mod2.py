@@ -49,3 +49,45 @@ def test_netlist_instances_follow_the_record(cells):
     for words, instance in zip(lines, record["instances"]):
         assert words[0] == instance["name"]
         assert words[1:-1] == instance["nets"] and words[-1] == instance["cell"]
+
+
+# ----------------------------------------------------------------------------
+# Device budget of the plan (section 5.6)
+# ----------------------------------------------------------------------------
+def test_the_built_schematic_holds_the_device_budget(cells):
+    record = mod2.size_mod2(cells)
+    count = mod2.device_count(record, cells)
+    assert count <= mod2.DEVICE_BUDGET and not mod2.check(record, cells)
+    # each cell at or below its own entry of the plan
+    assert len(cells["bias"]["devices"]) <= 36
+    assert len(cells["clockgen"]["devices"]) <= 48
+    assert len(cells["comparator"]["devices"]) <= 29
+    assert len(cells["ota1"]["devices"]) + len(cells["ota2"]["devices"]) <= 48
+    assert len(cells["switches1"]["devices"]) + len(cells["switches2"]["devices"]) <= 35
+
+
+def _padded(cells, count):
+    """The cells with the bias grown until mod2 holds the given device count."""
+    record = mod2.size_mod2(cells)
+    extra = count - mod2.device_count(record, cells)
+    bias = cells["bias"]
+    grown = {**bias, "devices": bias["devices"] + [dict(bias["devices"][0])] * extra}
+    return {**cells, "bias": grown}
+
+
+def test_a_count_at_the_budget_passes_and_one_past_fails(cells):
+    at = _padded(cells, mod2.DEVICE_BUDGET)
+    assert mod2.check(mod2.size_mod2(at), at) == []
+    past = _padded(cells, mod2.DEVICE_BUDGET + 1)
+    problems = mod2.check(mod2.size_mod2(past), past)
+    assert problems == [f"{mod2.DEVICE_BUDGET + 1} devices, above the budget of "
+                        f"{mod2.DEVICE_BUDGET}"]
+
+
+def test_array_units_are_not_counted(cells):
+    record = mod2.size_mod2(cells)
+    units = sum(1 for instance in record["instances"]
+                for device in cells[instance["cell"]]["devices"]
+                if device.get("group") == "array")
+    total = sum(len(cells[instance["cell"]]["devices"]) for instance in record["instances"])
+    assert units > 0 and mod2.device_count(record, cells) == total - units

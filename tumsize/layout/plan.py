@@ -163,6 +163,7 @@ def strips_of(spec):
     A string is one device of the schematic drawn as equal strips joined at
     their heads; the own extraction merges them back into one device.
     """
+    kind_of(spec)
     count = spec.get("strips", 1)
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise PlanError(f"{spec.get('name', '?')}: strips = {count!r} is not a strip count")
@@ -170,6 +171,9 @@ def strips_of(spec):
         return [spec]
     if "strip_l" not in spec:
         raise PlanError(f"{spec.get('name', '?')}: a string of {count} strips lacks strip_l")
+    strip_l = spec["strip_l"]
+    if isinstance(strip_l, bool) or not isinstance(strip_l, (int, float)) or strip_l <= 0:
+        raise PlanError(f"{spec['name']}: strip_l = {strip_l!r} is not a size")
     name = spec["name"]
     nets = [spec["plus"], *[f"{name.lower()}{index}" for index in range(1, count)],
             spec["minus"]]

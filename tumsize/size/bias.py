@@ -173,11 +173,15 @@ def size_bias(target, otas, nmos, pmos, vdd, fast_start=True):
     strip_l = unit_length(target.unit_ohm)
     unit_ohm = unit_resistance(strip_l)
     ratio, ref_units, point = pick_reference(nmos, pmos, fam, unit, unit_ohm, vdd)
-    leg_p = pmos.point(wf_p, l_p, TEMP, 0.0, vdd - fam["vcn"],
+    # each OTA is sized at the cascode voltages of its own family's diodes
+    # (vcn_diode_v and vcp_diode_v of its record), so the bias aims at those
+    vcn_v = fam["diode_n"][3]
+    vcp_v = vdd - fam["diode_p"][3]
+    leg_p = pmos.point(wf_p, l_p, TEMP, 0.0, vdd - vcn_v,
                        vdd - point["vbp_v"])["id"] * wf_p * 1e6
-    leg_n = nmos.point(wf_n, l_n, TEMP, 0.0, fam["vcp"], point["vbn_v"])["id"] * wf_n * 1e6
-    diode_n = ota.pick_diode(nmos, leg_p, fam["vcn"], l_n)
-    diode_p = ota.pick_diode(pmos, leg_n, vdd - fam["vcp"], l_p)
+    leg_n = nmos.point(wf_n, l_n, TEMP, 0.0, vcp_v, point["vbn_v"])["id"] * wf_n * 1e6
+    diode_n = ota.pick_diode(nmos, leg_p, vcn_v, l_n)
+    diode_p = ota.pick_diode(pmos, leg_n, vdd - vcp_v, l_p)
 
     divider_units = round(target.vcm_mohm * 1e6 / target.unit_ohm)
     fast_units = divider_units // target.fast_ratio
@@ -274,8 +278,8 @@ def size_bias(target, otas, nmos, pmos, vdd, fast_start=True):
         "reference_units": ref_units,
         "divider_units": divider_units,
         "fast_units": fast_units if fast_start else 0,
-        "vcn_v": fam["vcn"],
-        "vcp_v": fam["vcp"],
+        "vcn_v": vcn_v,
+        "vcp_v": vcp_v,
         "devices": devices,
         "predicted": predicted,
     }
