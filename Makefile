@@ -109,7 +109,7 @@ unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q -m "not slow and not rc"
 
 test: extract
-	$(PYTHON) -m pytest -q -rx -m "not rc"
+	$(PYTHON) -m pytest -q -rx
 
 # one resistive extraction of ota1 against the stack engine's R report
 extraction-rc: extract

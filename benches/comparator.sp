@@ -52,6 +52,11 @@ lp  o2p s2n 1T
 ln  o2n s2p 1T
 xk vddk 0 o2p o2n clk qk qbk comparator
 
+* With the trapezoidal rule, a mismatch sample at tt stopped with a collapsed
+* time step as the SR latch regenerated (node b1); Gear integration damps the
+* numerical ringing there, as in the sndr and start-up benches.
+.option method=gear
+
 .control
 set num_threads=1
 let half = 1.65

@@ -1,15 +1,15 @@
 =====================================
-Bias, VCM and fast start
+Bias, VCM, fast start and reset
 =====================================
 
 1 Design
 ========
 
-The bias cell makes the gate voltages of both integrator OTAs and the common-mode voltage VCM of mod2. It is sized by ``tumsize size bias --fast-start`` and drawn from sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim only.
+The bias cell makes the gate voltages of both integrator OTAs, the common-mode voltage VCM of mod2 and the reset RST of the switched-capacitor cells. It is sized by ``tumsize size bias --fast-start`` and drawn from sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim only, in 36 devices.
 
-A constant-gm (beta-multiplier) reference sets one mirror unit of current. Its NMOS pair (MR1 of two fingers, and MR2 of K times as many over a series string of rppd units) runs in weak inversion, so the unit follows n kT / q ln K / R and the gm of the OTA input pairs stays nearly constant over temperature. A PMOS mirror (MR3 to MR5) closes the loop and copies one unit into VBN. Each of its devices is a composite of two branches of two fingers in series, as the OTA references are, since the spread of this mirror under mismatch moves the current of both OTAs. The OTA bias network of cascoded composite references (MB1 to MB7) turns that unit into VBN, VBP, VCN and VCP for both OTAs, so the OTAs carry no bias generator of their own. The vcn leg takes its gate from the reference (vpr) and not from VBP, since the cascode loop of VBP and VCN can otherwise rest with no current. MOS capacitors on both reference gates damp the loop.
+A constant-gm (beta-multiplier) reference sets one mirror unit of current. Its NMOS pair (MR1, and MR2 of eight times its width over the rppd resistor RR) runs in weak inversion, so the unit follows n kT / q ln 8 / R and the gm of the OTA input pairs stays nearly constant over temperature. The PMOS mirror MR3 and MR4 closes the loop. VBN and VBP are the reference's own gates, each with a 0.2 pF cap_cmim to its rail. VCN and VCP are made by one unit leg into a diode each (MB5 into MB4, MB7 into MB6), sized so that each diode lands on the cascode voltage at which the OTAs were sized (vcn_diode_v and vcp_diode_v of their records).
 
-A start-up leg of three diode-connected PMOS devices in series feeds the reference diode while its gate is low and carries a few nanoamperes once the reference runs. The VCM divider is a string of 40 rppd units (1.9 Mohm) from a PMOS switch at VDD to VSS, tapped in the middle and decoupled by two 5 pF cap_cmim capacitors.
+The VCM divider is one rppd string of 40 units (1.9 Mohm) from a PMOS switch at VDD to VSS, tapped in the middle and decoupled by two 5 pF cap_cmim capacitors. Every resistor string is one device of the schematic (RR, RV, RW, RD, RF, RG), drawn as strips of 92.2 um joined at their heads, and merged back into one device by the own extraction.
 
 The ports are listed in the following table.
 
@@ -33,31 +33,34 @@ The ports are listed in the following table.
      - gates of the OTA cascodes
    * - VCM
      - output
-     - VDD / 2, tied to VSS in power-down
+     - VDD / 2
+   * - RST
+     - output
+     - high in power-down and until the fast start ends; holds the integrators in reset
 
-2 Power-down and fast start
-===========================
+2 Power-down, start and fast start
+==================================
 
-With PD high, the divider switch (MV1) and the start-up switch (MS0) are open, VCM is tied to VSS (MV2), and clamps hold the reference gates, VBN and VCN at VSS and VBP and VCP at VDD. No path from VDD to VSS is left, and every start begins from the same state.
+With PD high, MK1 clamps VBN to VSS, so no reference device conducts, and VBP rests a subthreshold VSG below VDD on its diode. The divider switch MV1 is open. No start-up device is used: at the release, PDB rising kicks VBN up through CK and PD falling kicks VBP down through CKP, both 0.2 pF cap_cmim capacitors, and the reference runs from there. Nothing conducts in the start path once the reference runs.
 
-The fast-start divider is two more units of the same rppd strip, one twentieth of the VCM divider, switched at both ends: a PMOS (MFP) at VDD and an NMOS (MFN) at VSS. Both switches carry about 1.5 kohm at full gate drive, as read from the gm/ID tables at tt, against the 47.5 kohm of each half, so the divider lands VCM by ratio with the time constant of 0.24 us that the sizing prints. A one-shot made of a slowly discharged node (three long NMOS devices in series and a MOS capacitor), a squaring inverter and a NOR gate holds both switches closed after the release, for 1.25 us at tt in a probe of benches/startup.sp on the schematic netlists of the design of commit be270d7 (the one-shot has not changed since). The bottom switch opens one gate delay before the top one, so VCM never sees one end of the fast divider alone. The same pulse kicks the reference through its start-up leg (MKS). Without ``--fast-start`` the cell is written without the switches, the fast divider, the one-shot and the kick, and VCM settles with the 4.75 us time constant of the slow divider.
+The one-shot is the node dl, which follows PD through the rppd string RD (30 units) onto the 3 pF cap_cmim CD. It rests high in power-down without a current and falls with about 3 us of R C after the release (2.96 us in the sizing). Four minimum-length inverters restore its slow edge into dlb and RST. While RST is high, the fast-start divider (two units of rppd, one twentieth of the VCM divider) holds VCM at mid-supply through a series PMOS pair at VDD (on while PD is low and dlb is low) and an NMOS at VSS (on while RST is high), with a time constant of 0.24 us in the sizing. The bottom switch opens one gate delay before the top one, so VCM never sees one end of the fast divider alone. RST also holds each feedback capacitor of both integrators at VCM until the pulse ends (doc/mod2.rst, section 2).
 
 3 Sizing
 ========
 
-The unit is one eighth of the slew current of ota1. The sizing solves the reference on the gm/ID tables at tt and 27 C, with the PMOS mirror copy read at its own drain voltage, and picks the finger ratio K and the number of rppd units whose current lies nearest the unit. Every resistor is a strip of one unit, 0.5 um by 92.2 um (47.5 kohm at 260 ohm/sq with 35 ohm um at each end), laid out as one array with a dummy strip at each end. The prediction check (``tumsize predict``) holds the predicted currents of MR1 and MR2 to an ngspice operating point at tt within 15 %, and tests/test_bias.py does the same for the bias alone.
+The unit is one eighth of the slew current of ota1 (0.144 uA). The sizing solves the reference on the gm/ID tables at tt and 27 C and picks the finger ratio and the number of rppd units whose current lies nearest the unit: 17 units (808 kohm) at a ratio of 8. Each rppd unit is a strip of 0.5 um by 92.2 um (47.5 kohm). The prediction check (``tumsize predict``) holds the currents of MR1 and MR2 to an ngspice operating point at tt within 15 %, and the OTAs' gm and gds with this cell feeding them.
+
+The diodes of the cascode voltages were first aimed at the cascode voltages of the OTA plan (VFOLD = 0.22 V below each fold). The OTAs, however, are sized at the voltages of their own family's diodes, 21 mV higher on VCN. With the diodes aimed at the plan, the fold nodes sat at 0.219 V against the 0.241 V of the OTA records, and the prediction check read the sink's gds 29 % off. Aimed at the OTA records, the check reads 24 figures within 15 % (worst ota2 MP1 gds, +13.1 %) on the build of this step.
 
 4 Start-up
 ==========
 
-benches/startup.sp feeds ota1 and ota2 from the bias cell, each in its integrator's capacitors. While PD is high for 20 us, bench switches hold each output, and the summing node behind its feedback capacitor, at a rail. Three transients start from both outputs at VDD, both at VSS and at opposite rails, and run to 60 us after the release. The post step (``python3 -m tumsize.startup``) takes the final value of VBN, VBP, VCN, VCP, VCM and each output common mode from the last 5 us of a run, refuses a run whose final 5 us move by more than 1 mV, and gives the time from the release after which every trace stays within 10 mV of its final value. The worst start is startup_us.
-
-The bench sets two ngspice options. A resistance of 1 Tohm from every node to ground gives the nodes that power-down leaves floating one operating point, so each start begins from the same state, at 3 pA a node or less. Gear integration with reltol 1e-4 is used because the trapezoidal rule stopped some mismatch samples with a collapsed time step when the one-shot released the reference.
+benches/startup.sp feeds ota1 and ota2 from the bias cell, each in its integrator's capacitors. While PD is high for 20 us, bench switches hold each output, and the summing node behind its feedback capacitor, at a rail. Three transients start from both outputs at VDD, both at VSS and at opposite rails, and run to 60 us after the release. The post step (``python3 -m tumsize.startup``) takes the final value of VBN, VBP, VCN, VCP, VCM and each output common mode from the last 5 us of a run, refuses a run whose final 5 us move by more than 1 mV, and gives the time from the release after which every trace stays within 10 mV of its final value. The worst start is startup_us. The bench uses Gear integration with reltol 1e-4 and 1 Tohm from every node to ground, so that the nodes that power-down leaves floating have one operating point.
 
 5 Characterisation
 ==================
 
-The figures below were printed by benches/startup.sp and its post step in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 0c8c6e6, on the netlists of the own extraction (doc/extraction.rst), and read from ``build/signoff/mod2/spec/startup/*/run.log`` and ``post.log``. The start-up time of each start is the worst of its signals, and the last signal to settle is given for the worst start. The bias current is the cell's own, VCM divider included, read over the last 5 us of the first start and over the 5 us before its release.
+The figures below were printed by benches/startup.sp and its post step in a ``signoff run signoff/mod2.toml --only spec`` on the build of this step (the working tree of the commit that brings this page), on Magic's netlist of the drawn bias (section 6) and the own extraction of the OTAs. The bias current is the cell's own, VCM divider included, over the last 5 us of the first start and over the 5 us before its release.
 
 .. list-table::
    :header-rows: 1
@@ -71,49 +74,48 @@ The figures below were printed by benches/startup.sp and its post step in the ``
      - Bias run uA
      - Bias power-down nA
    * - tt
-     - 11.63
-     - 11.63
-     - 9.96
-     - 10.73
-     - cm1
-     - 2.51
-     - 0.63
+     - 14.86
+     - 14.69
+     - 14.86
+     - 14.76
+     - vcp
+     - 2.35
+     - 0.33
    * - ss_hot
-     - 11.77
-     - 11.77
-     - 9.89
-     - 11.10
-     - cm1
-     - 2.37
-     - 0.66
+     - 17.44
+     - 17.24
+     - 17.44
+     - 17.34
+     - vcp
+     - 2.17
+     - 0.36
    * - ss_cold
-     - 14.13
-     - 14.13
-     - 13.76
-     - 13.76
-     - vcn
-     - 2.18
-     - 0.63
+     - 10.51
+     - 10.12
+     - 10.51
+     - 10.33
+     - vcp
+     - 2.08
+     - 0.32
    * - ff_hot
-     - 9.15
-     - 9.15
-     - 8.18
-     - 8.78
-     - cm1
-     - 2.99
-     - 1.49
+     - 17.47
+     - 17.44
+     - 17.47
+     - 17.47
+     - vcp
+     - 2.70
+     - 0.58
 
-The sizing predicts 2.47 uA for the running cell at tt (both reference branches, the unit into VBN, the vbp leg, the two cascode legs and the divider), 1.5 % below the 2.51 uA of the run. In the 8 mismatch samples at tt of the same run, startup_us lay between 11.35 and 12.04 us and the bias current between 2.48 and 2.52 uA. The startup rows (at most 20 us at every corner and in every sample) were met, and the stretch row of 5 us was missed at every corner. ota1 drew 0.11 to 0.25 nA in power-down over the corners.
+In the 8 mismatch samples at tt of the same run, startup_us lay between 14.55 and 15.48 us and the bias current between 2.29 and 2.37 uA. The startup rows (at most 20 us at every corner and in every sample) were met, and the stretch row of 5 us was missed at every corner. ota1 drew 0.32 nA in power-down at tt. VCP is the last signal to settle at every corner: its diode MB6 (0.3/8 um) charges the PMOS cascode gates of both OTAs from one unit. The no_fast_start fault, which deletes the three fast-start switches, failed the startup row in the full ``signoff run`` of the same build (faults check passed, 3 of 3).
 
-The no_fast_start fault deletes both fast-start switches. In the same run it failed the startup row at every corner, between 20.51 us (ff_hot) and 30.37 us (ss_hot), with an output common mode last to settle as it follows VCM along the slow divider. Without the fast start, ff_hot is the corner nearest the limit.
+6 Layout and extraction
+=======================
 
-``tumsize predict build/mod2`` on the build of commit 0c8c6e6 gave the reference current (MR2) 2.9 % and the diode current (MR1) 5.2 % below the ngspice operating point at tt, inside the 15 % of the check. The cell takes 30235 um2 in that run, 10 pF of MIM and the rppd array being most of it, and its extracted netlist holds 119 instances: 65 MOS, 52 rppd strips and the 2 MIM capacitors. Magic and klayout-pex leave out the two dummy strips, whose ends are both on VSS, as they leave out the shorted MOS dummies.
+The cell is drawn by ``tumsize layout`` and takes 34838 um2, most of it the 10 pF of VCM decoupling, the 3 pF one-shot capacitor and the 89 rppd strips. drc, lvs and pex pass in the ``signoff run`` of this step. The own extraction merges each string of strips into one rppd and holds the 36 devices of the schematic, with 672 fF of wiring. Magic's netlist holds 126 instances, with each strip apart.
 
-6 Limits
+signoff refuses the own extraction of this cell, because it holds less than half of Magic's wiring capacitance (683 fF against 1744 fF on the layout before the cascode-diode change). Magic makes each strip's poly body a node of its own and counts its capacitance as wiring: 934 fF on the 89 body nodes, against 810 fF on every other node. The kit's rppd model already carries that capacitance to its bulk terminal (8.87 fF for one strip of 92.2 um, read from an ngspice AC run of the kit's rppd at 1 MHz), so adding it to the own netlist would count it twice. The bias is therefore simulated in sign-off on Magic's netlist (``extracted = ""`` in signoff/mod2.toml), and tumsize:miss:bias_instances holds the count.
+
+7 Limits
 ========
 
-The stretch row of 5 us is not met. On the schematic netlists of the design of commit be270d7, ``signoff sim`` of the same bench read 5.9 to 6.9 us over the corners, and the extraction adds most of the rest, because two bias nodes charge large gate loads from small currents: VCN, at half a unit, the cascode gates of both OTAs, and VBP, at one unit, their PMOS mirror gates. Two mends were tried on the design of commit be270d7, each in one ``signoff sim`` of the bench on its extracted netlists, and not kept. Legs of four units for VCN and VCP took tt from 10.65 to 8.58 us, left ss_cold at 12.39 us, and cost 1 uA more. Holding VBP to the reference gate during the pulse made tt and ss_cold slower (10.33 and 13.13 us).
-
-The bias cell takes 119 instances against the 16 of the instance budget (design review F1), listed in signoff/pending as tumsize:miss:bias_instances. A strip of rppd costs about a quarter of a MOS instance in ngspice: the bias alone ran an 80 us start-up in 1.72 s, and in 1.44 s with each series string merged into one resistor (median of three runs on one core, timed with farm-bench on the extracted netlist of commit 0c8c6e6). Merging the strings in the own extraction is the first mend, once the sign-off's netlist match is shown to accept it.
-
-While the pulse lasts, the fast divider draws 3.3 V over 95 kohm, 35 uA, from VDD. The start-up bench keeps the sampling capacitors off the summing nodes, as a gated clock would, and models a leaked state by holding each output at a rail with an empty feedback capacitor. The switches of mod2, which hold each Ci at VCM until the fast start ends (review case S2), replace that state once they are built.
+The stretch row of 5 us is not met, and VCP now sets the start-up time at every corner. While the pulse lasts, the fast divider draws about 35 uA from VDD. The resistor array has no dummy strips at its ends in this drawing, so the outer strips of RR and RD see different neighbours than the inner ones.

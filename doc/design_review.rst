@@ -218,3 +218,43 @@ A further review read the changed plan for the switch and clock cells, the area,
      - minor
      - small_feedback_cap shrinks Ci1 fourfold against the SNDR row, and small_feedback_cap_swing shrinks Ci2 fourfold against the swing row; ``tumsize plan`` runs both in the model first.
      - ``tumsize plan`` prints both faults; tests/test_plan.py holds Ci1/4 below 60 dB in every one of 8 seeds (26.2 to 28.6 dB) and Ci2/4 at 2.00 V differential against the 1.6 V row, with its SNDR at 69.2 to 72.2 dB. The fault entries come with the swing and SNDR benches (step 6b).
+
+7 Findings of the review of convergence and the device budget
+=============================================================
+
+A further review read the plan's rules for convergence and the device budget with the measured state of the mod2 schematic. Each finding is listed with its fix and the test or run that covers it, or the step that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At 0.4 s a clock, the 24000 clocks of the long benches take 80 minutes on 2 cores on top of today's CI, and the clocks that ``signoff`` really runs (sndr and duty also at ss_cold, about 31900 in all) take 129 minutes, past CI's hard limit.
+     - critical
+     - A cost bound of 0.3 s a clock, derived from the clocks that ``signoff`` runs; the 60 minutes of the specification on 2 cores stay the requirement, with a listed miss while they are not met, and 110 minutes as the ceiling.
+     - In part. doc/mod2.rst (section 6) projects the 31900 clocks at the only completing setting, 3.9 s a clock, to about 17.5 hours on 2 cores; tumsize:miss:ci_time_2_cores and tumsize:miss:cost_a_clock hold the figures, and the sndr rows stay in signoff/pending. The 2-core CI time stands in the closing note of each step.
+   * - H2
+     - The cost was measured at tt, on the schematic, alone on one core, over 500 clocks; ss_hot, ff_hot, the extracted netlist, two runs sharing 2 cores or an overloaded fault run can take longer and be killed.
+     - major
+     - The cost is the largest over the CI corners, over at least 820 clocks, timed as two runs under ``taskset -c 0,1``, again on the extracted netlist; each long bench sets ``minutes`` to at least twice its longest run.
+     - Not covered yet. No run of the sndr stimulus completes on the kit's cards (doc/mod2.rst, section 5), so there is no 820-clock run to time; the sndr bench is not in signoff/mod2.toml.
+   * - H3
+     - A 500-clock screen can pass while the long benches stop, since the stop point moves erratically with the setting.
+     - critical
+     - Each long bench's whole stimulus must complete at every corner where ``signoff`` runs it, with that bench's exact setting; the per-cycle comparison chooses only among settings that completed; the 500-clock run is a screen only.
+     - ``make convergence`` runs the whole 4160 clocks of benches/sndr.sp with its own setting at tt, ss_hot and ff_hot (CLOCKS=500 gives the screen) and fails on any stop; every run stopped within one clock (doc/mod2.rst, section 5). tumsize/percycle.py, with tests/test_percycle.py, compares settings and has not been run, since no setting completed.
+   * - H4
+     - A capacitor fault run that stops prints no figure, its row fails, and the fault could be read as caught.
+     - major
+     - A capacitor fault counts as caught only where its run reached its last clock and printed its figure past the row; the sndr runs of both faults at tt are part of the convergence runs.
+     - ``make convergence`` plants tests/faults/small_feedback_cap.patch and small_feedback_cap_swing.patch in copies of the tree and runs the sndr stimulus at tt; both stopped within one clock, so neither counts as caught, and both stay in signoff/pending as tumsize:fault rows.
+   * - H5
+     - The plan's least count gives the clock generator, DAC gating and DOUT buffer 48 devices, but its budget table gave all three 30, and the committed cell held 66.
+     - major
+     - The clock generator with the DAC selection and DOUT gets 48 devices, and mod2 stays at 200 (196 allotted).
+     - ``tumsize size mod2`` prints each cell's count (clockgen 48, bias 36, 196 in all), and tests/test_mod2.py holds the total at the budget, one device past it failing, and each cell to its entry.

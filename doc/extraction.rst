@@ -155,3 +155,7 @@ The time of ``.ci/run`` on a clean clone with ``taskset -c 0,1`` is listed in th
 ========
 
 In the run of commit 32e49c1, klayout-pex read about 17 % less wiring capacitance than Magic on both OTAs (971.5 against 1175.6 fF and 978.9 against 1171.4 fF), so the figures that ``signoff`` signs off are slightly optimistic in GBW and phase margin against an extraction with Magic. In the same run, the stack engine put 24.2 fF of OUTP to ground where klayout-pex put 14.9 fF and Magic 16.8 fF, because the fringe of a wire over a lower conductor is counted to the substrate. Its resistance is an upper bound, and the poly heads of long gates count as many squares, so the bias nets lead its R C ranking.
+
+Resistor strings are merged by the own extraction into one rppd each, since ``signoff``'s lvs merges series resistors before it compares. On the bias this leaves the own netlist with under half of Magic's wiring capacitance, and ``signoff`` refuses it: Magic makes the poly body of each rppd strip a node of its own and counts its capacitance as wiring (934 fF on the bias's 89 strips, against 810 fF on every other node), while the kit's rppd model carries the same capacitance to the bulk terminal (8.87 fF for one strip of 92.2 um in an ngspice AC run). The bias is therefore simulated in sign-off on Magic's netlist, as doc/bias.rst describes.
+
+The resistive extraction of ota1 (tests/test_extraction_rc.py) runs in ``make test`` again, with ota1 fed by the bias cell's schematic. In its run on the build of this step it read the same loop within the test's bounds (GBW 6.557 against 6.470 MHz, phase margin 69.30 against 68.92 degrees, gain 88.59 against 88.57 dB, capacitance only against resistive), and the largest wire R C of 1.54 ns on VBP. It takes about 80 s on one core.

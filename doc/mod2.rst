@@ -7,9 +7,9 @@ mod2 schematic, switches and clocking
 
 mod2 is the second-order, 1-bit, fully differential modulator of the plan, assembled from the cells below. Each integrator samples its input on a pair of capacitors in phase 1 and moves the charge, less the DAC charge, onto its feedback capacitors in phase 2. Bottom-plate sampling is used: the top plates, which face the summing nodes, are switched by the early phases P1E and P2E, and the bottom plates by the delayed phases P1 and P2. The comparator is strobed as phase 1 ends, and the SR latch holds the bit through the next phase 2, where it selects the DAC rail of both integrators and drives DOUT.
 
-The cells are sized by ``tumsize size switches|capacitors|clockgen|mod2`` and netlisted with xschem. The mod2 schematic instantiates each cell through a generated symbol. None of these cells is drawn yet, so each is listed in signoff/mod2.toml without a layout, and its rows hold the schematics (section 4).
+The cells are sized by ``tumsize size switches|capacitors|clockgen|mod2`` and netlisted with xschem. The mod2 schematic instantiates each cell through a generated symbol. The switches, capacitor arrays and clock generator are not drawn yet, so each is listed in signoff/mod2.toml without a layout, and its rows hold the schematics (section 4).
 
-The cells of mod2 are listed in the following table, with their schematic devices.
+The cells of mod2 are listed in the following table, with their schematic devices. ``tumsize size mod2`` prints the same count for each instance, and tests/test_mod2.py holds the total to the 200 devices of the plan, the unit capacitors of the arrays not counted, and each cell to its own entry.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The cells of mod2 are listed in the following table, with their schematic device
      - Devices
    * - xb
      - bias
-     - references, VCM and the fast-start pulse FS
-     - 127
+     - references, VCM, fast start and RST
+     - 36
    * - x1, x2
      - ota1, ota2
      - integrator OTAs
@@ -32,8 +32,8 @@ The cells of mod2 are listed in the following table, with their schematic device
      - 29
    * - xc
      - clockgen
-     - phases, strobe, reset, DAC selection and DOUT
-     - 66
+     - phases, strobe, DAC selection and DOUT
+     - 48
    * - xs1, xs2
      - switches1, switches2
      - sampling, DAC and reset switches
@@ -41,45 +41,54 @@ The cells of mod2 are listed in the following table, with their schematic device
    * - xk1, xk2
      - capacitors1, capacitors2
      - unit cap_cmim arrays
-     - 36, 26
+     - 36, 26 units, not counted
+   * - total
+     -
+     -
+     - 196
 
-The nets vbn, vbp, vcm, o1p, o1n, o2p and o2n carry the names of the plan in the top cell. The bias cell gained one output port, FS, the fast-start pulse that the clock generator needs for the reset of the integrators.
+The nets vbn, vbp, vcm, o1p, o1n, o2p and o2n carry the names of the plan in the top cell.
 
 2 Clock generator and reset
 ===========================
 
-CLK meets RST at the first gate of the clock generator (a NOR), where RST is high while PD is high and until the fast-start pulse ends. While RST is high, phase 1 is held on and phase 2 off, the strobe is low, so the comparator rests in its reset, and the reset switches hold both plates of each Ci at VCM. The sampling capacitors therefore follow VCM through the fast start, and no internal node toggles while CLK runs. A reset that opened every switch instead left the sampling capacitors floating, and the first phase 2 after the release dumped their stale charge onto the summing nodes.
+CLK meets RST at the first gate of the clock generator (a NOR), where RST comes from the bias cell and is high while PD is high and until the fast-start pulse ends. While RST is high, phase 1 is held on and phase 2 off, the strobe is low, so the comparator rests in its reset, and the reset switches hold both plates of each Ci at VCM. The sampling capacitors therefore follow VCM through the fast start, and no internal node toggles while CLK runs.
 
-Each phase is a NOR or NAND of the gated clock and the delayed end of the other phase, followed by an early phase and a delayed phase. The two slow stages are current-starved inverters, a 16 um long device charging a MOS capacitor:
+Each phase is a NOR or NAND of the gated clock and the delayed end of the other phase, followed by an early phase and a delayed phase. Every delay is a slow stage: an inverter whose weak device (one finger of 0.5 by 2 um, l/w of 4) charges or discharges a cap_cmim, restored by minimum-length inverters. No MOS capacitor is used, and no device of l/w above 4 sits on a node that switches.
 
-- the lead stages (P1E to P1B, P2E to P2B) delay the delayed phase's falling edge, so that the top plates open first;
-- the gap stages hold the other phase off after a phase ends. The strobe rises as phase 1 ends, so the gap after phase 1 also gives the comparator its 100 ns decision limit before the DAC selection closes.
+- The lead stages delay the falling edge of the delayed phase behind its early phase, so that the top plates open first.
+- The gap stages hold the other phase off after a phase ends. The strobe rises as phase 1 ends, so the gap after phase 1 also gives the comparator its decision time before the DAC selection closes.
 
-Each gap stage is followed by three inverters: a 4 um long one, which limits the crossover current while the slow node crosses, and two short ones, which hand a sharp edge to the stacked gate that follows (section 5). The sizing picks the smallest MOS capacitor whose slow edge meets its target at the fastest table corner, from the charge that the node must move to the next inverter's switching level over the weak device's current, with the gates on the node counted. The stages of the sizing are listed below.
+The DAC selection (DH, DL and their complements) is a NAND of P2 with Q or QB and an inverter each, and DOUT is QB inverted. The sizing picks the smallest cap_cmim whose slow edge meets its target at the fastest table corner, from the charge that the node must move to the next gate's switching level over the weak device's current, with the gates on the node counted. The stages of the sizing are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - Weak device
-     - MOS capacitor
+     - cap_cmim
      - Target at the fastest corner
      - Hand calculation, tt 27 C
-   * - lead1, lead2
-     - PMOS 0.3/16 um
-     - 4 by 1 um, 4 by 2 um
+   * - lead1
+     - PMOS 0.5/2 um
+     - 12.0 um square (218 fF)
      - 10 ns
-     - 17.7, 17.4 ns
+     - 12.9 ns
+   * - lead2
+     - NMOS 0.5/2 um
+     - 18.8 um square (533 fF)
+     - 10 ns
+     - 13.8 ns
    * - gap1
-     - NMOS 0.3/16 um
-     - 3 fingers of 4 by 8 um
-     - 90 ns (100 ns less the lead)
-     - 136.9 ns
-   * - gap2
-     - PMOS 0.3/16 um
-     - 4 by 16 um
+     - NMOS 0.5/2 um
+     - 60.1 um square (5.43 pF)
      - 100 ns
-     - 129.1 ns
+     - 137.7 ns
+   * - gap2
+     - PMOS 0.5/2 um
+     - 38.8 um square (2.26 pF)
+     - 100 ns
+     - 128.2 ns
 
 3 Switches and capacitors
 =========================
@@ -120,7 +129,7 @@ benches/switches.sp drives every plate of both switch cells from a bench source 
      - clockgen.pd_wrong_state
      - 0
 
-Since the cells have no layout, ``signoff`` fails each row and judges the schematics under the item ROW/schematic. The rows stand in signoff/pending until the layouts exist. In the ``signoff run`` of ``.ci/run`` on a clean clone of commit d9912bc (2 cores, 1347 s in all), every schematic item was met at the four corners and in the 8 samples at tt; the figures are listed below, the worst of each row first.
+Since the cells have no layout, ``signoff`` fails each row and judges the schematics under the item ROW/schematic. The rows stand in signoff/pending until the layouts exist. In the ``signoff run signoff/mod2.toml --only spec`` on the build of this step, every schematic item was met at the four corners and in the 8 samples at tt. The figures are listed below, the worst of each row first.
 
 .. list-table::
    :header-rows: 1
@@ -134,103 +143,125 @@ Since the cells have no layout, ``signoff`` fails each row and judges the schema
      - 0.21 to 14.05 ns
      - 10.41 ns
    * - cg_gap_ns
-     - 130.9 ns at ss_cold
-     - 130.9 to 240.6 ns
-     - 149.6 ns
+     - 136.3 ns at ff_hot
+     - 136.3 to 223.9 ns
+     - 139.6 ns
    * - cg_lead_ns
-     - 23.2 ns at ss_cold
-     - 23.2 to 35.1 ns
-     - 25.3 ns
+     - 11.4 ns at ss_cold
+     - 11.4 to 19.0 ns
+     - 11.3 ns
    * - cg_strobe_ns
-     - 193.5 ns at ss_cold
-     - 193.5 to 278.1 ns
-     - 217.1 ns
+     - 173.6 ns at tt
+     - 173.6 to 260.0 ns
+     - 170.5 ns
    * - cg_pd_toggles, cg_pd_state
      - 0
      - 0
      - 0
 
-The largest switch time constant is that of the Ci1 reset switches; the sampling and DAC switches stay below 6 ns. ss_cold is the fastest corner of the clock generator, whose 16 um devices lose more to temperature than they gain from the slow process. The second phase lasts 1.71 to 1.78 us over the corners (phase2_ns, printed and not a row), against the 1.75 us of integration time in the plan.
+The largest switch time constant is that of the Ci1 reset switches; the sampling and DAC switches stay below 6 ns. ss_hot is the slowest corner of the clock generator, whose weak devices lose most current there.
 
-The hand calculations were compared once with a simulation. The VCM switch and the DAC switch to VDD read 12.32 and 12.27 kohm in benches/switches.sp at tt, against 12.3 kohm from the tables (tests/test_switches.py holds them within 15 %). The gaps read 188.9 and 152.0 ns in benches/clockgen.sp at tt, against 136.9 and 129.1 ns from the sizing's estimate of charge over the weak device's current, 38 % and 18 % high, since the estimate leaves out the Miller charge of the next gate and the three restoring inverters (tests/test_clockgen.py holds them within 45 %, which a factor of 2 misses). The gaps were printed among the study figures of ``make test`` in the clean-clone CI run of commit d9912bc, and the resistances by benches/switches.sp at tt in the ``signoff run`` of the same CI run.
+The hand calculations were compared once with a simulation. The VCM switch and the DAC switch to VDD read 12.32 and 12.27 kohm in benches/switches.sp at tt, against 12.3 kohm from the tables (tests/test_switches.py holds them within 15 %). The gaps read 149.4 and 140.4 ns in benches/clockgen.sp at tt in the sign-off run above, against 137.7 and 128.2 ns from the sizing's estimate of charge over the weak device's current, 8.5 % and 9.5 % high, since the estimate leaves out the restoring inverter's own delay and the Miller charge of the next gate. tests/test_clockgen.py holds them within 45 %, which a factor of 2 misses.
 
 5 Transient convergence
 =======================
 
-No transistor-level transient of mod2 ran to the end on the kit's models. Every run of benches/sndr.sp on the mod2 schematic at tt stopped with "Timestep too small" between 3.1 and 24 us, one to six clocks after the release, whatever the setting: Gear or trapezoidal integration, a step limit of 100, 50, 20 or 2 ns, reltol from 5e-3 to 1e-4, vntol, abstol, itl4, cshunt of 5 fF to 30 fF, rshunt, or KLU. The clock generator alone stopped the same way after 2 us to 350 us, and so did a subset of its first 18 devices.
-
-The cause was traced with a copy of the kit's PSP103 Verilog-A source compiled with OpenVAF, with a strobe on terminal voltages beyond 20 V. Newton iterates reached 1e2 to 1e7 V on logic nodes and on the internal junction nodes of the devices, and after the step was cut, each retry started from the same diverged voltages until they turned to NaN. The OSDI models have no voltage limiting, and the iterate is not reset to a predicted value after a rejected step. The kit's hv model cards put a bulk resistance of 5000 l/w ohm between each junction and the bulk (rjunso, rjundo), up to 266 kohm for a 0.3/16 um device, which leaves each junction node weakly tied. In a private copy of the model cards with both set to zero, the clock generator alone completed 2 ms in every setting that had stopped on the kit's cards, and mod2 ran 100 clocks, twice, at Gear with a 100 ns step limit. The copy does not cure it: trapezoidal integration and a 400 ns step limit still stopped within 20 clocks, and a run of the whole 4160 clocks at Gear with a 100 ns limit stopped after 248 clocks (969 us, 999 s), in the same way. The private copy is a diagnosis only: it is not the kit's process, no row is judged on it, and it is not committed.
-
-Two changes of the design came out of this work and are kept on their own merits: the reset holds phase 1 rather than opening every switch (section 2), and the gap stages hand sharp edges to stacked gates. The bench for the clock generator starts its operating point from the power-down state, which ngspice did not find from a flat start at ss_cold. The miss stands in signoff/pending as tumsize:miss:sndr_convergence.
-
-6 Cost of the long benches
-==========================
-
-The cost of a clock was measured on the mod2 schematic at tt with ``tumsize sndr``'s deck, on the private model copy of section 5, since the kit's cards stop within a few clocks. Each run was one ngspice thread, with up to six runs sharing the 8 cores of the machine. The runs are listed below.
+No transient of mod2 on the kit's model cards runs to its end. ``make convergence`` runs benches/sndr.sp, with its own setting (Gear, a 100 ns step limit, rshunt of 1 Tohm), over the whole 4160 clocks at tt, ss_hot and ff_hot, and at tt with each capacitor fault planted in a copy of the tree. Every run stopped with "Timestep too small" within the first clock after the release, as listed below (run on the build of this step, one ngspice thread a run).
 
 .. list-table::
    :header-rows: 1
 
-   * - Setting
-     - Clocks
-     - s a clock
+   * - Run
+     - Stop
+     - Clocks completed
      - Accepted points a clock
-     - Newton iterations a time point
-   * - Gear, 100 ns step limit (the bench)
-     - 20
-     - 3.50
-     - 261
-     - 7.3
-   * - Gear, 100 ns
-     - 100
-     - 3.45
-     - 261
-     - not read
-   * - Gear, 20 ns
-     - 20
-     - 3.23
-     - 390
-     - 5.2
-   * - Gear, 50 ns
-     - 20
-     - 3.72
-     - 285
-     - 6.8
-   * - Gear, 100 ns, reltol 3e-3
-     - 20
-     - 2.76
-     - 180
-     - 9.2
-   * - Gear, 100 ns, trtol 20
-     - 20
-     - 3.52
-     - 178
-     - 8.9
-   * - Gear, 100 ns, reltol 1e-4
-     - 20
-     - 5.68
-     - 644
+     - Newton iterations a point
+     - CPU s a clock
+   * - tt
+     - 6.25 us
+     - 1
+     - 208
+     - 20.3
+     - 7.9
+   * - ss_hot
+     - 6.33 us
+     - 1
+     - 189
+     - 18.3
+     - 4.9
+   * - ff_hot
+     - 8.18 us
+     - 1
+     - 372
+     - 16.4
      - 4.7
-   * - Gear, 100 ns, cshunt 10 fF
-     - 20
-     - 3.26
-     - 306
-     - 5.5
-   * - Trapezoidal, 200 ns, reltol 3e-3, trtol 20
-     - 20
-     - 3.11
-     - 116
-     - 14.1
+   * - small_feedback_cap, tt
+     - 8.20 us
+     - 1
+     - 368
+     - 15.9
+     - 6.5
+   * - small_feedback_cap_swing, tt
+     - 8.20 us
+     - 1
+     - 375
+     - 16.2
+     - 6.2
 
-Trapezoidal integration with a 100 ns step limit and Gear with a 400 ns limit stopped within the 20 clocks. The Newton iterations count every time point tried, rejected ones included.
+Every run names the node xdut.vbn, which does not locate the fault. ngspice names the first node, in the order of the matrix, whose Newton update is outside tolerance, and when the cells of mod2 were put in another order in private decks, the named node moved to the first node of whichever cell came first (the clock generator's gcx, the comparator's dn, an OTA's rt, a switch's plate). Once the step collapses, the whole solution has diverged.
 
-A clock costs about 13 ms for each accepted point and 1.4 ms for each Newton iteration with the 367 schematic devices, so the 7 iterations a time point and the 261 points a clock set the cost, more than the device count does. The plan assumed 0.25 to 0.6 s a clock.
+The cause was narrowed with private decks built from the bench, each over 40 to 60 clocks, on the kit's unmodified cards. A screen ran each variant at tt (100 and 70 ns step limits), ss_hot (100 ns) and ff_hot (100 and 50 ns). The results are listed below.
 
-The long benches of the specification take about 24000 clocks: the sndr bench at tt, ss_hot and ff_hot and its fault (4 runs of 4160), the swing bench at four corners and its fault with the short stimulus of the plan (5 runs of 300), the supply bench at four corners and in 8 samples (12 runs of 64), and the duty bench at three corners (3 runs of 1700). At 3.45 s a clock that is 23 hours of one core, or about 11.5 hours on 2 cores on top of today's CI, against the bound of 100 minutes. The sndr, swing, supply and duty rows therefore stay in signoff/pending with this projection, and tumsize:miss:ci_time_2_cores is listed.
+.. list-table::
+   :header-rows: 1
 
-The levers of the plan were measured or bounded as follows. No time-point setting gained more than 21 % (reltol 3e-3), and none of them has been through the per-cycle comparison of the plan, so none is taken. Fewer logic instances can remove at most the clock generator's 66 devices of 367, and merged rppd strings 45 strips, which are cheaper than MOS devices, so both together are bounded to about a factor of 2. Closing the gap needs a factor of about 7, and the Newton iterations a point are the place to look once the transient converges on the kit's models.
+   * - Variant
+     - Completed
+     - Newton iterations a point
+   * - the whole schematic
+     - 0 of 5
+     - 14 to 21
+   * - bias cell replaced by sources, phases from the clock generator
+     - 0 of 5
+     - 14 to 21
+   * - bias cell and clock generator replaced by pulse sources with 3 ns edges
+     - 5 of 5
+     - 3.5 to 3.8
+   * - clock generator replaced by pulse sources, bias cell kept
+     - 3 of 5 (stops at the release)
+     - 3.4 to 16
+   * - the same pulse waveforms made by B sources, which set no breakpoints
+     - 0 of 5
+     - 13 to 15
+   * - only the strobe from a B source, the rest from pulse sources
+     - 0 of 5
+     - 8.8 to 10.7
+   * - only P2 from a B source
+     - 3 of 5
+     - 3.6 to 8.9
+   * - only P1, P1E or P2E from a B source
+     - 5 of 5 each
+     - 3.4 to 3.7
+   * - the whole schematic, breakpoints every 2 ns in the windows where edges fall at any corner, and every 0.5 ns over the comparator's decision
+     - 5 of 5
+     - 2.7
 
-7 SNDR at tt
-============
+The analog cells run when every edge of the phases begins at a breakpoint, where ngspice restarts with a short step of first order. An edge that arrives between breakpoints, from the clock generator's own delays or from a source that sets none, stops the run, and the comparator's strobe is the edge that matters most: the StrongARM latch and the SR latch regenerate within about a nanosecond of it, and the step that holds the regeneration does not converge. Slower edges (20 ns on every phase) and a delayed DAC selection did not stop the pulse-source runs, so the edge rate and the order of the phases are not the cause. The bias cell's release stops runs in the same way when the one-shot's restoring inverters switch between breakpoints. A tighter reltol (1e-4), a chgtol of 1e-16, a 20 ns step limit, itl4 of 200, maxord 1 or 2, KLU, cshunt, gmin, trtol, xmu and pivot settings each stopped within 1 to 7 clocks, except reltol 1e-4 with chgtol 1e-16, which completed 40 clocks at about 1400 points a clock. Capacitors on the comparator's latch nodes did not help.
 
-No SNDR of the mod2 schematic has been measured, on the kit's models or on the private copy, since no transient ran to its end (section 5); the longest run held 248 clocks against the 4160 that the bench needs. The 10 dB check of the issue against the model therefore could not be made. The behavioural model of the plan reads about 82 dB at tt with these coefficients and kT/C noise. In the 100-clock run on the private model copy of section 5 (gear, 100 ns step limit, the bench deck cut to 100 clocks, on the working tree of this step), the loop stayed in regulation: 59 of the 100 bits were high while the sine rose through its first eighth, the first integrator's settled differential output (late in phase 1) stayed within 0.90 V, and the second's within 0.78 V. About 50 ns into each phase 2, however, the first integrator's differential output swung out to as much as 2.19 V and its common mode down to 1.18 V before it settled. The DAC moves the bottom plate of Cs1 by up to 2.5 V as phase 2 begins, and the step reaches the summing node and the output ahead of the OTA. The sndr post step therefore prints both the settled peak (peak1_v, peak2_v) and the largest excursion (excursion1_v, excursion2_v); which of the two the swing row of step 6 (b) holds is a choice for that step, and the excursion is listed as tumsize:miss:phase2_excursion.
+The comparator bench met the same effect in this step: one mismatch sample at tt stopped with a collapsed step at the SR latch (node b1) under the trapezoidal rule, after the bias cell changed the random draw. The bench now uses Gear integration, which completed that sample and every other (doc/comparator.rst, section 4).
+
+6 Cost of the long benches
+==========================
+
+No setting of benches/sndr.sp completes, so the cost of a clock of section 5.6 of the plan (the largest over the CI corners, over at least 820 clocks, two runs side by side under ``taskset -c 0,1``) is not measured. The stopped runs of section 5 read 4.7 to 7.9 CPU s a clock over their first clock, which holds the start-up. The only setting that completed every screen run, the breakpoint windows of section 5, took 1520 accepted points a clock and 3.9 to 4.3 CPU s a clock over 60 clocks at 2.7 Newton iterations a point (five runs sharing 4 cores, on the build of this step). Breakpoints every 5 ns in the same windows cost 800 points a clock and completed 2 of 5 runs.
+
+``signoff`` runs the sndr and duty benches at the corners that its report lists, so the long benches hold about 31900 clocks (section 5.6 of the plan). At 3.9 s a clock that is about 35 hours of one core, or about 17.5 hours on 2 cores on top of today's CI, against the ceiling of 110 minutes and the 60 minutes of the specification. The sndr, swing, supply and duty rows stay in signoff/pending with this projection, and tumsize:miss:ci_time_2_cores, tumsize:miss:cost_a_clock and tumsize:miss:newton_iterations are listed.
+
+The per-cycle comparison of section 5.5 of the plan, which would accept a time-point setting, is built (``python -m tumsize.percycle CANDIDATE REFERENCE``, with tests/test_percycle.py) and has not been run: it may choose only among settings that completed every convergence run, and none did. It compares, in every clock, each integrator's step less the step that the plan's ratios give from that run's own samples, between two runs of one forced DAC sequence, within 0.01 % of full scale. The bench that forces the sequence is not built yet.
+
+The next lever is the comparator and the clock generator. The decision must happen where the simulator takes short steps anyway, for example a strobe that is a direct, buffered copy of a CLK edge with a latch whose regeneration ends within that edge's breakpoint window, and the delayed phase edges must be few and late enough in each window. The dense breakpoint setting shows that the analog cells themselves run at 2.7 iterations a point on the kit's cards.
+
+7 SNDR
+======
+
+No SNDR of the mod2 schematic has been measured, since no run reaches the 4096 bits after the settling prefix (section 5), so the comparison with the behavioural model's 82 dB at tt could not be made, and the figures of both capacitor faults are not known. A capacitor fault counts as caught only where its run reached its last clock and printed its figure past the row, which neither did. In an earlier 100-clock run on a private copy of the model cards (with the junction-side bulk resistances at zero, a diagnosis only), the first integrator's differential output swung to 2.19 V about 50 ns into phase 2 against 0.90 V settled, since the DAC step on Cs1 reaches the output ahead of the OTA; tumsize:miss:phase2_excursion keeps that case. The sndr post step prints both the settled peaks and the excursions.

@@ -42,8 +42,9 @@ def test_stack_report_against_a_resistive_run_of_ota1(tmp_path, study):
 
     corner = deck.read_corners(ROOT / "signoff" / "mod2.limits.toml")["tt"]
     bench = CASES / "ota1_loop.sp"
-    plain = deck.run_bench(bench, [merged], corner, tmp_path / "c")
-    wired = deck.run_bench(bench, [resistive], corner, tmp_path / "rc")
+    bias = BUILD / "spice" / "bias.spice"
+    plain = deck.run_bench(bench, [merged, bias], corner, tmp_path / "c")
+    wired = deck.run_bench(bench, [resistive, bias], corner, tmp_path / "rc")
     crossing_mhz = plain["gbw_mhz"][0]
     bound_deg = 360.0 * crossing_mhz * 1e6 * signal * 1e-9
     study.append(f"ota1 wire R: worst R C {worst['rc_ns']:.3g} ns on {worst['net']}, "

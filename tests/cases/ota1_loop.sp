@@ -2,10 +2,9 @@ ota1 loop  gain, GBW and loop phase margin of ota1 alone
 * ============================================================================
 * ota1_loop.sp  ota1 in its integrator load, no swing copies
 * ============================================================================
-* The servo and load of benches/ota.sp, with one OTA, so that a netlist with
-* one node for each wire piece stays small enough to simulate.
-
-.param ib1=0.14375u
+* The servo and load of benches/ota.sp, with one OTA fed by the bias cell's
+* schematic, so that a netlist with one node for each wire piece stays small
+* enough to simulate.
 
 vdd  vdd 0 {vdd}
 vcm  vcm 0 {vdd/2}
@@ -13,8 +12,8 @@ vac  drive 0 dc 0 ac 1
 eap  acp vcm drive 0 0.5
 ean  acn vcm drive 0 -0.5
 
-x1   vdd 0 inp inn outp outn vcm ibn ota1
-ib1  vdd ibn {ib1}
+xb   vdd 0 0 vbn vbp vcn vcp vcmb rstb bias
+x1   vdd 0 inp inn outp outn vcm vbn vbp vcn vcp ota1
 lp   outp sp 1T
 vp   sp inn 0
 ln   outn sn 1T

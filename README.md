@@ -32,8 +32,10 @@ The commands of the tool are listed in the following table.
 | `tumsize size bias --fast-start specs/motion_adc.toml --out build/mod2` | the bias cell with its fast-start divider and one-shot; without `--fast-start`, the same cell without them |
 | `tumsize predict build/mod2` | the sizing's gm, gds, GBW and reference current against an ngspice operating point at tt; fails beyond 15 % (`make prediction`) |
 | `tumsize layout build/mod2` | build/mod2/gds/CELL.gds |
-| `tumsize extract build/mod2 [--engine stack]` | build/mod2/extracted/CELL.spice, the netlist that `signoff` simulates |
+| `tumsize extract build/mod2 [--engine stack]` | build/mod2/extracted/CELL.spice, the netlist that `signoff` simulates (the bias is simulated on Magic's netlist, doc/bias.rst) |
 | `tumsize sndr build/mod2 [--corner tt] [--cycles N]` | one run of benches/sndr.sp on the mod2 schematic with its cost a clock, and its SNDR and integrator peaks once it holds 4096 clocks (`make sndr-schematic`, outside CI) |
+| `make -j5 convergence [CLOCKS=500]` | the whole sndr stimulus at tt, ss_hot and ff_hot and both capacitor faults at tt, each with its clocks completed, points a clock, Newton iterations a point and CPU s a clock; fails on any stop (outside CI) |
+| `python -m tumsize.percycle CANDIDATE REFERENCE` | per-cycle comparison of two forced-sequence runs of a time-point setting, within 0.01 % of full scale |
 
 ## 5 Layout of the repository
 
