@@ -255,7 +255,7 @@ The comparator bench met the same effect in this step: one mismatch sample at tt
 
 No setting of benches/sndr.sp completes, so the cost of a clock of section 5.6 of the plan (the largest over the CI corners, over at least 820 clocks, two runs side by side under ``taskset -c 0,1``) is not measured. The stopped runs of section 5 read 4.7 to 7.9 CPU s a clock over their first clock, which holds the start-up. The only setting that completed every screen run, the breakpoint windows of section 5, took 1520 accepted points a clock and 3.9 to 4.3 CPU s a clock over 60 clocks at 2.7 Newton iterations a point (five runs sharing 4 cores, on the build of this step). Breakpoints every 5 ns in the same windows cost 800 points a clock and completed 2 of 5 runs.
 
-``signoff`` runs the sndr and duty benches at the corners that its report lists, so the long benches hold about 31900 clocks (section 5.6 of the plan). At 3.9 s a clock that is about 35 hours of one core, or about 17.5 hours on 2 cores on top of today's CI, against the ceiling of 110 minutes and the 60 minutes of the specification. The sndr, swing, supply and duty rows stay in signoff/pending with this projection, and tumsize:miss:ci_time_2_cores, tumsize:miss:cost_a_clock and tumsize:miss:newton_iterations are listed.
+``signoff`` runs the sndr and duty benches at the corners that its report lists, so the long benches hold about 31900 clocks (section 5.6 of the plan). At 3.9 s a clock that is about 35 hours of one core, or about 17.5 hours on 2 cores on top of today's CI, against the ceiling of 110 minutes and the 60 minutes of the specification. CI without the long benches took 2226 s (37 minutes) on a clean clone of commit 979e7dd under ``taskset -c 0,1`` with an empty HOME, 644 s of it in ``make test`` and 1052 s in ``signoff run``. The sndr, swing, supply and duty rows stay in signoff/pending with this projection, and tumsize:miss:ci_time_2_cores, tumsize:miss:cost_a_clock and tumsize:miss:newton_iterations are listed.
 
 The per-cycle comparison of section 5.5 of the plan, which would accept a time-point setting, is built (``python -m tumsize.percycle CANDIDATE REFERENCE``, with tests/test_percycle.py) and has not been run: it may choose only among settings that completed every convergence run, and none did. It compares, in every clock, each integrator's step less the step that the plan's ratios give from that run's own samples, between two runs of one forced DAC sequence, within 0.01 % of full scale. The bench that forces the sequence is not built yet.
 

@@ -2,6 +2,9 @@
 # test_layout_plan.py  placement and routing plan of the OTA
 # ============================================================================
 import json
+import subprocess
+import tempfile
+from pathlib import Path
 
 import pytest
 
@@ -62,3 +65,20 @@ def test_bias_comes_in_through_ports(record):
     assert not {row["group"] for row in plan.rows} & {"nbias", "pbias"}
     labels = {text for layer, text, _, _ in plan.labels if layer == "Metal4.text"}
     assert {"VBN", "VBP", "VCN", "VCP"} <= labels
+
+
+def test_each_klayout_run_gets_its_own_temporary_folder(tmp_path, monkeypatch):
+    from tumsize.layout import run as runmod
+    seen = []
+
+    def fake(command, env, **kwargs):
+        seen.append(env["TMPDIR"])
+        out = next(item.split("=", 1)[1] for item in command if item.startswith("out="))
+        Path(out).write_bytes(b"")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(runmod.subprocess, "run", fake)
+    monkeypatch.setattr(runmod.shutil, "which", lambda name: "/usr/bin/klayout")
+    for name in ("a", "b"):
+        runmod.draw(tmp_path / f"{name}.plan.json", tmp_path / f"{name}.gds")
+    assert len(set(seen)) == 2 and all(path != tempfile.gettempdir() for path in seen)

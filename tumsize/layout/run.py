@@ -5,6 +5,7 @@ import json
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from .. import kit as kitmod
@@ -38,11 +39,16 @@ def draw(plan_path, gds_path, kit="ihp-sg13g2"):
     partial = Path(gds_path).with_suffix(".partial.gds")
     command = ["klayout", "-zz", "-r", str(DRAW), "-rd", f"plan={plan_path}",
                "-rd", f"out={partial}"]
-    try:
-        proc = subprocess.run(command, env=env, capture_output=True, text=True,
-                              timeout=KLAYOUT_TIMEOUT)
-    except subprocess.TimeoutExpired as err:
-        raise LayoutError(f"klayout timed out on {plan_path}") from err
+    # The kit's PCell library writes, imports and deletes one preprocessed
+    # file under a fixed name in the temporary folder, so two KLayout runs
+    # at once (parallel fault builds) can lose it; each run gets its own.
+    with tempfile.TemporaryDirectory(prefix="tumsize-klayout-") as private:
+        env["TMPDIR"] = private
+        try:
+            proc = subprocess.run(command, env=env, capture_output=True, text=True,
+                                  timeout=KLAYOUT_TIMEOUT)
+        except subprocess.TimeoutExpired as err:
+            raise LayoutError(f"klayout timed out on {plan_path}") from err
     if proc.returncode != 0 or not partial.is_file():
         raise LayoutError(f"klayout failed on {plan_path}: "
                           f"{(proc.stderr or proc.stdout).strip()[-400:]}")
