@@ -7,7 +7,7 @@ clockgen bench  non-overlap gaps, leads, strobe and power-down state
 * successive clocks, so the DAC selection takes both bits. RST, the bias
 * cell's reset, is a bench source: high for the first 3.2 us (power-down and
 * the one-shot after the release), low from there. The edges of the fifth
-* clock give the gaps, the leads and the strobe; each is the time from the
+* clock give the gaps, the leads and the strobe. Each is the time from the
 * first edge to the second at half supply, so an edge out of order reads
 * negative. RST is high again from 24 us with CLK still running, and every
 * output must hold its reset state from 26 to 36 us.

@@ -50,7 +50,7 @@ The one-shot is the node dl, which follows PD through the rppd string RD (30 uni
 
 The unit is one eighth of the slew current of ota1 (0.144 uA). The sizing solves the reference on the gm/ID tables at tt and 27 C and picks the finger ratio and the number of rppd units whose current lies nearest the unit: 17 units (808 kohm) at a ratio of 8. Each rppd unit is a strip of 0.5 um by 92.2 um (47.5 kohm). The prediction check (``tumsize predict``) holds the currents of MR1 and MR2 to an ngspice operating point at tt within 15 %, and the OTAs' gm and gds with this cell feeding them.
 
-The diodes of the cascode voltages were first aimed at the cascode voltages of the OTA plan (VFOLD = 0.22 V below each fold). The OTAs, however, are sized at the voltages of their own family's diodes, 21 mV higher on VCN. With the diodes aimed at the plan, the fold nodes sat at 0.219 V against the 0.241 V of the OTA records, and the prediction check read the sink's gds 29 % off. Aimed at the OTA records, the check reads 24 figures within 15 % (worst ota2 MP1 gds, +13.1 %) on the build of this step.
+The diodes of the cascode voltages were first aimed at the cascode voltages of the OTA plan (VFOLD = 0.22 V below each fold). The OTAs, however, are sized at the voltages of their own family's diodes, 21 mV higher on VCN. With the diodes aimed at the plan, the fold nodes sat at 0.219 V against the 0.241 V of the OTA records, and the prediction check read the sink's gds 29 % off. Aimed at the OTA records, the check reads 24 figures within 15 % (worst ota2 MP1 gds, +13.1 %) on the build of commit 3ceca64.
 
 4 Start-up
 ==========
@@ -60,7 +60,7 @@ benches/startup.sp feeds ota1 and ota2 from the bias cell, each in its integrato
 5 Characterisation
 ==================
 
-The figures below were printed by benches/startup.sp and its post step in a ``signoff run signoff/mod2.toml --only spec`` on the build of this step (the working tree of the commit that brings this page), on Magic's netlist of the drawn bias (section 6) and the own extraction of the OTAs. The bias current is the cell's own, VCM divider included, over the last 5 us of the first start and over the 5 us before its release.
+The figures below were printed by benches/startup.sp and its post step in a ``signoff run signoff/mod2.toml --only spec`` on the working tree of commit e139d9a, on Magic's netlist of the drawn bias (section 6) and the own extraction of the OTAs. The bias current is the cell's own, VCM divider included, over the last 5 us of the first start and over the 5 us before its release.
 
 .. list-table::
    :header-rows: 1
@@ -106,12 +106,12 @@ The figures below were printed by benches/startup.sp and its post step in a ``si
      - 2.70
      - 0.58
 
-In the 8 mismatch samples at tt of the same run, startup_us lay between 14.55 and 15.48 us and the bias current between 2.29 and 2.37 uA. The startup rows (at most 20 us at every corner and in every sample) were met, and the stretch row of 5 us was missed at every corner. ota1 drew 0.32 nA in power-down at tt. VCP is the last signal to settle at every corner: its diode MB6 (0.3/8 um) charges the PMOS cascode gates of both OTAs from one unit. The no_fast_start fault, which deletes the three fast-start switches, failed the startup row in the full ``signoff run`` of the same build (faults check passed, 3 of 3).
+In the 8 mismatch samples at tt of the same run, startup_us lay between 14.55 and 15.48 us and the bias current between 2.29 and 2.37 uA. The startup rows (at most 20 us at every corner and in every sample) were met, and the stretch row of 5 us was missed at every corner. ota1 drew 0.32 nA in power-down at tt. VCP is the last signal to settle at every corner: its diode MB6 (0.3/8 um) charges the PMOS cascode gates of both OTAs from one unit. The no_fast_start fault, which deletes the three fast-start switches, failed the startup row in the ``signoff run`` of ``.ci/run`` on a clean clone of commit 8e1f110 (faults check passed, 3 of 3).
 
 6 Layout and extraction
 =======================
 
-The cell is drawn by ``tumsize layout`` and takes 34838 um2, most of it the 10 pF of VCM decoupling, the 3 pF one-shot capacitor and the 89 rppd strips. drc, lvs and pex pass in the ``signoff run`` of this step. The own extraction merges each string of strips into one rppd and holds the 36 devices of the schematic, with 672 fF of wiring. Magic's netlist holds 126 instances, with each strip apart.
+The cell is drawn by ``tumsize layout`` and takes 34838 um2, most of it the 10 pF of VCM decoupling, the 3 pF one-shot capacitor and the 89 rppd strips. drc, lvs and pex pass in the ``signoff run`` of ``.ci/run`` on a clean clone of commit 8e1f110. The own extraction merges each string of strips into one rppd and holds the 36 devices of the schematic, with 672 fF of wiring (``make extract`` on commit 3ceca64). Magic's netlist holds 126 instances, with each strip apart.
 
 signoff refuses the own extraction of this cell, because it holds less than half of Magic's wiring capacitance (683 fF against 1744 fF on the layout before the cascode-diode change). Magic makes each strip's poly body a node of its own and counts its capacitance as wiring: 934 fF on the 89 body nodes, against 810 fF on every other node. The kit's rppd model already carries that capacitance to its bulk terminal (8.87 fF for one strip of 92.2 um, read from an ngspice AC run of the kit's rppd at 1 MHz), so adding it to the own netlist would count it twice. The bias is therefore simulated in sign-off on Magic's netlist (``extracted = ""`` in signoff/mod2.toml), and tumsize:miss:bias_instances holds the count.
 

@@ -63,7 +63,7 @@ Each latch output reaches its Metal2 track through risers that start on Via1, an
 4 Bench
 =======
 
-benches/comparator.sp strobes the comparator at 256 kHz. The offset is found by bisection over +-30 mV, 12 runs of two strobes each, from the decision of the second strobe, since the tail node starts each strobe from where the last one left it and not from its operating point. Six strobes then follow with the inputs 1 mV beyond that offset, up and down in turn, and give the decision time (strobe edge to Q at half supply), the wrong decisions, and the supply current averaged over 0.55 us late in a strobe after each kind of decision. A second comparator loads the outputs of ota2, held by its feedback capacitors and fed by the bias cell (since commit be270d7), for the kickback onto the second integrator. The integration step is limited to 20 ns, and Gear integration is used: under the trapezoidal rule one mismatch sample at tt stopped with a collapsed step as the SR latch regenerated, after the redrawn bias cell changed the random draw (doc/mod2.rst, section 5). With Gear, the comparator rows were met at every corner and in the 8 samples in the ``signoff run signoff/mod2.toml --only spec`` of that step (offset at most 3.14 mV over the corners and 6.82 mV in the samples, decision time at most 21.95 ns at ss_hot and 16.67 ns in the samples).
+benches/comparator.sp strobes the comparator at 256 kHz. The offset is found by bisection over +-30 mV, 12 runs of two strobes each, from the decision of the second strobe, since the tail node starts each strobe from where the last one left it and not from its operating point. Six strobes then follow with the inputs 1 mV beyond that offset, up and down in turn, and give the decision time (strobe edge to Q at half supply), the wrong decisions, and the supply current averaged over 0.55 us late in a strobe after each kind of decision. A second comparator loads the outputs of ota2, held by its feedback capacitors and fed by the bias cell (since commit be270d7), for the kickback onto the second integrator. The integration step is limited to 20 ns, and Gear integration is used: under the trapezoidal rule one mismatch sample at tt stopped with a collapsed step as the SR latch regenerated, after the redrawn bias cell changed the random draw (doc/mod2.rst, section 5). With Gear, the comparator rows were met at every corner and in the 8 samples in the ``signoff run signoff/mod2.toml --only spec`` on the working tree of commit e139d9a (offset at most 3.14 mV over the corners and 6.82 mV in the samples, decision time at most 21.95 ns at ss_hot and 16.67 ns in the samples).
 
 5 Characterisation
 ==================

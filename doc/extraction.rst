@@ -158,4 +158,4 @@ In the run of commit 32e49c1, klayout-pex read about 17 % less wiring capacitanc
 
 Resistor strings are merged by the own extraction into one rppd each, since ``signoff``'s lvs merges series resistors before it compares. On the bias this leaves the own netlist with under half of Magic's wiring capacitance, and ``signoff`` refuses it: Magic makes the poly body of each rppd strip a node of its own and counts its capacitance as wiring (934 fF on the bias's 89 strips, against 810 fF on every other node), while the kit's rppd model carries the same capacitance to the bulk terminal (8.87 fF for one strip of 92.2 um in an ngspice AC run). The bias is therefore simulated in sign-off on Magic's netlist, as doc/bias.rst describes.
 
-The resistive extraction of ota1 (tests/test_extraction_rc.py) runs in ``make test`` again, with ota1 fed by the bias cell's schematic. In its run on the build of this step it read the same loop within the test's bounds (GBW 6.557 against 6.470 MHz, phase margin 69.30 against 68.92 degrees, gain 88.59 against 88.57 dB, capacitance only against resistive), and the largest wire R C of 1.54 ns on VBP. It takes about 80 s on one core.
+The resistive extraction of ota1 (tests/test_extraction_rc.py) runs in ``make test`` again, with ota1 fed by the bias cell's schematic. In its run on the working tree of commit e139d9a it read the same loop within the test's bounds (GBW 6.557 against 6.470 MHz, phase margin 69.30 against 68.92 degrees, gain 88.59 against 88.57 dB, capacitance only against resistive), and the largest wire R C of 1.54 ns on VBP. It takes about 80 s on one core.

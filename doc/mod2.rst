@@ -129,7 +129,7 @@ benches/switches.sp drives every plate of both switch cells from a bench source 
      - clockgen.pd_wrong_state
      - 0
 
-Since the cells have no layout, ``signoff`` fails each row and judges the schematics under the item ROW/schematic. The rows stand in signoff/pending until the layouts exist. In the ``signoff run signoff/mod2.toml --only spec`` on the build of this step, every schematic item was met at the four corners and in the 8 samples at tt. The figures are listed below, the worst of each row first.
+Since the cells have no layout, ``signoff`` fails each row and judges the schematics under the item ROW/schematic. The rows stand in signoff/pending until the layouts exist. In the ``signoff run signoff/mod2.toml --only spec`` on the working tree of commit e139d9a, every schematic item was met at the four corners and in the 8 samples at tt. The figures are listed below, the worst of each row first.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +166,7 @@ The hand calculations were compared once with a simulation. The VCM switch and t
 5 Transient convergence
 =======================
 
-No transient of mod2 on the kit's model cards runs to its end. ``make convergence`` runs benches/sndr.sp, with its own setting (Gear, a 100 ns step limit, rshunt of 1 Tohm), over the whole 4160 clocks at tt, ss_hot and ff_hot, and at tt with each capacitor fault planted in a copy of the tree. Every run stopped with "Timestep too small" within the first clock after the release, as listed below (run on the build of this step, one ngspice thread a run).
+No transient of mod2 on the kit's model cards runs to its end. ``make convergence`` runs benches/sndr.sp, with its own setting (Gear, a 100 ns step limit, rshunt of 1 Tohm), over the whole 4160 clocks at tt, ss_hot and ff_hot, and at tt with each capacitor fault planted in a copy of the tree. Every run stopped with "Timestep too small" within the first clock after the release, as listed below (run on the netlists of commit 3ceca64, which the later commits of this step leave unchanged, one ngspice thread a run).
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +210,7 @@ No transient of mod2 on the kit's model cards runs to its end. ``make convergenc
 
 Every run names the node xdut.vbn, which does not locate the fault. ngspice names the first node, in the order of the matrix, whose Newton update is outside tolerance, and when the cells of mod2 were put in another order in private decks, the named node moved to the first node of whichever cell came first (the clock generator's gcx, the comparator's dn, an OTA's rt, a switch's plate). Once the step collapses, the whole solution has diverged.
 
-The cause was narrowed with private decks built from the bench, each over 40 to 60 clocks, on the kit's unmodified cards. A screen ran each variant at tt (100 and 70 ns step limits), ss_hot (100 ns) and ff_hot (100 and 50 ns). The results are listed below.
+The cause was narrowed with private decks built from the bench, each over 40 to 60 clocks, on the kit's unmodified cards and the netlists of commit eedc247 (the last row also on those of commit 3ceca64). A screen ran each variant at tt (100 and 70 ns step limits), ss_hot (100 ns) and ff_hot (100 and 50 ns). The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -248,12 +248,12 @@ The cause was narrowed with private decks built from the bench, each over 40 to 
 
 The analog cells run when every edge of the phases begins at a breakpoint, where ngspice restarts with a short step of first order. An edge that arrives between breakpoints, from the clock generator's own delays or from a source that sets none, stops the run, and the comparator's strobe is the edge that matters most: the StrongARM latch and the SR latch regenerate within about a nanosecond of it, and the step that holds the regeneration does not converge. Slower edges (20 ns on every phase) and a delayed DAC selection did not stop the pulse-source runs, so the edge rate and the order of the phases are not the cause. The bias cell's release stops runs in the same way when the one-shot's restoring inverters switch between breakpoints. A tighter reltol (1e-4), a chgtol of 1e-16, a 20 ns step limit, itl4 of 200, maxord 1 or 2, KLU, cshunt, gmin, trtol, xmu and pivot settings each stopped within 1 to 7 clocks, except reltol 1e-4 with chgtol 1e-16, which completed 40 clocks at about 1400 points a clock. Capacitors on the comparator's latch nodes did not help.
 
-The comparator bench met the same effect in this step: one mismatch sample at tt stopped with a collapsed step at the SR latch (node b1) under the trapezoidal rule, after the bias cell changed the random draw. The bench now uses Gear integration, which completed that sample and every other (doc/comparator.rst, section 4).
+The comparator bench met the same effect in the sign-off run of commit 3ceca64: one mismatch sample at tt stopped with a collapsed step at the SR latch (node b1) under the trapezoidal rule, after the bias cell changed the random draw. The bench now uses Gear integration, which completed that sample and every other (doc/comparator.rst, section 4).
 
 6 Cost of the long benches
 ==========================
 
-No setting of benches/sndr.sp completes, so the cost of a clock of section 5.6 of the plan (the largest over the CI corners, over at least 820 clocks, two runs side by side under ``taskset -c 0,1``) is not measured. The stopped runs of section 5 read 4.7 to 7.9 CPU s a clock over their first clock, which holds the start-up. The only setting that completed every screen run, the breakpoint windows of section 5, took 1520 accepted points a clock and 3.9 to 4.3 CPU s a clock over 60 clocks at 2.7 Newton iterations a point (five runs sharing 4 cores, on the build of this step). Breakpoints every 5 ns in the same windows cost 800 points a clock and completed 2 of 5 runs.
+No setting of benches/sndr.sp completes, so the cost of a clock of section 5.6 of the plan (the largest over the CI corners, over at least 820 clocks, two runs side by side under ``taskset -c 0,1``) is not measured. The stopped runs of section 5 read 4.7 to 7.9 CPU s a clock over their first clock, which holds the start-up. The only setting that completed every screen run, the breakpoint windows of section 5, took 1520 accepted points a clock and 3.9 to 4.3 CPU s a clock over 60 clocks at 2.7 Newton iterations a point (five runs sharing 4 cores, on the netlists of commit 3ceca64). Breakpoints every 5 ns in the same windows cost 800 points a clock and completed 2 of 5 runs (netlists of commit eedc247).
 
 ``signoff`` runs the sndr and duty benches at the corners that its report lists, so the long benches hold about 31900 clocks (section 5.6 of the plan). At 3.9 s a clock that is about 35 hours of one core, or about 17.5 hours on 2 cores on top of today's CI, against the ceiling of 110 minutes and the 60 minutes of the specification. CI without the long benches took 2226 s (37 minutes) on a clean clone of commit 979e7dd under ``taskset -c 0,1`` with an empty HOME, 644 s of it in ``make test`` and 1052 s in ``signoff run``. The sndr, swing, supply and duty rows stay in signoff/pending with this projection, and tumsize:miss:ci_time_2_cores, tumsize:miss:cost_a_clock and tumsize:miss:newton_iterations are listed.
 

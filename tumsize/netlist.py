@@ -10,6 +10,7 @@ from pathlib import Path
 import jinja2
 
 from . import kit as kitmod
+from .size.mod2 import cell_count
 
 PORT_KINDS = {"INP": "ipin", "INN": "ipin", "CLK": "ipin", "PD": "ipin",
               "OUTP": "opin", "OUTN": "opin", "Q": "opin", "QB": "opin", "DOUT": "opin"}
@@ -265,17 +266,12 @@ def clockgen_table(record):
             f"{len(record['devices'])} devices")
 
 
-def counted(cell):
-    """Devices of a cell, the unit capacitors of the arrays not counted."""
-    return sum(1 for device in cell["devices"] if device.get("group") != "array")
-
-
 def instance_table(record, cells):
     rows = [("instance", "cell", "devices", "unit capacitors")]
     total = 0
     for instance in record["instances"]:
         cell = cells[instance["cell"]]
-        count = counted(cell)
+        count = cell_count(cell)
         total += count
         rows.append((instance["name"], instance["cell"], str(count),
                      str(len(cell["devices"]) - count)))

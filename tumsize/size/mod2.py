@@ -65,10 +65,14 @@ def size_mod2(records):
             "probed": list(PROBED)}
 
 
+def cell_count(cell):
+    """Devices of a cell, the unit capacitors of the arrays not counted."""
+    return sum(1 for device in cell["devices"] if device.get("group") != "array")
+
+
 def device_count(record, cells):
     """Devices of every instance, the unit capacitors of the arrays not counted."""
-    return sum(sum(1 for device in cells[instance["cell"]]["devices"]
-                   if device.get("group") != "array") for instance in record["instances"])
+    return sum(cell_count(cells[instance["cell"]]) for instance in record["instances"])
 
 
 def check(record, cells):
