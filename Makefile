@@ -22,7 +22,7 @@ GDS     := $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 EXTRACTED := $(foreach c,$(CELLS),$(BUILD)/extracted/$(c).spice)
 
 .PHONY: all setup lut plan size prediction layout extract extraction-rc views signoff test \
-        unit sndr-schematic convergence clean
+        unit sndr-schematic convergence percycle cost clean
 .DELETE_ON_ERROR:
 
 all: plan signoff
@@ -118,6 +118,26 @@ extraction-rc: extract
 # one SNDR run of the mod2 schematic at tt, outside CI (hours on one core)
 sndr-schematic: size
 	$(TUMSIZE) sndr $(BUILD) --corner tt --out build/sndr-schematic
+
+# The sndr bench's time-point setting against a 5 ns step limit, with one
+# forced DAC sequence on both runs (plan, section 5.5); about an hour of one core.
+PERCYCLE_CORNERS ?= tt
+percycle: size
+	$(foreach c,$(PERCYCLE_CORNERS),$(TUMSIZE) percycle $(BUILD) --corner $(c) \
+	    --out build/percycle/$(c) &&) true
+
+# The cost of a clock (plan, section 5.6): two 820-clock runs side by side on
+# cores 0 and 1, at each pair of corners in turn.
+COST_CLOCKS ?= 820
+cost: size
+	mkdir -p build/cost
+	for pair in "tt ss_hot" "ff_hot tt"; do \
+	    for corner in $$pair; do \
+	        taskset -c 0,1 $(TUMSIZE) sndr $(BUILD) --corner $$corner --cycles $(COST_CLOCKS) \
+	            --out build/cost/$$corner.$${pair% *}.run > build/cost/$$corner.$${pair% *}.txt 2>&1 & \
+	    done; wait; \
+	done
+	cat build/cost/*.txt
 
 # ----------------------------------------------------------------------------
 # Convergence runs outside CI (plan, section 5.6)

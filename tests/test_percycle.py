@@ -2,7 +2,9 @@
 # test_percycle.py  per-cycle comparison of forced-sequence runs
 # ============================================================================
 import math
+import re
 
+import numpy as np
 import pytest
 
 from tumsize import percycle
@@ -132,3 +134,79 @@ def test_the_command_line_passes_and_fails(tmp_path, capsys):
     assert "PASS" in capsys.readouterr().out
     assert percycle.main([str(bad), str(reference)]) == 1
     assert "FAIL" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Forced sequence
+# ----------------------------------------------------------------------------
+CLOCK = 3.90625e-6
+TOP = """.subckt mod2 VDD VSS INP INN CLK PD DOUT
+x2 VDD VSS g2n g2p o2p o2n vcm vbn vbp vcn vcp ota2
+xq VDD VSS o2p o2n strobe q qb comparator
+xc VDD VSS CLK rst q qb p1 p1b p1e p2 p2e dh dl dhb dlb strobe DOUT clockgen
+.ends
+"""
+
+
+def linearised(clocks, bits, points=8):
+    """A trace of eight points a clock whose outputs count the clocks."""
+    samples = clocks * points + 1
+    index = np.arange(samples)
+    cycle = index // points
+    dout = np.array([3.3 if bits[min(c, len(bits) - 1)] else 0.0 for c in cycle])
+    return {"time": index * CLOCK / points, "dout": dout, "inp": 1.65 + 0.001 * cycle,
+            "inn": 1.65 - 0.001 * cycle, "xdut.o1p": 1.65 + 0.01 * cycle,
+            "xdut.o1n": np.full(samples, 1.65), "xdut.o2p": 1.65 - 0.02 * cycle,
+            "xdut.o2n": np.full(samples, 1.65)}
+
+
+def test_the_sequence_is_read_where_dout_is_valid():
+    bits = [1, 0, 0, 1, 1, 0]
+    assert percycle.sequence(linearised(6, bits)) == bits
+
+
+def test_an_undecided_or_short_sequence_is_refused():
+    columns = linearised(6, [1, 0, 1, 0, 1, 0])
+    columns["dout"][3 * 8 + 7] = 1.6
+    with pytest.raises(percycle.PerCycleError, match="between the logic levels in 1"):
+        percycle.sequence(columns)
+    with pytest.raises(percycle.PerCycleError, match="holds 1 clocks"):
+        percycle.sequence({"dout": np.zeros(9)})
+
+
+def test_the_comparator_gives_way_to_sources_that_play_the_bits():
+    text = percycle.forced(TOP, [0, 1, 1, 0], CLOCK)
+    assert "comparator" not in text and "xc VDD VSS CLK rst q qb" in text
+    q = re.search(r"^vqforced q VSS pwl\((.*)\)$", text, re.M).group(1).split()
+    qb = re.search(r"^vqbforced qb VSS pwl\((.*)\)$", text, re.M).group(1).split()
+    # Q rises in clock 1 and falls in clock 3, each 10 ns after CLK falls
+    first = (1 + percycle.CLK_FALL) * CLOCK + percycle.DECISION_S
+    assert float(q[2]) == pytest.approx(first) and q[3] == "0" and q[5] == "3.3"
+    assert float(q[6]) == pytest.approx(first + 2 * CLOCK)
+    assert len(q) == 10 and qb[1] == "3.3" and qb[5] == "0"
+
+
+def test_a_top_without_one_comparator_is_refused():
+    with pytest.raises(percycle.PerCycleError, match="holds 0 comparator"):
+        percycle.forced(TOP.replace("comparator", "nokit"), [1], CLOCK)
+    doubled = TOP.replace("xc VDD", "xq2 VDD VSS o2p o2n strobe q qb comparator\nxc VDD")
+    with pytest.raises(percycle.PerCycleError, match="holds 2 comparator"):
+        percycle.forced(doubled, [1], CLOCK)
+
+
+def test_rows_take_the_outputs_of_the_next_phase_one():
+    bits = [1, 0] * 6
+    found = percycle.rows(linearised(12, bits), bits, first=4)
+    assert [row[0] for row in found] == list(range(4, 11))
+    cycle, vin, dac, o1, o2 = found[0]
+    assert (vin, dac) == (pytest.approx(0.008), 1.0)
+    assert o1 == pytest.approx(0.05) and o2 == pytest.approx(-0.10)
+
+
+def test_rows_need_every_column_and_enough_clocks():
+    columns = linearised(12, [1] * 12)
+    del columns["inn"]
+    with pytest.raises(percycle.PerCycleError, match="no column inn"):
+        percycle.rows(columns, [1] * 12)
+    with pytest.raises(percycle.PerCycleError, match="fewer than 2"):
+        percycle.rows(linearised(6, [1] * 6), [1] * 6, first=4)

@@ -235,6 +235,29 @@ def command_sndr(args):
     return 0 if report["node"] is None else 1
 
 
+def command_percycle(args):
+    from . import deck
+    from . import percycle
+    from . import sndr
+
+    build = Path(args.build)
+    cells = [build / "spice" / f"{name}.spice" for name in sndr.CELLS]
+    corners = deck.read_corners(args.limits)
+    if args.corner not in corners:
+        raise UsageError(f"--corner: no corner {args.corner!r} in {args.limits}")
+    try:
+        result, closed, runs = percycle.run_forced(Path(args.bench), cells, corners[args.corner],
+                                                   Path(args.out), args.cycles)
+    except (percycle.PerCycleError, sndr.SndrError, deck.DeckError, kitmod.KitError) as err:
+        print(f"percycle: cannot run: {err}", file=sys.stderr)
+        return 1
+    print(sndr.report(closed).splitlines()[0].replace("corner", "closed loop at", 1))
+    for name, found in runs.items():
+        print(sndr.report(found).splitlines()[0].replace("corner", f"{name} at", 1))
+    print(percycle.report(result))
+    return 0 if result.passed else 1
+
+
 # ----------------------------------------------------------------------------
 # Parser
 # ----------------------------------------------------------------------------
@@ -300,6 +323,16 @@ def make_parser():
     sndr_parser.add_argument("--limits", default="signoff/mod2.limits.toml")
     sndr_parser.add_argument("--out", default="build/sndr-schematic")
     sndr_parser.set_defaults(run=command_sndr)
+
+    percycle_parser = commands.add_parser(
+        "percycle", help="forced-sequence runs of the mod2 schematic at two step settings")
+    percycle_parser.add_argument("build", help="e.g. build/mod2")
+    percycle_parser.add_argument("--corner", default="tt")
+    percycle_parser.add_argument("--cycles", type=int, default=150)
+    percycle_parser.add_argument("--bench", default="benches/sndr.sp")
+    percycle_parser.add_argument("--limits", default="signoff/mod2.limits.toml")
+    percycle_parser.add_argument("--out", default="build/percycle")
+    percycle_parser.set_defaults(run=command_percycle)
     return parser
 
 

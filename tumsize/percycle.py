@@ -2,9 +2,13 @@
 # percycle.py  per-cycle comparison of two forced-sequence runs
 # ============================================================================
 import math
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 COLUMNS   = ("cycle", "vin_v", "dac", "o1_v", "o2_v")
 BOUND     = 1e-4               # of full scale, in every cycle
@@ -94,6 +98,122 @@ def compare(candidate, reference, ratios=RATIOS, vdd=VDD, bound=BOUND):
         index = max(range(len(differences)), key=differences.__getitem__)
         found += [differences[index], int(candidate[index + 1][0])]
     return Comparison(found[0], found[1], found[2], found[3], bound * vdd, len(candidate) - 1)
+
+
+# ----------------------------------------------------------------------------
+# Forced runs of the mod2 schematic
+# ----------------------------------------------------------------------------
+REFERENCE_STEP = "5n"
+CLK_FALL       = 1 / 16 + 1 / 2  # of a clock, as the sndr bench's CLK source
+DECISION_S     = 10e-9           # from CLK falling to the forced Q, about the latch's delay
+EDGE_S         = 1e-9
+SETTLE_CYCLES  = 4               # reset and release before the first compared cycle
+COMPARATOR     = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(\S+)\s+"
+                                r"comparator\s*$", re.M | re.I)
+
+
+def sequence(columns, points=8, bit_point=7, vdd=VDD):
+    """The bit of each clock of a closed-loop sndr trace, read where DOUT is valid."""
+    dout = np.asarray(columns["dout"])[bit_point::points]
+    if dout.size < 2:
+        raise PerCycleError(f"the trace holds {dout.size} clocks")
+    undecided = np.count_nonzero(np.abs(dout - vdd / 2) < 0.4 * vdd)
+    if undecided:
+        raise PerCycleError(f"DOUT lies between the logic levels in {undecided} clocks")
+    return [1 if value > vdd / 2 else 0 for value in dout]
+
+
+def forced(text, bits, clock, vdd=VDD):
+    """The top cell with its comparator replaced by sources that play `bits` on Q and QB."""
+    found = COMPARATOR.findall(text)
+    if len(found) != 1:
+        raise PerCycleError(f"the top cell holds {len(found)} comparator instances, not one")
+    _, _, ground, q, qb = found[0]
+    levels = {q: [0.0], qb: [vdd]}
+    points = {q: ["0 0"], qb: [f"0 {vdd}"]}
+    for cycle, bit in enumerate(bits):
+        high = vdd if bit else 0.0
+        if high == levels[q][-1]:
+            continue
+        start = cycle * clock + CLK_FALL * clock + DECISION_S
+        for node, level in ((q, high), (qb, vdd - high)):
+            points[node] += [f"{start:.6e} {levels[node][-1]:g}",
+                             f"{start + EDGE_S:.6e} {level:g}"]
+            levels[node].append(level)
+    sources = (f"vqforced {q} {ground} pwl({' '.join(points[q])})\n"
+               f"vqbforced {qb} {ground} pwl({' '.join(points[qb])})")
+    return COMPARATOR.sub(lambda match: sources, text)
+
+
+def rows(columns, bits, points=8, sample_point=4, first=SETTLE_CYCLES):
+    """Per-cycle rows of a forced run: input and outputs late in phase 1, as read() expects.
+
+    The outputs of a cycle are read late in the next cycle's phase 1, after the
+    cycle's phase 2 has moved them and both integrators hold.
+    """
+    for name in ("inp", "inn", "xdut.o1p", "xdut.o1n", "xdut.o2p", "xdut.o2n"):
+        if name not in columns:
+            raise PerCycleError(f"the trace has no column {name}")
+    vin = np.asarray(columns["inp"]) - np.asarray(columns["inn"])
+    o1 = np.asarray(columns["xdut.o1p"]) - np.asarray(columns["xdut.o1n"])
+    o2 = np.asarray(columns["xdut.o2p"]) - np.asarray(columns["xdut.o2n"])
+    cycles = min(len(bits), (vin.size - sample_point - 1) // points)
+    if cycles - first < 2:
+        raise PerCycleError(f"{cycles} clocks leave fewer than 2 to compare after {first}")
+    found = []
+    for cycle in range(first, cycles):
+        index = cycle * points + sample_point
+        found.append([cycle, vin[index], 1.0 if bits[cycle] else -1.0,
+                      o1[index + points], o2[index + points]])
+    return found
+
+
+def write(path, found):
+    path.write_text(" ".join(COLUMNS) + "\n" +
+                    "\n".join(" ".join(f"{value:.9g}" for value in row) for row in found) + "\n")
+    return path
+
+
+def run_forced(bench, cells, corner, out, cycles, candidate_step=None,
+               reference_step=REFERENCE_STEP):
+    """Closed-loop run for a sequence, then that sequence forced at both settings, compared."""
+    from . import sndr, steps
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    closed = sndr.run(bench, cells, corner, out / "closed", cycles)
+    if closed["node"] is not None:
+        raise PerCycleError(f"the closed-loop run stopped at {closed['stop_s'] * 1e6:.3f} us")
+    bits = sequence(sndr.read(out / "closed" / sndr.TRACE))
+
+    netlist = next((Path(path) for path in cells if Path(path).stem == "mod2"), None)
+    if netlist is None:
+        raise PerCycleError("no mod2 netlist among the cells")
+    forced_netlist = out / "mod2.spice"
+    forced_netlist.write_text(forced(netlist.read_text(), bits, sndr.CLOCK_S))
+    forced_cells = [forced_netlist if Path(path) == netlist else path for path in cells]
+
+    text = Path(bench).read_text()
+    saved = text.count("v(xdut.o2n)")
+    if saved < 3:
+        raise PerCycleError(f"{bench} names v(xdut.o2n) {saved} times, not in save, linearize "
+                            f"and wrdata")
+    wide = out / "bench.sp"
+    wide.write_text(text.replace("v(xdut.o2n)", "v(xdut.o2n) v(inp) v(inn)"))
+    settings = {"candidate": candidate_step, "reference": reference_step}
+    with ThreadPoolExecutor(len(settings)) as pool:
+        runs = dict(zip(settings, pool.map(
+            lambda item: sndr.run(wide, forced_cells, corner, out / item[0], cycles,
+                                  max_step=item[1]), settings.items())))
+    for name, found in runs.items():
+        if found["node"] is not None:
+            raise PerCycleError(f"the {name} run stopped at {found['stop_s'] * 1e6:.3f} us")
+    traces = {}
+    for name in settings:
+        columns = sndr.read(out / name / sndr.TRACE)
+        traces[name] = write(out / f"{name}.txt", rows(columns, bits))
+    result = compare(read(traces["candidate"]), read(traces["reference"]))
+    return result, closed, runs
 
 
 def report(result):

@@ -14,6 +14,7 @@ import numpy as np
 from . import deck as deckmod
 from . import kit as kitmod
 from . import spectrum
+from . import steps
 from .startup import StartupError, read_trace
 
 TRACE          = "sndr_trace.txt"
@@ -33,6 +34,7 @@ STOPPED        = re.compile(r"Timestep too small; time = (\S+), timestep = \S+: 
 CLOCK_S        = 3.90625e-6
 RELEASE_CLOCKS = 0.5           # PD falls half a clock after the start
 RUN_TIMEOUT    = 8 * 3600
+SEED           = 1             # of the kT/C sources, so that every run repeats
 
 
 FIGURES = ("sndr_db", "snr_db", "thd_db", "peak1_v", "peak2_v", "excursion1_v", "excursion2_v",
@@ -153,35 +155,86 @@ def clocks_done(stop_s, clock_s=CLOCK_S):
     return max(0, math.floor(stop_s / clock_s - RELEASE_CLOCKS))
 
 
-def run(bench, cells, corner, out, cycles=None):
-    """Run the sndr deck once on the given netlists and measure it.
-
-    A run that stops is reported with the clocks it completed and the node
-    that ngspice named, and has no SNDR.
-    """
-    text, cycles = shortened(Path(bench).read_text(), cycles)
-    out = kitmod.prepare_run_dir(out)
-    local = out / "bench.sp"
-    local.write_text(text)
-    (out / "run.sp").write_text(deckmod.bench_deck(local, cells, corner))
-    start = time.monotonic()
+def _ngspice(deck_text, folder):
+    """One ngspice run of a deck in its own folder; a stop on the time step is no error here."""
+    folder = kitmod.prepare_run_dir(folder)
+    (folder / "run.sp").write_text(deck_text)
     try:
-        log = kitmod.run_ngspice(out / "run.sp", out, timeout=RUN_TIMEOUT)
+        return kitmod.run_ngspice(folder / "run.sp", folder, timeout=RUN_TIMEOUT)
     except kitmod.KitError as err:
-        path = out / "run.log"
+        path = folder / "run.log"
         log = path.read_text() if path.is_file() else ""
         if stopped(log) is None:
             raise SndrError(str(err)) from err
+        return log
+
+
+def plan(text, cells, corner, out, vdd=VDD):
+    """Breakpoint windows over the logic's edges, from a short run at a small step.
+
+    The run ends in SndrError where the pre-run stops or finds no repeating edge.
+    """
+    nodes = steps.watched_nodes([Path(path).read_text() for path in cells])
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    bench = out / "bench.sp"
+    bench.write_text(steps.planned(steps.pre_deck(text, nodes, CLOCK_S), f".option seed={SEED}\n"))
+    log = _ngspice(deckmod.bench_deck(bench, cells, corner), out)
+    stop = stopped(log)
+    if stop is not None:
+        raise SndrError(f"the pre-run stopped at {stop[0] * 1e6:.3f} us (node {stop[1]})")
+    try:
+        columns = steps.read(out / steps.TRACE, nodes)
+        found = steps.edges(columns, vdd)
+        repeating, once = steps.windows(found, CLOCK_S, steps.PERIODIC_FROM * CLOCK_S)
+        spanned = steps.spans(found, CLOCK_S, steps.PERIODIC_FROM * CLOCK_S)
+        sources, count, first = steps.sources(repeating, once, CLOCK_S, spanned=spanned)
+    except steps.StepsError as err:
+        raise SndrError(f"pre-run: {err}") from err
+    lines = [f"{start * 1e9:10.3f} {end * 1e9:10.3f} edges" for start, end in repeating]
+    lines += [f"{start * 1e9:10.3f} {end * 1e9:10.3f} span" for start, end in spanned]
+    (out / "windows.txt").write_text("repeating windows, ns within the clock\n" +
+                                      "\n".join(lines) + "\n")
+    return sources, {"pre_cpu_s": cost(log)["cpu_s"], "breakpoints_a_cycle": count,
+                     "first_breakpoints": first,
+                     "window_ns": sum(end - start for start, end in repeating) * 1e9,
+                     "span_ns": sum(end - start for start, end in spanned) * 1e9}
+
+
+def run(bench, cells, corner, out, cycles=None, windows=True, max_step=None):
+    """Run the sndr deck once on the given netlists and measure it.
+
+    With windows, a pre-run places breakpoints over the edges of the logic first. A run
+    that stops is reported with the clocks it completed and the node that ngspice named,
+    and has no SNDR.
+    """
+    text, cycles = shortened(Path(bench).read_text(), cycles)
+    if max_step is not None:
+        try:
+            text = steps.with_max_step(text, max_step)
+        except steps.StepsError as err:
+            raise SndrError(str(err)) from err
+    out = kitmod.prepare_run_dir(out)
+    planned = {"pre_cpu_s": 0.0, "breakpoints_a_cycle": 0, "first_breakpoints": 0,
+               "window_ns": 0.0, "span_ns": 0.0}
+    if windows:
+        sources, planned = plan(text, cells, corner, out / "pre")
+        text = steps.planned(text, sources)
+    text = steps.planned(text, f".option seed={SEED}\n")
+    local = out / "bench.sp"
+    local.write_text(text)
+    start = time.monotonic()
+    log = _ngspice(deckmod.bench_deck(local, cells, corner), out)
     wall = time.monotonic() - start
     found = cost(log)
     stop = stopped(log)
     done = cycles if stop is None else min(cycles, clocks_done(stop[0]))
     per = max(done, 1)
     report = {"corner": corner["name"], "cycles": cycles, "done": done, "wall_s": wall, **found,
-              "stop_s": stop[0] if stop else None, "node": stop[1] if stop else None,
+              **planned, "stop_s": stop[0] if stop else None, "node": stop[1] if stop else None,
               "points_a_cycle": found["points"] / per,
               "iterations_a_point": found["iterations"] / found["timepoints"],
-              "seconds_a_cycle": found["cpu_s"] / per, "result": None}
+              "seconds_a_cycle": (found["cpu_s"] + planned["pre_cpu_s"]) / per, "result": None}
     if stop is None and cycles >= LENGTH:
         report["result"] = measure(read(out / TRACE))
     return report
@@ -189,7 +242,10 @@ def run(bench, cells, corner, out, cycles=None):
 
 def report(found):
     lines = [f"corner {found['corner']}: {found['done']} of {found['cycles']} clocks, "
-             f"{found['cpu_s']:.0f} CPU s ({found['wall_s']:.0f} s wall), "
+             f"{found['cpu_s']:.0f} CPU s ({found['wall_s']:.0f} s wall) after a pre-run of "
+             f"{found['pre_cpu_s']:.0f} CPU s, {found['window_ns']:.0f} ns of edge windows and {found['span_ns']:.0f} ns of "
+             f"decision span a clock with "
+             f"{found['breakpoints_a_cycle']} breakpoints, "
              f"{found['seconds_a_cycle']:.3f} CPU s a clock, {found['points_a_cycle']:.0f} "
              f"accepted points a clock, {found['iterations_a_point']:.2f} Newton iterations "
              f"a point"]
