@@ -4,12 +4,11 @@ sndr bench  mod2 at -6 dBFS, 4096 bits after 64 settling clocks
 * ============================================================================
 * A coherent sine on bin 5 of 4096 (312.5 Hz) drives mod2 differentially
 * around VDD / 2. PD is held high for the first half clock, so every run starts
-* from the reset state. Each input carries a kT/C source that changes at the
-* start of phase 1 and holds for one clock, with the variance of both phases
-* and both sides of the first integrator, at the top temperature (4 kT / Cs1
-* on each input). The post step reads DOUT late in each phase 2 and both
-* integrators late in each phase 1 from a trace linearised to eight points a
-* clock.
+* from the reset state. Each input carries a kT/C source that holds each draw
+* for one clock, with the variance of both phases and both sides of the first
+* integrator, at the top temperature (4 kT / Cs1 on each input). The post step
+* reads DOUT late in each phase 2 and both integrators late in each phase 1
+* from a trace linearised to eight points a clock.
 
 .include ../build/mod2/spice/mod2.spice
 .include ../build/mod2/spice/bias.spice
@@ -44,8 +43,11 @@ vclk clk  0 pulse(0 {vdd} {tclk / 16} 5n 5n {tclk / 2 - 5n} {tclk})
 * ----------------------------------------------------------------------------
 vsp  inp_s 0 dc {vdd / 2} sin({vdd / 2} {amp} {fin})
 vsn  inn_s 0 dc {vdd / 2} sin({vdd / 2} {-amp} {fin})
-vkp  inp inp_s dc 0 trrandom(2 {tclk} {tclk / 16} {sigma} 0)
-vkn  inn inn_s dc 0 trrandom(2 {tclk} {tclk / 16} {sigma} 0)
+* Each draw changes in the middle of phase 2, where the input switches are open
+* and no edge falls, and holds through the next phase 1. A change at the CLK
+* edge collapsed the time step (tt, clock 129 of the sndr stimulus).
+vkp  inp inp_s dc 0 trrandom(2 {tclk} {tclk * 13 / 16} {sigma} 0)
+vkn  inn inn_s dc 0 trrandom(2 {tclk} {tclk * 13 / 16} {sigma} 0)
 
 xdut vdd 0 inp inn clk pd dout mod2
 

@@ -170,13 +170,19 @@ def test_breakpoints_fill_each_window_at_the_spacing():
     assert "vstepone" in text
 
 
-def test_a_span_adds_breakpoints_at_the_same_spacing():
+def test_a_span_takes_its_own_spacing_outside_the_edge_windows():
     text, count, _ = steps.sources([(100e-9, 104e-9)], [], CLOCK, 2e-9,
-                                   spanned=[(103e-9, 110e-9)])
+                                   spanned=[(100e-9, 120e-9)], span_spacing=4e-9)
     times = re.search(r"pwl\((.*)\) r=0", text).group(1).split()[2:-2:2]
-    assert times == ["100000p", "102000p", "103000p", "104000p", "105000p", "107000p",
-                     "109000p"]
+    assert times == ["100000p", "102000p", "104000p", "108000p", "112000p", "116000p",
+                     "120000p"]
     assert count == 7
+
+
+def test_one_time_windows_take_their_own_spacing():
+    text, _, first = steps.sources([(100e-9, 104e-9)], [(5e-6, 5.01e-6)], CLOCK)
+    once = re.search(r"^vstepone .*pwl\((.*)\)$", text, re.M).group(1).split()[2::2]
+    assert first == 6 and once[:2] == ["5000000p", "5002000p"]
 
 
 def test_an_empty_window_or_a_zero_spacing_is_refused():
@@ -184,6 +190,8 @@ def test_an_empty_window_or_a_zero_spacing_is_refused():
         steps.sources([], [], CLOCK)
     with pytest.raises(steps.StepsError, match="not a step"):
         steps.sources([(100e-9, 110e-9)], [], CLOCK, 0.0)
+    with pytest.raises(steps.StepsError, match="not a step"):
+        steps.sources([(100e-9, 110e-9)], [], CLOCK, spanned=[(0, 1e-9)], span_spacing=0.0)
 
 
 DECK = """title

@@ -12,7 +12,9 @@ SLOW_S        = 30e-9          # slower crossings are ramps, which need no windo
 MARGIN_S      = 4e-9           # before and after each edge of the repeating windows
 ONCE_BEFORE_S = 10e-9          # around each edge before the clock settles
 ONCE_AFTER_S  = 20e-9
-SPACING_S     = 2e-9           # breakpoints inside a window
+SPACING_S     = 3e-9           # breakpoints inside an edge window
+SPAN_SPACING_S = 4e-9          # and inside a span, where no edge window lies
+ONCE_SPACING_S = 2e-9          # and inside a one-time window
 SPANS         = (("xdut.strobe", "xdut.p2e"),)   # the comparator's decision time
 PRE_CLOCKS    = 8              # clocks of the pre-run
 PERIODIC_FROM = 4              # its clocks from here on set the repeating windows
@@ -229,12 +231,14 @@ def _grid(intervals, spacing):
     return sorted(times)
 
 
-def sources(repeating, once, clock, spacing=SPACING_S, spanned=()):
+def sources(repeating, once, clock, spacing=SPACING_S, spanned=(), span_spacing=SPAN_SPACING_S):
     """Two PWL sources whose corners are the breakpoints of both kinds of window."""
-    if spacing <= 0:
-        raise StepsError(f"a spacing of {spacing:g} s is not a step")
+    if spacing <= 0 or span_spacing <= 0:
+        raise StepsError(f"a spacing of {min(spacing, span_spacing):g} s is not a step")
     period = round(clock * 1e12)
-    grid = set(_grid(repeating, spacing)) | set(_grid(spanned, spacing))
+    inside = lambda time: any(start * 1e12 <= time <= end * 1e12 for start, end in repeating)
+    grid = set(_grid(repeating, spacing))
+    grid.update(time for time in _grid(spanned, span_spacing) if not inside(time))
     inner = [time for time in sorted(grid) if 0 < time < period]
     if not inner:
         raise StepsError("the repeating windows hold no breakpoint")
@@ -243,7 +247,7 @@ def sources(repeating, once, clock, spacing=SPACING_S, spanned=()):
     lines = ["* breakpoints over the edges of the logic, written by tumsize.steps",
              f"vstepclk stepclk 0 pwl({' '.join(points)}) r=0",
              "rstepclk stepclk 0 1k"]
-    first = [time for time in _grid(once, spacing) if time > 0]
+    first = [time for time in _grid(once, ONCE_SPACING_S) if time > 0]
     if first:
         points = ["0 0"] + [f"{time}p {index % 2}" for index, time in enumerate(first, 1)]
         lines += [f"vstepone stepone 0 pwl({' '.join(points)})", "rstepone stepone 0 1k"]
