@@ -56,9 +56,13 @@ xdut vdd 0 inp inn clk pd dout mod2
 * that numerical ringing, as in the start-up bench.
 .option method=gear
 
-* Every phase switch is open in power-down, so the sampling capacitors float;
-* 1 Tohm to ground gives each such node one operating point.
-.option rshunt=1e12
+* Every phase switch is open in power-down, so the sampling capacitors float,
+* and rshunt gives each such node one operating point. At 1 Tohm the runs at
+* ff_hot and of small_feedback_cap at tt stopped at clocks 102 and 172, after
+* 6.6 Newton iterations a point; 10 Gohm completed both over 180 clocks at 3.3.
+* Over a 150 ns gap it takes about 1.5e-4 of the charge of a floating
+* 100 fF plate, and it is a linear load.
+.option rshunt=1e10
 
 .control
 set num_threads=1
