@@ -202,12 +202,12 @@ A further review read the changed plan for the switch and clock cells, the area,
      - At the loop prototype's 2.2 to 2.7 ms for each instance and clock, the long benches of mod2 take 86 to 106 minutes on 2 cores on top of today's CI, past the hard limit of 120 minutes.
      - critical
      - One SNDR run of the mod2 schematic is timed outside CI first, and the long benches enter signoff/mod2.toml only when the projection stays below 100 minutes on 2 cores.
-     - In part. The deck of ``tumsize sndr`` timed the mod2 schematic at 3.45 s a clock at tt on a private copy of the model cards, since the kit's cards stop every transient within a few clocks and no run has reached 4160 clocks (doc/mod2.rst, sections 5 and 6). The projection, about 11.5 hours on 2 cores, keeps the sndr, swing, supply and duty rows in signoff/pending, and tumsize:miss:ci_time_2_cores and tumsize:miss:sndr_convergence are listed.
+     - In part. Two 820-clock runs side by side under ``taskset -c 0,1`` cost 1.98 s a clock at ss_hot on the kit's cards with the breakpoint plan of doc/mod2.rst (section 5), and the projection, about 8.8 hours on 2 cores on top of CI, keeps the sndr, swing, supply and duty rows in signoff/pending; tumsize:miss:ci_time_2_cores and tumsize:miss:cost_a_clock are listed.
    * - G2
      - A forced DAC sequence opens the loop, so integrator states drift apart by more than 0.1 % of full scale whatever the time-point setting.
      - major
      - A setting is judged on each integrator's step in each clock, less the step that the plan's ratios give from that run's own input samples, against a 5 ns reference, within 0.01 % of full scale.
-     - Not covered yet. No time-point setting gained enough to be tried (doc/mod2.rst, section 6), and the comparison needs a transient that completes on the kit's models.
+     - Covered, and unmet. ``tumsize percycle`` (``make percycle``) forces the sequence of a closed-loop run on both runs and compares them; the bench's 100 ns setting and 50, 20, 10 and 2 ns candidates all differ from the 5 ns reference by 1.6 to 4.6 mV in the second integrator against 0.33 mV (doc/mod2.rst, section 6), and tumsize:miss:timepoint_setting holds the figures.
    * - G3
      - A Dask runner loses slow runs to the default walltime and answers a changed design from a stale result file.
      - major
@@ -237,22 +237,22 @@ A further review read the plan's rules for convergence and the device budget wit
      - At 0.4 s a clock, the 24000 clocks of the long benches take 80 minutes on 2 cores on top of today's CI, and the clocks that ``signoff`` really runs (sndr and duty also at ss_cold, about 31900 in all) take 129 minutes, past CI's hard limit.
      - critical
      - A cost bound of 0.3 s a clock, derived from the clocks that ``signoff`` runs; the 60 minutes of the specification on 2 cores stay the requirement, with a listed miss while they are not met, and 110 minutes as the ceiling.
-     - In part. doc/mod2.rst (section 6) projects the 31900 clocks at the only completing setting, 3.9 s a clock, to about 17.5 hours on 2 cores; tumsize:miss:ci_time_2_cores and tumsize:miss:cost_a_clock hold the figures, and the sndr rows stay in signoff/pending. The 2-core CI time stands in the closing note of each step.
+     - In part. doc/mod2.rst (section 7) projects the 31900 clocks at the measured 1.98 s a clock to about 8.8 hours on 2 cores; tumsize:miss:ci_time_2_cores and tumsize:miss:cost_a_clock hold the figures, and the sndr rows stay in signoff/pending. The 2-core CI time stands in the closing note of each step.
    * - H2
      - The cost was measured at tt, on the schematic, alone on one core, over 500 clocks; ss_hot, ff_hot, the extracted netlist, two runs sharing 2 cores or an overloaded fault run can take longer and be killed.
      - major
      - The cost is the largest over the CI corners, over at least 820 clocks, timed as two runs under ``taskset -c 0,1``, again on the extracted netlist; each long bench sets ``minutes`` to at least twice its longest run.
-     - Not covered yet. No run of the sndr stimulus completes on the kit's cards (doc/mod2.rst, section 5), so there is no 820-clock run to time; the sndr bench is not in signoff/mod2.toml.
+     - In part. ``make cost`` times two 820-clock runs side by side under ``taskset -c 0,1`` at tt with ss_hot and ff_hot with tt, and the largest, 1.98 s a clock at ss_hot, is the cost (doc/mod2.rst, section 7). The extracted netlist is not timed yet, and the sndr bench is not in signoff/mod2.toml.
    * - H3
      - A 500-clock screen can pass while the long benches stop, since the stop point moves erratically with the setting.
      - critical
      - Each long bench's whole stimulus must complete at every corner where ``signoff`` runs it, with that bench's exact setting; the per-cycle comparison chooses only among settings that completed; the 500-clock run is a screen only.
-     - ``make convergence`` runs the whole 4160 clocks of benches/sndr.sp with its own setting at tt, ss_hot and ff_hot (CLOCKS=500 gives the screen) and fails on any stop; every run stopped within one clock (doc/mod2.rst, section 5). tumsize/percycle.py, with tests/test_percycle.py, compares settings and has not been run, since no setting completed.
+     - ``make convergence`` runs the whole 4160 clocks of benches/sndr.sp with its own setting, the breakpoint plan from a pre-run, at tt, ss_hot and ff_hot (CLOCKS=500 gives the screen) and fails on any stop. Screens of 135 to 820 clocks completed with the plan, and the 4160-clock runs of commit c84333e had not ended when doc/mod2.rst was written (section 5). The per-cycle comparison ran and refused the setting (section 6).
    * - H4
      - A capacitor fault run that stops prints no figure, its row fails, and the fault could be read as caught.
      - major
      - A capacitor fault counts as caught only where its run reached its last clock and printed its figure past the row; the sndr runs of both faults at tt are part of the convergence runs.
-     - ``make convergence`` plants tests/faults/small_feedback_cap.patch and small_feedback_cap_swing.patch in copies of the tree and runs the sndr stimulus at tt; both stopped within one clock, so neither counts as caught, and both stay in signoff/pending as tumsize:fault rows.
+     - ``make convergence`` plants tests/faults/small_feedback_cap.patch and small_feedback_cap_swing.patch in copies of the tree and runs the sndr stimulus at tt. With the breakpoint plan both completed 135-clock screens, and their 4160-clock runs of commit c84333e had not ended, so neither counts as caught, and both stay in signoff/pending as tumsize:fault rows.
    * - H5
      - The plan's least count gives the clock generator, DAC gating and DOUT buffer 48 devices, but its budget table gave all three 30, and the committed cell held 66.
      - major

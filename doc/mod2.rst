@@ -166,51 +166,44 @@ The hand calculations were compared once with a simulation. The VCM switch and t
 5 Transient convergence
 =======================
 
-No transient of mod2 on the kit's model cards runs to its end. ``make convergence`` runs benches/sndr.sp, with its own setting (Gear, a 100 ns step limit, rshunt of 1 Tohm), over the whole 4160 clocks at tt, ss_hot and ff_hot, and at tt with each capacitor fault planted in a copy of the tree. Every run stopped with "Timestep too small" within the first clock after the release, as listed below (run on the netlists of commit 3ceca64, which the later commits of this step leave unchanged, one ngspice thread a run).
+The sndr bench runs to its end on the kit's model cards with a breakpoint plan over the edges of the logic, which a short pre-run of the same deck finds, and with its kT/C draws changing away from every edge. ``tumsize sndr`` and ``make convergence`` make both steps, each run with one ngspice thread and the seed 1 for the kT/C sources.
+
+5.1 Breakpoint plan
+-------------------
+
+The pre-run is the bench's own circuit over 8.5 clocks at a 1 ns step limit, which writes every net of the clock generator, the comparator and the bias cell. Every crossing of VDD / 2 that passes from 25 % to 75 % of VDD within 30 ns is an edge. Slower crossings are the ramps of the slow stages, which the step control follows. The plan that the main run takes from these edges is listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Stop
-     - Clocks completed
-     - Accepted points a clock
-     - Newton iterations a point
-     - CPU s a clock
-   * - tt
-     - 6.25 us
-     - 1
-     - 208
-     - 20.3
-     - 7.9
-   * - ss_hot
-     - 6.33 us
-     - 1
-     - 189
-     - 18.3
-     - 4.9
-   * - ff_hot
-     - 8.18 us
-     - 1
-     - 372
-     - 16.4
-     - 4.7
-   * - small_feedback_cap, tt
-     - 8.20 us
-     - 1
-     - 368
-     - 15.9
-     - 6.5
-   * - small_feedback_cap_swing, tt
-     - 8.20 us
-     - 1
-     - 375
-     - 16.2
-     - 6.2
+   * - Part
+     - Where
+     - Breakpoints
+   * - edge windows
+     - each edge of clocks 4 to 8 of the pre-run, from 4 ns before to 4 ns after, folded into one clock and repeated
+     - every 3 ns
+   * - decision span
+     - from each rise of STROBE to the next rise of P2E, repeated
+     - every 4 ns where no edge window lies
+   * - one-time windows
+     - each edge before clock 4 (the bias cell's release and the first clocks), from 10 ns before to 20 ns after
+     - every 2 ns
+   * - elsewhere
+     - the main run itself: Gear, a 100 ns step limit, rshunt of 10 Gohm
+     - none
 
-Every run names the node xdut.vbn, which does not locate the fault. ngspice names the first node, in the order of the matrix, whose Newton update is outside tolerance, and when the cells of mod2 were put in another order in private decks, the named node moved to the first node of whichever cell came first (the clock generator's gcx, the comparator's dn, an OTA's rt, a switch's plate). Once the step collapses, the whole solution has diverged.
+Two PWL sources without load carry the breakpoints, one repeating with the clock and one for the start. ngspice restarts at each breakpoint with a first-order step of a tenth of the distance to the next, so no edge of the logic starts within a long step. The decision span covers the comparator while it decides: with its inputs far from VCM, as under a planted capacitor fault, it can take most of the gap, and the fault runs stopped there without it. In the tt run of section 7 the plan held 92 breakpoints a clock over 176 ns of edge windows and 162 ns of decision span.
 
-The cause was narrowed with private decks built from the bench, each over 40 to 60 clocks, on the kit's unmodified cards and the netlists of commit eedc247 (the last row also on those of commit 3ceca64). A screen ran each variant at tt (100 and 70 ns step limits), ss_hot (100 ns) and ff_hot (100 and 50 ns). The results are listed below.
+The kT/C draw of each input changes in the middle of phase 2, where the input switches are open and no edge falls. ngspice changes a trrandom value once the point at its breakpoint is accepted, so a draw that changed as CLK rose, as in the first bench, stepped the input within the short step that follows the CLK edge's breakpoint, and the tt run stopped at clock 129 (508.058 us, 4.4 ns after CLK began to rise) after 5.89 Newton iterations a point over its length. The same deck with the noise at zero, or with gmin raised to 1e-10, completed 135 clocks at 2.9 iterations a point, and a draw smoothed by a 1 ns RC at the same instant stopped every pre-run at 11.96 us.
+
+The bench's rshunt is 10 Gohm. At 1 Tohm, with the plan above, the 4160-clock runs at ff_hot and of small_feedback_cap at tt stopped at clocks 102 and 172 after 6.6 to 6.7 Newton iterations a point over their length, and at 10 Gohm both completed 180 clocks at 3.3. gmin of 1e-10 in its place completed ff_hot but stopped the fault's pre-run at 27.6 us. The shunt takes about 1.5e-4 of the charge of a floating 100 fF plate over a 150 ns gap, as a linear load.
+
+5.2 Why runs stopped
+--------------------
+
+A run that stops names a node that does not locate the fault. ngspice names the first node, in the order of the matrix, whose Newton update is outside tolerance, and when the cells of mod2 were put in another order in private decks, the named node moved to the first node of whichever cell came first (the clock generator's gcx, the comparator's dn, an OTA's rt, a switch's plate). In the ngspice source that was read (the OSDI load routine and the transient loop), the kit's PSP devices are evaluated at the last Newton iterate, with no predicted start, and a failed step is retried at an eighth of its length from that iterate, so once one step fails, the retries start from a diverged solution and the step collapses. In the tt run that stopped at clock 129 (section 5.1), saved over its last 10 us, every node lay within 0.4 V of the rails at the last accepted point.
+
+The previous step's diagnoses, on private decks of 40 to 60 clocks built from the bench with the kit's unmodified cards and the netlists of commit eedc247, showed that an edge of the phases that starts between breakpoints stops the run. A screen ran each variant at tt (100 and 70 ns step limits), ss_hot (100 ns) and ff_hot (100 and 50 ns). The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -221,15 +214,9 @@ The cause was narrowed with private decks built from the bench, each over 40 to 
    * - the whole schematic
      - 0 of 5
      - 14 to 21
-   * - bias cell replaced by sources, phases from the clock generator
-     - 0 of 5
-     - 14 to 21
    * - bias cell and clock generator replaced by pulse sources with 3 ns edges
      - 5 of 5
      - 3.5 to 3.8
-   * - clock generator replaced by pulse sources, bias cell kept
-     - 3 of 5 (stops at the release)
-     - 3.4 to 16
    * - the same pulse waveforms made by B sources, which set no breakpoints
      - 0 of 5
      - 13 to 15
@@ -242,26 +229,151 @@ The cause was narrowed with private decks built from the bench, each over 40 to 
    * - only P1, P1E or P2E from a B source
      - 5 of 5 each
      - 3.4 to 3.7
-   * - the whole schematic, breakpoints every 2 ns in the windows where edges fall at any corner, and every 0.5 ns over the comparator's decision
+   * - the whole schematic, breakpoints every 2 ns in fixed windows that hold the edges of every corner
      - 5 of 5
      - 2.7
 
-The analog cells run when every edge of the phases begins at a breakpoint, where ngspice restarts with a short step of first order. An edge that arrives between breakpoints, from the clock generator's own delays or from a source that sets none, stops the run, and the comparator's strobe is the edge that matters most: the StrongARM latch and the SR latch regenerate within about a nanosecond of it, and the step that holds the regeneration does not converge. Slower edges (20 ns on every phase) and a delayed DAC selection did not stop the pulse-source runs, so the edge rate and the order of the phases are not the cause. The bias cell's release stops runs in the same way when the one-shot's restoring inverters switch between breakpoints. A tighter reltol (1e-4), a chgtol of 1e-16, a 20 ns step limit, itl4 of 200, maxord 1 or 2, KLU, cshunt, gmin, trtol, xmu and pivot settings each stopped within 1 to 7 clocks, except reltol 1e-4 with chgtol 1e-16, which completed 40 clocks at about 1400 points a clock. Capacitors on the comparator's latch nodes did not help.
+A tighter reltol (1e-4), a chgtol of 1e-16, a 20 ns step limit, itl4 of 200, maxord 1 or 2, KLU, cshunt, gmin, trtol, xmu and pivot settings each stopped within 1 to 7 clocks, and capacitors on the comparator's latch nodes did not help. The fixed windows cost 1520 points a clock, since they must hold the edges of every corner. The plan of section 5.1 places them on the edges of the run's own corner instead.
 
-The comparator bench met the same effect in the sign-off run of commit 3ceca64: one mismatch sample at tt stopped with a collapsed step at the SR latch (node b1) under the trapezoidal rule, after the bias cell changed the random draw. The bench now uses Gear integration, which completed that sample and every other (doc/comparator.rst, section 4).
+5.3 Screens of the plan
+-----------------------
 
-6 Cost of the long benches
+The plan's spacings were chosen on private decks that call the runner of ``tumsize sndr`` with other spacings, on the netlists of commit a9a4a7b, which the later commits of this step leave unchanged. The results are listed below, with the kT/C draws at the CLK edge in the first four rows and in mid phase 2 in the others, and rshunt of 1 Tohm in every row but the last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plan
+     - Runs
+     - Completed
+     - Newton iterations a point
+   * - edges faster than 6 ns only, every 1 ns, 60 clocks
+     - tt, ss_hot, ff_hot
+     - 2 of 3 (tt stopped at an edge of a restoring inverter that no window held)
+     - 3.2 to 6.5
+   * - every edge within 30 ns, every 1, 2, 3 or 4 ns, 60 clocks
+     - tt, ss_hot, ff_hot at each spacing
+     - 12 of 12
+     - 2.9 to 3.6
+   * - a sine of 25 to 100 ns period on a capacitor in the windows, which shortens the step without breakpoints
+     - tt at four periods, ss_hot, ff_hot
+     - 0 of 6
+     - 6.9 to 7.8
+   * - every edge every 2 ns, no decision span, 4160 clocks
+     - both faults at tt
+     - 0 of 2 (clocks 8 and 12, 68 to 78 ns after CLK fell, while the comparator decided)
+     - 6.1 to 6.2
+   * - every 2 ns with a decision span every 2 ns, 135 clocks
+     - tt, ss_hot, and tt and ff_hot with the draw through a 1 ns RC
+     - 4 of 4
+     - 2.8 to 3.0
+   * - every 4 ns, no decision span, 135 clocks
+     - tt, ff_hot, both faults at tt
+     - 2 of 4 (tt at clock 76, small_feedback_cap_swing at clock 10)
+     - 3.6 to 7.8
+   * - every 3 ns, decision span every 4 ns, 135 clocks (the plan)
+     - tt, ss_hot, both faults at tt
+     - 4 of 4
+     - 3.1 to 3.3
+   * - the plan, rshunt of 1 Tohm, 4160 clocks
+     - ff_hot, small_feedback_cap at tt
+     - 0 of 2 (clocks 102 and 172); tt, ss_hot and small_feedback_cap_swing were stopped by hand once the cause was found
+     - 6.6 to 6.7
+   * - the plan, rshunt of 10 Gohm, 180 clocks
+     - ff_hot, small_feedback_cap at tt
+     - 2 of 2
+     - 3.3
+
+A uniform step limit of 2 ns also completed 20 clocks at tt (2.5 iterations a point, 2100 points a clock), and 5 and 10 ns stopped. The plan is the cheapest that completed every screen.
+
+5.4 The whole stimulus
+----------------------
+
+``make -j5 convergence`` runs the whole 4160 clocks with the plan at tt, ss_hot and ff_hot, and at tt with each capacitor fault planted in a copy of the tree. The runs of commit c84333e were started together on 6 cores and had not ended when this was written, and ngspice reports nothing of a run before its end, so their figures are not known. Each run's report (build/convergence/corner/CORNER.txt and build/convergence/fault/FAULT.txt) gives the clocks completed, the points a clock, the Newton iterations a point, the CPU seconds a clock with the pre-run, and the SNDR and integrator peaks of a run that completes. At 2.1 to 2.2 CPU s a clock, the cost of the 180-clock runs above, each takes about 2.5 hours.
+
+6 Time-point setting
+====================
+
+``tumsize percycle`` (``make percycle``) accepts or refuses the bench's setting by the per-cycle comparison of section 5.5 of the plan. A closed-loop run of the sndr bench gives a bit sequence, which sources then play on Q and QB in place of the comparator in two runs of the same deck, one with the bench's setting and one with a 5 ns step limit, each with its own breakpoint plan. In every clock after the fourth, each integrator's step, less the step that the plan's ratios give from that run's own input and DAC sign, must agree between the two runs within 0.01 % of full scale (0.33 mV). Both runs are read late in phase 1, where both integrators hold. tests/test_percycle.py holds a step just inside and just past the bound, the larger of two differences in either order, runs of two sequences or lengths, the comparator's replacement and the rows of a trace, and garbled and missing traces, which fail.
+
+The comparison refuses the bench's setting. It was run at tt over 120 clocks on the netlists and bench of commit c84333e, with the forced runs' pre-runs at a 0.5 ns step limit, since at 1 ns the pre-run of the circuit without its comparator stopped at 31.5 us. These runs were made by a private script that calls the same runner with that pre-run step, which ``tumsize percycle`` sets since the next commit. Further candidates were compared with the same sequence and the same 5 ns reference, and a 2 ns run against that reference as well. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate step limit
+     - Integrator 1, largest difference
+     - Integrator 2, largest difference
+     - Points a clock
+   * - 100 ns (the bench)
+     - 0.063 mV
+     - 3.42 mV
+     - 591
+   * - 50 ns
+     - 0.065 mV
+     - 3.42 mV
+     - 618
+   * - 20 ns
+     - 0.063 mV
+     - 3.42 mV
+     - 711
+   * - 10 ns
+     - 0.114 mV
+     - 4.63 mV
+     - 881
+   * - 2 ns
+     - 0.110 mV
+     - 1.61 mV
+     - 2319
+
+The first integrator agrees with the reference within a fifth of the bound at every setting, and the second differs by 0.3 to 3.4 mV in every clock (1.7 mV on average at 100 ns), following the sign of that clock's DAC (correlation -0.95), about 0.4 % of its DAC step (Cd2 / Ci2 of VDD, 0.41 V). The difference does not fall as the step limit falls from 100 to 10 ns, and a 2 ns run differs from the 5 ns reference by half as much, so it is not the step limit's alone, and the reference itself is not settled to the bound. The cause is not found, and tumsize:miss:timepoint_setting holds the figures. Errors of the second integrator reach the output shaped by the first integrator's gain, so their weight in the SNDR is smaller than the bound supposes, but the bound is the plan's.
+
+7 Cost of the long benches
 ==========================
 
-No setting of benches/sndr.sp completes, so the cost of a clock of section 5.6 of the plan (the largest over the CI corners, over at least 820 clocks, two runs side by side under ``taskset -c 0,1``) is not measured. The stopped runs of section 5 read 4.7 to 7.9 CPU s a clock over their first clock, which holds the start-up. The only setting that completed every screen run, the breakpoint windows of section 5, took 1520 accepted points a clock and 3.9 to 4.3 CPU s a clock over 60 clocks at 2.7 Newton iterations a point (five runs sharing 4 cores, on the netlists of commit 3ceca64). Breakpoints every 5 ns in the same windows cost 800 points a clock and completed 2 of 5 runs (netlists of commit eedc247).
+The cost of a clock of section 5.6 of the plan was measured with ``make cost``: two 820-clock runs of the sndr bench side by side under ``taskset -c 0,1``, first tt with ss_hot and then ff_hot with tt, on the netlists and bench of commit c84333e, while the convergence runs held the other 6 cores. The figures below count the pre-run's CPU seconds in the run's clocks.
 
-``signoff`` runs the sndr and duty benches at the corners that its report lists, so the long benches hold about 31900 clocks (section 5.6 of the plan). At 3.9 s a clock that is about 35 hours of one core, or about 17.5 hours on 2 cores on top of today's CI, against the ceiling of 110 minutes and the 60 minutes of the specification. CI without the long benches took 2226 s (37 minutes) on a clean clone of commit 979e7dd under ``taskset -c 0,1`` with an empty HOME, 644 s of it in ``make test`` and 1052 s in ``signoff run``. The sndr, swing, supply and duty rows stay in signoff/pending with this projection, and tumsize:miss:ci_time_2_cores, tumsize:miss:cost_a_clock and tumsize:miss:newton_iterations are listed.
+.. list-table::
+   :header-rows: 1
 
-The per-cycle comparison of section 5.5 of the plan, which would accept a time-point setting, is built (``python -m tumsize.percycle CANDIDATE REFERENCE``, with tests/test_percycle.py) and has not been run: it may choose only among settings that completed every convergence run, and none did. It compares, in every clock, each integrator's step less the step that the plan's ratios give from that run's own samples, between two runs of one forced DAC sequence, within 0.01 % of full scale. The bench that forces the sequence is not built yet.
+   * - Corner
+     - CPU s a clock
+     - Accepted points a clock
+     - Newton iterations a point
+     - Breakpoints a clock
+     - Wall time
+   * - tt (beside ss_hot)
+     - 1.874
+     - 610
+     - 3.40
+     - 92
+     - 1475 s
+   * - ss_hot (beside tt)
+     - 1.983
+     - 708
+     - 3.16
+     - 115
+     - 1562 s
+   * - ff_hot (beside tt)
+     - 1.788
+     - 602
+     - 3.28
+     - 91
+     - 1404 s
+   * - tt (beside ff_hot)
+     - 1.873
+     - 610
+     - 3.40
+     - 92
+     - 1474 s
 
-The next lever is the comparator and the clock generator. The decision must happen where the simulator takes short steps anyway, for example a strobe that is a direct, buffered copy of a CLK edge with a latch whose regeneration ends within that edge's breakpoint window, and the delayed phase edges must be few and late enough in each window. The dense breakpoint setting shows that the analog cells themselves run at 2.7 iterations a point on the kit's cards.
+The cost is 1.98 s a clock, at ss_hot, against the bound of 0.3 s, and every run held fewer than 5 Newton iterations a point. ss_hot costs most because its gaps are longest, so its decision span is too.
 
-7 SNDR
+``signoff`` runs the sndr and duty benches at the corners that its report lists, so the long benches hold about 31900 clocks (section 5.6 of the plan). At 1.98 s a clock that is about 17.5 hours of one core, or about 8.8 hours on 2 cores on top of today's CI, against the ceiling of 110 minutes and the 60 minutes of the specification. CI without the long benches took 1916 s (32 minutes) on a clean clone of commit 3b9a14f under ``taskset -c 0,1`` with an empty HOME, while the convergence runs held 6 other cores, 555 s of it in ``make test`` and 903 s in ``signoff run``. The sndr, swing, supply and duty rows stay in signoff/pending with this projection, and tumsize:miss:ci_time_2_cores and tumsize:miss:cost_a_clock are listed.
+
+The levers tried in this step are the breakpoint plan (from 1520 points a clock in fixed windows to 610 to 810 in the plan's), wider spacings (4 ns stopped 2 of 4 screens), a pacing source in place of breakpoints (0 of 6) and a uniform step limit (2 ns completes at 2100 points a clock). The points a clock now gather in the windows of the clock generator's edges and the comparator's decision, so the lever that remains is fewer edges of the logic in each clock, and fewer devices.
+
+8 SNDR
 ======
 
-No SNDR of the mod2 schematic has been measured, since no run reaches the 4096 bits after the settling prefix (section 5), so the comparison with the behavioural model's 82 dB at tt could not be made, and the figures of both capacitor faults are not known. A capacitor fault counts as caught only where its run reached its last clock and printed its figure past the row, which neither did. In an earlier 100-clock run on a private copy of the model cards (with the junction-side bulk resistances at zero, a diagnosis only), the first integrator's differential output swung to 2.19 V about 50 ns into phase 2 against 0.90 V settled, since the DAC step on Cs1 reaches the output ahead of the OTA; tumsize:miss:phase2_excursion keeps that case. The sndr post step prints both the settled peaks and the excursions.
+No SNDR of the mod2 schematic has been measured yet, since no run of the whole stimulus had ended when this was written (section 5.4), so the comparison with the behavioural model's 82 dB at tt could not be made, and the figures of both capacitor faults are not known. A capacitor fault counts as caught only where its run reached its last clock and printed its figure past the row. In an earlier 100-clock run on a private copy of the model cards (with the junction-side bulk resistances at zero, a diagnosis only), the first integrator's differential output swung to 2.19 V about 50 ns into phase 2 against 0.90 V settled, since the DAC step on Cs1 reaches the output ahead of the OTA; tumsize:miss:phase2_excursion keeps that case. The sndr post step prints both the settled peaks and the excursions.

@@ -328,7 +328,7 @@ def make_parser():
         "percycle", help="forced-sequence runs of the mod2 schematic at two step settings")
     percycle_parser.add_argument("build", help="e.g. build/mod2")
     percycle_parser.add_argument("--corner", default="tt")
-    percycle_parser.add_argument("--cycles", type=int, default=150)
+    percycle_parser.add_argument("--cycles", type=int, default=120)
     percycle_parser.add_argument("--bench", default="benches/sndr.sp")
     percycle_parser.add_argument("--limits", default="signoff/mod2.limits.toml")
     percycle_parser.add_argument("--out", default="build/percycle")

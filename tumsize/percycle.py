@@ -104,6 +104,7 @@ def compare(candidate, reference, ratios=RATIOS, vdd=VDD, bound=BOUND):
 # Forced runs of the mod2 schematic
 # ----------------------------------------------------------------------------
 REFERENCE_STEP = "5n"
+FORCED_PRE_STEP = "0.5n"         # at 1 ns the pre-run without the comparator stopped (tt, 31.5 us)
 CLK_FALL       = 1 / 16 + 1 / 2  # of a clock, as the sndr bench's CLK source
 DECISION_S     = 10e-9           # from CLK falling to the forced Q, about the latch's delay
 EDGE_S         = 1e-9
@@ -204,7 +205,8 @@ def run_forced(bench, cells, corner, out, cycles, candidate_step=None,
     with ThreadPoolExecutor(len(settings)) as pool:
         runs = dict(zip(settings, pool.map(
             lambda item: sndr.run(wide, forced_cells, corner, out / item[0], cycles,
-                                  max_step=item[1]), settings.items())))
+                                  max_step=item[1], pre_step=FORCED_PRE_STEP),
+            settings.items())))
     for name, found in runs.items():
         if found["node"] is not None:
             raise PerCycleError(f"the {name} run stopped at {found['stop_s'] * 1e6:.3f} us")

@@ -169,7 +169,7 @@ def _ngspice(deck_text, folder):
         return log
 
 
-def plan(text, cells, corner, out, vdd=VDD):
+def plan(text, cells, corner, out, vdd=VDD, pre_step=None):
     """Breakpoint windows over the logic's edges, from a short run at a small step.
 
     The run ends in SndrError where the pre-run stops or finds no repeating edge.
@@ -178,7 +178,8 @@ def plan(text, cells, corner, out, vdd=VDD):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     bench = out / "bench.sp"
-    bench.write_text(steps.planned(steps.pre_deck(text, nodes, CLOCK_S), f".option seed={SEED}\n"))
+    pre = steps.pre_deck(text, nodes, CLOCK_S, max_step=pre_step or steps.PRE_MAX_STEP)
+    bench.write_text(steps.planned(pre, f".option seed={SEED}\n"))
     log = _ngspice(deckmod.bench_deck(bench, cells, corner), out)
     stop = stopped(log)
     if stop is not None:
@@ -201,7 +202,7 @@ def plan(text, cells, corner, out, vdd=VDD):
                      "span_ns": sum(end - start for start, end in spanned) * 1e9}
 
 
-def run(bench, cells, corner, out, cycles=None, windows=True, max_step=None):
+def run(bench, cells, corner, out, cycles=None, windows=True, max_step=None, pre_step=None):
     """Run the sndr deck once on the given netlists and measure it.
 
     With windows, a pre-run places breakpoints over the edges of the logic first. A run
@@ -218,7 +219,7 @@ def run(bench, cells, corner, out, cycles=None, windows=True, max_step=None):
     planned = {"pre_cpu_s": 0.0, "breakpoints_a_cycle": 0, "first_breakpoints": 0,
                "window_ns": 0.0, "span_ns": 0.0}
     if windows:
-        sources, planned = plan(text, cells, corner, out / "pre")
+        sources, planned = plan(text, cells, corner, out / "pre", pre_step=pre_step)
         text = steps.planned(text, sources)
     text = steps.planned(text, f".option seed={SEED}\n")
     local = out / "bench.sp"
