@@ -247,12 +247,12 @@ A further review read the plan's rules for convergence and the device budget wit
      - A 500-clock screen can pass while the long benches stop, since the stop point moves erratically with the setting.
      - critical
      - Each long bench's whole stimulus must complete at every corner where ``signoff`` runs it, with that bench's exact setting; the per-cycle comparison chooses only among settings that completed; the 500-clock run is a screen only.
-     - ``make convergence`` runs the whole 4160 clocks of benches/sndr.sp with its own setting, the breakpoint plan from a pre-run, at tt, ss_hot and ff_hot (CLOCKS=500 gives the screen) and fails on any stop. Screens of 135 to 820 clocks completed with the plan, and the 4160-clock runs of commit c84333e had not ended when doc/mod2.rst was written (section 5). The per-cycle comparison ran and refused the setting (section 6).
+     - ``make convergence`` runs the whole 4160 clocks of benches/sndr.sp with its own setting, the breakpoint plan from a pre-run, at tt, ss_hot and ff_hot (CLOCKS=500 gives the screen) and fails on any stop. Screens of 135 to 820 clocks completed with the plan; of the 4160-clock runs of commit c84333e both fault runs stopped, and the corner runs had not ended when doc/mod2.rst was written (section 5). The per-cycle comparison ran and refused the setting (section 6).
    * - H4
      - A capacitor fault run that stops prints no figure, its row fails, and the fault could be read as caught.
      - major
      - A capacitor fault counts as caught only where its run reached its last clock and printed its figure past the row; the sndr runs of both faults at tt are part of the convergence runs.
-     - ``make convergence`` plants tests/faults/small_feedback_cap.patch and small_feedback_cap_swing.patch in copies of the tree and runs the sndr stimulus at tt. With the breakpoint plan both completed 135-clock screens, and their 4160-clock runs of commit c84333e had not ended, so neither counts as caught, and both stay in signoff/pending as tumsize:fault rows.
+     - ``make convergence`` plants tests/faults/small_feedback_cap.patch and small_feedback_cap_swing.patch in copies of the tree and runs the sndr stimulus at tt. With the breakpoint plan both completed 135-clock screens, and their 4160-clock runs of commit c84333e stopped at clocks 561 and 360 while the comparator decided, so neither counts as caught, and both stay in signoff/pending as tumsize:fault rows.
    * - H5
      - The plan's least count gives the clock generator, DAC gating and DOUT buffer 48 devices, but its budget table gave all three 30, and the committed cell held 66.
      - major

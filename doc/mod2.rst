@@ -289,7 +289,31 @@ A uniform step limit of 2 ns also completed 20 clocks at tt (2.5 iterations a po
 5.4 The whole stimulus
 ----------------------
 
-``make -j5 convergence`` runs the whole 4160 clocks with the plan at tt, ss_hot and ff_hot, and at tt with each capacitor fault planted in a copy of the tree. The runs of commit c84333e were started together on 6 cores and had not ended when this was written, and ngspice reports nothing of a run before its end, so their figures are not known. Each run's report (build/convergence/corner/CORNER.txt and build/convergence/fault/FAULT.txt) gives the clocks completed, the points a clock, the Newton iterations a point, the CPU seconds a clock with the pre-run, and the SNDR and integrator peaks of a run that completes. At 2.1 to 2.2 CPU s a clock, the cost of the 180-clock runs above, each takes about 2.5 hours.
+``make -j5 convergence`` runs the whole 4160 clocks with the plan at tt, ss_hot and ff_hot, and at tt with each capacitor fault planted in a copy of the tree. The runs of commit c84333e were started together on 6 cores. Both fault runs stopped while the comparator decided, and the corner runs had not ended when this was written (ngspice reports nothing of a run before its end). The fault runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Stop
+     - Clocks completed
+     - Accepted points a clock
+     - Newton iterations a point
+     - CPU s a clock
+   * - small_feedback_cap, tt
+     - 2193.610 us, 12 ns after CLK fell
+     - 561
+     - 664
+     - 6.70
+     - 2.03
+   * - small_feedback_cap_swing, tt
+     - 1408.460 us, 18 ns after CLK fell
+     - 360
+     - 631
+     - 6.65
+     - 1.96
+
+Both ran past their 135 and 180-clock screens at about twice the screens' Newton iterations a point, the sign of the runs that stopped before (section 5.1). In a 40-clock screen of small_feedback_cap both integrators swung from rail to rail, so the comparator's inputs leave VCM, and the decision is the step that failed in both runs. Neither fault counts as caught. Each run's report (build/convergence/corner/CORNER.txt and build/convergence/fault/FAULT.txt) gives the clocks completed, the points a clock, the Newton iterations a point, the CPU seconds a clock with the pre-run, and the SNDR and integrator peaks of a run that completes. At 2.1 to 2.2 CPU s a clock, the cost of the 180-clock runs above, each takes about 2.5 hours.
 
 6 Time-point setting
 ====================
@@ -376,4 +400,4 @@ The levers tried in this step are the breakpoint plan (from 1520 points a clock 
 8 SNDR
 ======
 
-No SNDR of the mod2 schematic has been measured yet, since no run of the whole stimulus had ended when this was written (section 5.4), so the comparison with the behavioural model's 82 dB at tt could not be made, and the figures of both capacitor faults are not known. A capacitor fault counts as caught only where its run reached its last clock and printed its figure past the row. In an earlier 100-clock run on a private copy of the model cards (with the junction-side bulk resistances at zero, a diagnosis only), the first integrator's differential output swung to 2.19 V about 50 ns into phase 2 against 0.90 V settled, since the DAC step on Cs1 reaches the output ahead of the OTA; tumsize:miss:phase2_excursion keeps that case. The sndr post step prints both the settled peaks and the excursions.
+No SNDR of the mod2 schematic has been measured yet, since no run of the whole stimulus had completed when this was written (section 5.4), so the comparison with the behavioural model's 82 dB at tt could not be made, and the figures of both capacitor faults are not known. A capacitor fault counts as caught only where its run reached its last clock and printed its figure past the row. In an earlier 100-clock run on a private copy of the model cards (with the junction-side bulk resistances at zero, a diagnosis only), the first integrator's differential output swung to 2.19 V about 50 ns into phase 2 against 0.90 V settled, since the DAC step on Cs1 reaches the output ahead of the OTA; tumsize:miss:phase2_excursion keeps that case. The sndr post step prints both the settled peaks and the excursions.
