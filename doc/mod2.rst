@@ -289,7 +289,7 @@ A uniform step limit of 2 ns also completed 20 clocks at tt (2.5 iterations a po
 5.4 The whole stimulus
 ----------------------
 
-``make -j5 convergence`` runs the whole 4160 clocks with the plan at tt, ss_hot and ff_hot, and at tt with each capacitor fault planted in a copy of the tree. The runs of commit c84333e were started together on 6 cores. The tt run and both fault runs stopped while the comparator decided, and the runs at ss_hot and ff_hot had not ended when this was written (ngspice reports nothing of a run before its end). The runs that ended are listed below.
+``make -j5 convergence`` runs the whole 4160 clocks with the plan at tt, ss_hot and ff_hot, and at tt with each capacitor fault planted in a copy of the tree. The runs of commit c84333e were started together on 6 cores. The tt and ss_hot runs and both fault runs stopped while the comparator decided, and the run at ff_hot had not ended when this was written (ngspice reports nothing of a run before its end). The runs that ended are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +306,12 @@ A uniform step limit of 2 ns also completed 20 clocks at tt (2.5 iterations a po
      - 608
      - 6.80
      - 1.83
+   * - ss_hot
+     - 9674.090 us, 18 ns after CLK fell
+     - 2476
+     - 706
+     - 6.33
+     - 1.95
    * - small_feedback_cap, tt
      - 2193.610 us, 12 ns after CLK fell
      - 561
@@ -319,7 +325,7 @@ A uniform step limit of 2 ns also completed 20 clocks at tt (2.5 iterations a po
      - 6.65
      - 1.96
 
-Each ran past its screens at about twice their Newton iterations a point, the sign of the runs that stopped before (section 5.1). The tt run's first 820 clocks, run alone with the same seed in section 7, held 3.40, so the iterations rose later in the run, at about 8.6 a point over its last 1565 clocks, and the cause is not found. In a 40-clock screen of small_feedback_cap both integrators swung from rail to rail, so the comparator's inputs leave VCM under the faults, but the tt run stopped at the decision as well. Neither fault counts as caught, and the plan does not yet carry a run through the whole stimulus. Each run's report (build/convergence/corner/CORNER.txt and build/convergence/fault/FAULT.txt) gives the clocks completed, the points a clock, the Newton iterations a point, the CPU seconds a clock with the pre-run, and the SNDR and integrator peaks of a run that completes. At 2.1 to 2.2 CPU s a clock, the cost of the 180-clock runs above, each takes about 2.5 hours.
+Each ran past its screens at about twice their Newton iterations a point, the sign of the runs that stopped before (section 5.1). The tt run's first 820 clocks, run alone with the same seed in section 7, held 3.40, so the iterations rose later in the run, at about 8.6 a point over its last 1565 clocks, and the cause is not found. In a 40-clock screen of small_feedback_cap both integrators swung from rail to rail, so the comparator's inputs leave VCM under the faults, but the tt and ss_hot runs stopped at the decision as well. Neither fault counts as caught, and the plan does not yet carry a run through the whole stimulus. Each run's report (build/convergence/corner/CORNER.txt and build/convergence/fault/FAULT.txt) gives the clocks completed, the points a clock, the Newton iterations a point, the CPU seconds a clock with the pre-run, and the SNDR and integrator peaks of a run that completes. At 2.1 to 2.2 CPU s a clock, the cost of the 180-clock runs above, each takes about 2.5 hours.
 
 6 Time-point setting
 ====================
