@@ -247,7 +247,7 @@ A further review read the plan's rules for convergence and the device budget wit
      - A 500-clock screen can pass while the long benches stop, since the stop point moves erratically with the setting.
      - critical
      - Each long bench's whole stimulus must complete at every corner where ``signoff`` runs it, with that bench's exact setting; the per-cycle comparison chooses only among settings that completed; the 500-clock run is a screen only.
-     - ``make convergence`` runs the whole 4160 clocks of benches/sndr.sp with its own setting, the breakpoint plan from a pre-run, at tt, ss_hot and ff_hot (CLOCKS=500 gives the screen) and fails on any stop. Screens of 135 to 820 clocks completed with the plan; of the 4160-clock runs of commit c84333e the tt and ss_hot runs stopped at clocks 2385 and 2476 and both fault runs earlier, and the run at ff_hot had not ended when doc/mod2.rst was written (section 5). The per-cycle comparison ran and refused the setting (section 6).
+     - ``make convergence`` runs the whole 4160 clocks of benches/sndr.sp with its own setting, the breakpoint plan from a pre-run, at tt, ss_hot and ff_hot (CLOCKS=500 gives the screen) and fails on any stop. Screens of 135 to 820 clocks completed with the plan; of the 4160-clock runs of commit c84333e the tt and ss_hot runs stopped at clocks 2385 and 2476 and both fault runs earlier, and the run at ff_hot completed every clock (section 5). The per-cycle comparison ran and refused the setting (section 6).
    * - H4
      - A capacitor fault run that stops prints no figure, its row fails, and the fault could be read as caught.
      - major

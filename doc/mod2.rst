@@ -277,7 +277,7 @@ The plan's spacings were chosen on private decks that call the runner of ``tumsi
      - 3.1 to 3.3
    * - the plan, rshunt of 1 Tohm, 4160 clocks
      - ff_hot, small_feedback_cap at tt
-     - 0 of 2 (clocks 102 and 172); tt, ss_hot and small_feedback_cap_swing were stopped by hand once the cause was found
+     - 0 of 2 (clocks 102 and 172); tt, ss_hot and small_feedback_cap_swing were stopped once the cause was found
      - 6.6 to 6.7
    * - the plan, rshunt of 10 Gohm, 180 clocks
      - ff_hot, small_feedback_cap at tt
@@ -289,7 +289,7 @@ A uniform step limit of 2 ns also completed 20 clocks at tt (2.5 iterations a po
 5.4 The whole stimulus
 ----------------------
 
-``make -j5 convergence`` runs the whole 4160 clocks with the plan at tt, ss_hot and ff_hot, and at tt with each capacitor fault planted in a copy of the tree. The runs of commit c84333e were started together on 6 cores. The tt and ss_hot runs and both fault runs stopped while the comparator decided, and the run at ff_hot had not ended when this was written (ngspice reports nothing of a run before its end). The runs that ended are listed below.
+``make -j5 convergence`` runs the whole 4160 clocks with the plan at tt, ss_hot and ff_hot, and at tt with each capacitor fault planted in a copy of the tree. The runs of commit c84333e were started together on 6 cores. The run at ff_hot completed all 4160 clocks. The tt and ss_hot runs and both fault runs stopped while the comparator decided. The runs are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -300,6 +300,12 @@ A uniform step limit of 2 ns also completed 20 clocks at tt (2.5 iterations a po
      - Accepted points a clock
      - Newton iterations a point
      - CPU s a clock
+   * - ff_hot
+     - none
+     - 4160
+     - 601
+     - 3.29
+     - 1.86
    * - tt
      - 9318.610 us, 7 ns after CLK fell
      - 2385
@@ -325,7 +331,7 @@ A uniform step limit of 2 ns also completed 20 clocks at tt (2.5 iterations a po
      - 6.65
      - 1.96
 
-Each ran past its screens at about twice their Newton iterations a point, the sign of the runs that stopped before (section 5.1). The tt run's first 820 clocks, run alone with the same seed in section 7, held 3.40, so the iterations rose later in the run, at about 8.6 a point over its last 1565 clocks, and the cause is not found. In a 40-clock screen of small_feedback_cap both integrators swung from rail to rail, so the comparator's inputs leave VCM under the faults, but the tt and ss_hot runs stopped at the decision as well. Neither fault counts as caught, and the plan does not yet carry a run through the whole stimulus. Each run's report (build/convergence/corner/CORNER.txt and build/convergence/fault/FAULT.txt) gives the clocks completed, the points a clock, the Newton iterations a point, the CPU seconds a clock with the pre-run, and the SNDR and integrator peaks of a run that completes. At 2.1 to 2.2 CPU s a clock, the cost of the 180-clock runs above, each takes about 2.5 hours.
+The ff_hot run held the Newton iterations of its screens over its whole length. Each run that stopped ran past its screens at about twice their Newton iterations a point, the sign of the runs that stopped before (section 5.1). The tt run's first 820 clocks, run alone with the same seed in section 7, held 3.40, so the iterations rose later in the run, at about 8.6 a point over its last 1565 clocks, and the cause is not found. In a 40-clock screen of small_feedback_cap both integrators swung from rail to rail, so the comparator's inputs leave VCM under the faults, but the tt and ss_hot runs stopped at the decision as well. Neither fault counts as caught, and the plan does not yet carry a run through the whole stimulus. Each run's report (build/convergence/corner/CORNER.txt and build/convergence/fault/FAULT.txt) gives the clocks completed, the points a clock, the Newton iterations a point, the CPU seconds a clock with the pre-run, and the SNDR and integrator peaks of a run that completes. At 2.1 to 2.2 CPU s a clock, the cost of the 180-clock runs above, each takes about 2.5 hours.
 
 6 Time-point setting
 ====================
@@ -412,4 +418,30 @@ The levers tried in this step are the breakpoint plan (from 1520 points a clock 
 8 SNDR
 ======
 
-No SNDR of the mod2 schematic has been measured yet, since no run of the whole stimulus had completed when this was written (section 5.4), so the comparison with the behavioural model's 82 dB at tt could not be made, and the figures of both capacitor faults are not known. A capacitor fault counts as caught only where its run reached its last clock and printed its figure past the row. In an earlier 100-clock run on a private copy of the model cards (with the junction-side bulk resistances at zero, a diagnosis only), the first integrator's differential output swung to 2.19 V about 50 ns into phase 2 against 0.90 V settled, since the DAC step on Cs1 reaches the output ahead of the OTA; tumsize:miss:phase2_excursion keeps that case. The sndr post step prints both the settled peaks and the excursions.
+The only run of the whole stimulus that completed is the one at ff_hot of section 5.4 (commit c84333e). Its figures, from the last 4096 bits with a periodic Hann window, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot
+   * - SNDR
+     - 78.35 dB
+   * - SNR
+     - 84.79 dB
+   * - THD
+     - -79.47 dB
+   * - Integrator 1, settled differential peak
+     - 1.084 V
+   * - Integrator 2, settled differential peak
+     - 0.798 V
+   * - Integrator 1, largest differential excursion
+     - 1.536 V
+   * - Integrator 2, largest differential excursion
+     - 0.801 V
+   * - Ones in the bitstream
+     - 50.0 %
+
+The SNDR lies 3.6 dB below the behavioural model's 82 dB. The third harmonic (bin 15, -79.1 dBc) sets it, while the second lies at -91.2 dBc; both were read from the run's bitstream by a private script with the same window. The comparison that the plan asks for is at tt, whose run stopped at clock 2385, so it is not made, and the figures of both capacitor faults are not known. A capacitor fault counts as caught only where its run reached its last clock and printed its figure past the row.
+
+The first integrator's largest excursion, 1.54 V, lies 0.45 V above its settled peak, since the DAC step on Cs1 reaches the output ahead of the OTA in phase 2. tumsize:miss:phase2_excursion keeps the case. An earlier 100-clock run on a private copy of the model cards (with the junction-side bulk resistances at zero, a diagnosis only) showed 2.19 V against 0.90 V settled.

@@ -104,7 +104,8 @@ def compare(candidate, reference, ratios=RATIOS, vdd=VDD, bound=BOUND):
 # Forced runs of the mod2 schematic
 # ----------------------------------------------------------------------------
 REFERENCE_STEP = "5n"
-FORCED_PRE_STEP = "0.5n"         # at 1 ns the pre-run without the comparator stopped (tt, 31.5 us)
+# At a 1 ns pre-run step the forced deck stopped (tt, 31.5 us).
+FORCED_PRE_STEP = "0.5n"
 CLK_FALL       = 1 / 16 + 1 / 2  # of a clock, as the sndr bench's CLK source
 DECISION_S     = 10e-9           # from CLK falling to the forced Q, about the latch's delay
 EDGE_S         = 1e-9
