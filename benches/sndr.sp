@@ -56,6 +56,14 @@ xdut vdd 0 inp inn clk pd dout mod2
 * that numerical ringing, as in the start-up bench.
 .option method=gear
 
+* trtol of 1 (ngspice's default is 7) makes the step control hold the
+* truncation error seven times tighter. With the default, every long run
+* stopped within 20 ns after CLK fell, while the latch regenerated, and
+* denser breakpoints in the decision span stopped the runs sooner;
+* small_feedback_cap_swing stopped at clock 360 after 6.65 Newton iterations
+* a point and completed 800 clocks at 3.19 with trtol of 1 (doc/mod2.rst).
+.option trtol=1
+
 * Every phase switch is open in power-down, so the sampling capacitors float,
 * and rshunt gives each such node one operating point. At 1 Tohm the runs at
 * ff_hot and of small_feedback_cap at tt stopped at clocks 102 and 172, after

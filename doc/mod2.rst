@@ -286,10 +286,10 @@ The plan's spacings were chosen on private decks that call the runner of ``tumsi
 
 A uniform step limit of 2 ns also completed 20 clocks at tt (2.5 iterations a point, 2100 points a clock), and 5 and 10 ns stopped. The plan is the cheapest that completed every screen.
 
-5.4 The whole stimulus
-----------------------
+5.4 The whole stimulus at the default step control
+--------------------------------------------------
 
-``make -j5 convergence`` runs the whole 4160 clocks with the plan at tt, ss_hot and ff_hot, and at tt with each capacitor fault planted in a copy of the tree. The runs of commit c84333e were started together on 6 cores. The run at ff_hot completed all 4160 clocks. The tt and ss_hot runs and both fault runs stopped while the comparator decided. The runs are listed below.
+``make -j5 convergence`` runs the whole 4160 clocks with the plan at tt, ss_hot and ff_hot, and at tt with each capacitor fault planted in a copy of the tree. The runs of commit c84333e, whose bench left ngspice's trtol at its default of 7, were started together on 6 cores. The run at ff_hot completed all 4160 clocks. The tt and ss_hot runs and both fault runs stopped while the comparator decided. The runs are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -332,6 +332,63 @@ A uniform step limit of 2 ns also completed 20 clocks at tt (2.5 iterations a po
      - 1.96
 
 The ff_hot run held the Newton iterations of its screens over its whole length. Each run that stopped ran past its screens at about twice their Newton iterations a point, the sign of the runs that stopped before (section 5.1). The tt run's first 820 clocks, run alone with the same seed in section 7, held 3.40, so the iterations rose later in the run, at about 8.6 a point over its last 1565 clocks, and the cause is not found. In a 40-clock screen of small_feedback_cap both integrators swung from rail to rail, so the comparator's inputs leave VCM under the faults, but the tt and ss_hot runs stopped at the decision as well. Neither fault counts as caught, and the plan does not yet carry a run through the whole stimulus. Each run's report (build/convergence/corner/CORNER.txt and build/convergence/fault/FAULT.txt) gives the clocks completed, the points a clock, the Newton iterations a point, the CPU seconds a clock with the pre-run, and the SNDR and integrator peaks of a run that completes. At 2.1 to 2.2 CPU s a clock, the cost of the 180-clock runs above, each takes about 2.5 hours.
+
+5.5 Where the runs stopped
+--------------------------
+
+Every stop of section 5.4 and of the screens below fell within 20 ns after CLK began to fall (the log gives the time to six digits, about 10 ns at these times), while the comparator decided. One screen saved every node of the circuit: its last accepted point lies 7.8 ns after CLK began to fall and 3.8 ns after the strobe crossed VDD / 2, where the latch regenerated (the losing output fell by 0.31 V and the first inverter after it rose by 0.77 V over that last step of 0.68 ns). ngspice then cut the step from 0.68 ns to 1.25e-19 s on the next point and reported 1174 Newton iterations on it. At that point every node lay within 0.31 V of the rails (the comparator's dn and dp had been lifted 0.13 to 0.22 V above VDD by the strobe's edge).
+
+The screens ran small_feedback_cap_swing at tt, the run that stopped soonest (clock 360), on the netlists of commit edd04b7, whose cells are those of commit c84333e. Each ran in its own copy of the tree with one option of the bench or one spacing of tumsize/steps.py changed, up to 800 clocks, eight at a time on 8 cores. These copies were made by a private script that calls the runner of ``tumsize sndr``. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Result
+     - Newton iterations a point
+     - Accepted points a clock
+   * - the bench (trtol 7), every node saved
+     - stopped at clock 360
+     - 6.65
+     - 631
+   * - itl4 of 50 (the default is 10)
+     - stopped at the same point, with the same counts
+     - 6.65
+     - 631
+   * - itl4 of 200
+     - stopped at clock 230
+     - 6.66
+     - 634
+   * - decision span every 1 ns (the plan's is 4 ns)
+     - stopped at clock 216
+     - 5.88
+     - 924
+   * - decision span every 0.5 ns
+     - stopped at clock 63
+     - 5.31
+     - 1323
+   * - rshunt of 1 Gohm
+     - stopped at clock 23
+     - 6.53
+     - 714
+   * - the KLU solver
+     - the pre-run stopped at 19.777 us
+     - not run
+     - not run
+   * - small_feedback_cap, itl4 of 50
+     - stopped at clock 561, as without it
+     - 6.70
+     - 664
+   * - trtol of 1
+     - completed 800 clocks
+     - 3.19
+     - 826
+
+Four more screens (reltol of 1e-4, the trapezoidal rule, abstol of 1e-11 with vntol of 1e-5, and gmin of 1e-11) were stopped by hand without a result once the screen at trtol of 1 had completed, to free the cores for the runs of section 5.6.
+
+The iteration limit does not stop the runs: at itl4 of 50 the run took the same points to the same stop, so no point of it had needed 10 iterations until then. Denser breakpoints in the decision span, which begins where the strobe's edge window ends, made the runs stop sooner. A tighter truncation-error control completed the screen at half the Newton iterations a point. The mechanism is not proven: one reading is that the default control lets the step grow to 0.5 to 0.7 ns while the latch regenerates, and that one failed Newton solve there leaves the retries a diverged start (section 5.2). The bench now sets trtol of 1.
+
+The saved run showed a second effect of the decision, in the design itself. As the strobe rises, the comparator's input pair turns on and draws its channel charge from the outputs of the second integrator. In a 60-clock run of the bench at tt on the same netlists (no fault, nodes of the comparator and the second integrator saved at every point), both outputs fell by 0.78 to 0.81 V in common mode at every decision and came back to within 70 mV of their common mode 140 ns later, as phase 2 begins; the differential input moved by at most 0.198 V before the latch decided, and every one of the 56 decisions after the fourth clock took the sign of the input before the strobe. Under small_feedback_cap_swing the dip reached 0.72 to 1.51 V. The comparator's bench drives its inputs from ideal sources and does not show it. tumsize:miss:comparator_kickback keeps the figures; a preamplifier, a smaller input pair or a load on the integrator's outputs would lower it, each at a cost that is not yet weighed.
 
 6 Time-point setting
 ====================
