@@ -56,13 +56,14 @@ xdut vdd 0 inp inn clk pd dout mod2
 * that numerical ringing, as in the start-up bench.
 .option method=gear
 
-* trtol of 1 (ngspice's default is 7) makes the step control hold the
-* truncation error seven times tighter. With the default, every long run
-* stopped within 20 ns after CLK fell, while the latch regenerated, and
-* denser breakpoints in the decision span stopped the runs sooner;
-* small_feedback_cap_swing stopped at clock 360 after 6.65 Newton iterations
-* a point and completed 800 clocks at 3.19 with trtol of 1 (doc/mod2.rst).
-.option trtol=1
+* trtol of 2 (ngspice's default is 7) makes the step control hold the
+* truncation error 3.5 times tighter. With the default, every long run but
+* ff_hot stopped within 20 ns after CLK fell, while the latch regenerated,
+* and the fault runs took 6.7 Newton iterations a point. At trtol of 1 the
+* ss_hot run took 6.1 and stopped at clock 37, on a CLK edge; at 2 every
+* corner and fault of the convergence runs took 3.1 to 3.2 over 60 clocks
+* (doc/mod2.rst, section 5.5).
+.option trtol=2
 
 * Every phase switch is open in power-down, so the sampling capacitors float,
 * and rshunt gives each such node one operating point. At 1 Tohm the runs at

@@ -379,14 +379,36 @@ The screens ran small_feedback_cap_swing at tt, the run that stopped soonest (cl
      - stopped at clock 561, as without it
      - 6.70
      - 664
-   * - trtol of 1
+   * - trtol of 1 (the default is 7)
      - completed 800 clocks
      - 3.19
      - 826
 
-Four more screens (reltol of 1e-4, the trapezoidal rule, abstol of 1e-11 with vntol of 1e-5, and gmin of 1e-11) were stopped by hand without a result once the screen at trtol of 1 had completed, to free the cores for the runs of section 5.6.
+Four more screens (reltol of 1e-4, the trapezoidal rule, abstol of 1e-11 with vntol of 1e-5, and gmin of 1e-11) were stopped by hand without a result once the screen at trtol of 1 had completed, to free the cores for the whole stimulus at that setting. Of those runs (``make -j5 convergence`` with trtol of 1), ss_hot stopped at clock 37, 1.8 ns after CLK began to rise, where the clock generator's first gate switched, after 6.13 Newton iterations a point over all its clocks; the other four were stopped by hand after 38 minutes without a result. Further 60-clock runs at ss_hot, and then at every corner and fault of the convergence runs, gave the figures below.
 
-The iteration limit does not stop the runs: at itl4 of 50 the run took the same points to the same stop, so no point of it had needed 10 iterations until then. Denser breakpoints in the decision span, which begins where the strobe's edge window ends, made the runs stop sooner. A tighter truncation-error control completed the screen at half the Newton iterations a point. The mechanism is not proven: one reading is that the default control lets the step grow to 0.5 to 0.7 ns while the latch regenerates, and that one failed Newton solve there leaves the retries a diverged start (section 5.2). The bench now sets trtol of 1.
+.. list-table::
+   :header-rows: 1
+
+   * - trtol
+     - Runs of 60 clocks
+     - Newton iterations a point
+     - Accepted points a clock
+   * - 1
+     - ss_hot (stopped at clock 37, as in the whole run); tt
+     - 6.13; 3.15
+     - 979; 859
+   * - 2
+     - ss_hot, tt, ff_hot, small_feedback_cap and small_feedback_cap_swing at tt
+     - 3.07 to 3.21
+     - 743 to 854
+   * - 3, 4, 5
+     - ss_hot
+     - 3.06 to 3.13
+     - 767 to 833
+
+Each run that stopped within 600 clocks took 5.3 or more Newton iterations a point over its length, and each run that completed or ran past 2000 clocks took 3.16 to 3.40 over its first 820 clocks (section 7), so the 60-clock runs screen a setting and prove nothing. The bench sets trtol of 2, which held all five screens at 3.1 to 3.2 iterations a point; 3 to 5 were screened at ss_hot only.
+
+The iteration limit does not stop the runs: at itl4 of 50 the run took the same points to the same stop, so no point of it had needed 10 iterations until then. Denser breakpoints in the decision span, which begins where the strobe's edge window ends, made the runs stop sooner. A tighter truncation-error control completed the screen at half the Newton iterations a point. The mechanism is not proven: one reading is that the default control lets the step grow to 0.5 to 0.7 ns while the latch regenerates, and that one failed Newton solve there leaves the retries a diverged start (section 5.2). Why trtol of 1 doubles the Newton iterations at ss_hot, at every point of the run and not only at its edges, is not known.
 
 The saved run showed a second effect of the decision, in the design itself. As the strobe rises, the comparator's input pair turns on and draws its channel charge from the outputs of the second integrator. In a 60-clock run of the bench at tt on the same netlists (no fault, nodes of the comparator and the second integrator saved at every point), both outputs fell by 0.78 to 0.81 V in common mode at every decision and came back to within 70 mV of their common mode 140 ns later, as phase 2 begins; the differential input moved by at most 0.198 V before the latch decided, and every one of the 56 decisions after the fourth clock took the sign of the input before the strobe. Under small_feedback_cap_swing the dip reached 0.72 to 1.51 V. The comparator's bench drives its inputs from ideal sources and does not show it. tumsize:miss:comparator_kickback keeps the figures; a preamplifier, a smaller input pair or a load on the integrator's outputs would lower it, each at a cost that is not yet weighed.
 
