@@ -449,6 +449,8 @@ The comparison refuses the bench's setting. It was run at tt over 120 clocks on 
 
 The first integrator agrees with the reference within a fifth of the bound at every setting, and the second differs by 0.3 to 3.4 mV in every clock (1.7 mV on average at 100 ns), following the sign of that clock's DAC (correlation -0.95), about 0.4 % of its DAC step (Cd2 / Ci2 of VDD, 0.41 V). The difference does not fall as the step limit falls from 100 to 10 ns, and a 2 ns run differs from the 5 ns reference by half as much, so it is not the step limit's alone, and the reference itself is not settled to the bound. The cause is not found, and tumsize:miss:timepoint_setting holds the figures. Errors of the second integrator reach the output shaped by the first integrator's gain, so their weight in the SNDR is smaller than the bound supposes, but the bound is the plan's.
 
+The rows above were run with ngspice's default trtol of 7. ``make percycle`` on commit fd098ea, whose bench sets trtol of 2 (section 5.5), compared the bench's setting over the same 120 clocks at tt with both forced runs at trtol of 2: the first integrator differs by at most 0.0716 mV and the second by 3.30 mV (clock 101), so the comparison refuses this setting as well. Its runs took 745 points a clock in closed loop, 671 with the bench's setting and 1292 at the 5 ns limit, at 2.96 to 3.23 Newton iterations a point.
+
 7 Cost of the long benches
 ==========================
 
