@@ -336,7 +336,7 @@ The ff_hot run held the Newton iterations of its screens over its whole length. 
 5.5 Where the runs stopped
 --------------------------
 
-Every stop of section 5.4 and of the screens below fell within 20 ns after CLK began to fall (the log gives the time to six digits, about 10 ns at these times), while the comparator decided. One screen saved every node of the circuit: its last accepted point lies 7.8 ns after CLK began to fall and 3.8 ns after the strobe crossed VDD / 2, where the latch regenerated (the losing output fell by 0.31 V and the first inverter after it rose by 0.77 V over that last step of 0.68 ns). ngspice then cut the step from 0.68 ns to 1.25e-19 s on the next point and reported 1174 Newton iterations on it. At that point every node lay within 0.31 V of the rails (the comparator's dn and dp had been lifted 0.13 to 0.22 V above VDD by the strobe's edge).
+Every stop of section 5.4 and of the screens below fell within 20 ns after CLK began to fall (the log gives the time to six digits, about 10 ns at these times), while the comparator decided. One screen saved every node of the circuit: its last accepted point lies 7.8 ns after CLK began to fall and 3.8 ns after the strobe crossed VDD / 2, where the latch regenerated (the losing output fell by 0.31 V and the first inverter after it rose by 0.77 V over that last step of 0.68 ns). ngspice then cut the step from 0.68 ns to 1.25e-19 s on the next point and reported 1174 Newton iterations on it. At that last point every node lay between -0.010 and 3.307 V. Over the last 3000 points, edges of the strobe had lifted the comparator's dn and dp up to 0.22 V above VDD and the outputs of its first inverters up to 0.38 V above it, and pulled a node of the SR latch to -0.30 V.
 
 The screens ran small_feedback_cap_swing at tt, the run that stopped soonest (clock 360), on the netlists of commit edd04b7, whose cells are those of commit c84333e. Each ran in its own copy of the tree with one option of the bench or one spacing of tumsize/steps.py changed, up to 800 clocks, eight at a time on 8 cores. These copies were made by a private script that calls the runner of ``tumsize sndr``. The results are listed below.
 
