@@ -237,12 +237,12 @@ A further review read the plan's rules for convergence and the device budget wit
      - At 0.4 s a clock, the 24000 clocks of the long benches take 80 minutes on 2 cores on top of today's CI, and the clocks that ``signoff`` really runs (sndr and duty also at ss_cold, about 31900 in all) take 129 minutes, past CI's hard limit.
      - critical
      - A cost bound of 0.3 s a clock, derived from the clocks that ``signoff`` runs; the 60 minutes of the specification on 2 cores stay the requirement, with a listed miss while they are not met, and 110 minutes as the ceiling.
-     - In part. doc/mod2.rst (section 7) projects the 31900 clocks at the measured 1.98 s a clock to about 8.8 hours on 2 cores; tumsize:miss:ci_time_2_cores and tumsize:miss:cost_a_clock hold the figures, and the sndr rows stay in signoff/pending. The 2-core CI time stands in the closing note of each step.
+     - In part. doc/mod2.rst (section 7) projects the 31900 clocks at the measured 2.48 s a clock (trtol of 2) to about 11.0 hours on 2 cores; tumsize:miss:ci_time_2_cores and tumsize:miss:cost_a_clock hold the figures, and the sndr rows stay in signoff/pending. The 2-core CI time stands in the closing note of each step.
    * - H2
      - The cost was measured at tt, on the schematic, alone on one core, over 500 clocks; ss_hot, ff_hot, the extracted netlist, two runs sharing 2 cores or an overloaded fault run can take longer and be killed.
      - major
      - The cost is the largest over the CI corners, over at least 820 clocks, timed as two runs under ``taskset -c 0,1``, again on the extracted netlist; each long bench sets ``minutes`` to at least twice its longest run.
-     - In part. ``make cost`` times two 820-clock runs side by side under ``taskset -c 0,1`` at tt with ss_hot and ff_hot with tt, and the largest, 1.98 s a clock at ss_hot, is the cost (doc/mod2.rst, section 7). The extracted netlist is not timed yet, and the sndr bench is not in signoff/mod2.toml.
+     - In part. ``make cost`` times two 820-clock runs side by side under ``taskset -c 0,1`` at tt with ss_hot and ff_hot with tt, and the largest, 2.48 s a clock at ss_hot with the bench's trtol of 2, is the cost (doc/mod2.rst, section 7). The extracted netlist is not timed yet, and the sndr bench is not in signoff/mod2.toml.
    * - H3
      - A 500-clock screen can pass while the long benches stop, since the stop point moves erratically with the setting.
      - critical

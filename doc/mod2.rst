@@ -454,7 +454,7 @@ The rows above were run with ngspice's default trtol of 7. ``make percycle`` on 
 7 Cost of the long benches
 ==========================
 
-The cost of a clock of section 5.6 of the plan was measured with ``make cost``: two 820-clock runs of the sndr bench side by side under ``taskset -c 0,1``, first tt with ss_hot and then ff_hot with tt, on the netlists and bench of commit c84333e, while the convergence runs held the other 6 cores. The figures below count the pre-run's CPU seconds in the run's clocks.
+The cost of a clock of section 5.6 of the plan was measured with ``make cost``: two 820-clock runs of the sndr bench side by side under ``taskset -c 0,1``, first tt with ss_hot and then ff_hot with tt, on the netlists and bench of commit fd098ea (trtol of 2), while the convergence runs of section 5.6 held 5 other cores. The figures below count the pre-run's CPU seconds in the run's clocks.
 
 .. list-table::
    :header-rows: 1
@@ -466,35 +466,35 @@ The cost of a clock of section 5.6 of the plan was measured with ``make cost``: 
      - Breakpoints a clock
      - Wall time
    * - tt (beside ss_hot)
-     - 1.874
-     - 610
-     - 3.40
+     - 2.349
+     - 730
+     - 3.24
      - 92
-     - 1475 s
+     - 1846 s
    * - ss_hot (beside tt)
-     - 1.983
-     - 708
-     - 3.16
+     - 2.484
+     - 821
+     - 3.10
      - 115
-     - 1562 s
+     - 1957 s
    * - ff_hot (beside tt)
-     - 1.788
-     - 602
-     - 3.28
+     - 2.201
+     - 711
+     - 3.20
      - 91
-     - 1404 s
+     - 1740 s
    * - tt (beside ff_hot)
-     - 1.873
-     - 610
-     - 3.40
+     - 2.311
+     - 730
+     - 3.24
      - 92
-     - 1474 s
+     - 1831 s
 
-The cost is 1.98 s a clock, at ss_hot, against the bound of 0.3 s, and every run held fewer than 5 Newton iterations a point. ss_hot costs most because its gaps are longest, so its decision span is too.
+The cost is 2.48 s a clock, at ss_hot, against the bound of 0.3 s, and every run held fewer than 5 Newton iterations a point. ss_hot costs most because its gaps are longest, so its decision span is too. The same measurement on the bench of commit c84333e, at ngspice's default trtol of 7, gave 1.874 and 1.873 s a clock at tt, 1.983 at ss_hot and 1.788 at ff_hot, with 602 to 708 points a clock, so trtol of 2 costs about a quarter more.
 
-``signoff`` runs the sndr and duty benches at the corners that its report lists, so the long benches hold about 31900 clocks (section 5.6 of the plan). At 1.98 s a clock that is about 17.5 hours of one core, or about 8.8 hours on 2 cores on top of today's CI, against the ceiling of 110 minutes and the 60 minutes of the specification. CI without the long benches took 1916 s (32 minutes) on a clean clone of commit 3b9a14f under ``taskset -c 0,1`` with an empty HOME, while the convergence runs held 6 other cores, 555 s of it in ``make test`` and 903 s in ``signoff run``. The sndr, swing, supply and duty rows stay in signoff/pending with this projection, and tumsize:miss:ci_time_2_cores and tumsize:miss:cost_a_clock are listed.
+``signoff`` runs the sndr and duty benches at the corners that its report lists, so the long benches hold about 31900 clocks (section 5.6 of the plan). At 2.48 s a clock that is about 22.0 hours of one core, or about 11.0 hours on 2 cores on top of today's CI, against the ceiling of 110 minutes and the 60 minutes of the specification. CI without the long benches took 2346 s (39 minutes) on a clean clone of commit 8eb8e77 under ``taskset -c 0,1`` with an empty HOME, while the convergence runs held 5 other cores, 665 s of it in ``make test`` and 1139 s in ``signoff run``. The sndr, swing, supply and duty rows stay in signoff/pending with this projection, and tumsize:miss:ci_time_2_cores and tumsize:miss:cost_a_clock are listed.
 
-The levers tried in this step are the breakpoint plan (from 1520 points a clock in fixed windows to 610 to 810 in the plan's), wider spacings (4 ns stopped 2 of 4 screens), a pacing source in place of breakpoints (0 of 6) and a uniform step limit (2 ns completes at 2100 points a clock). The points a clock now gather in the windows of the clock generator's edges and the comparator's decision, so the lever that remains is fewer edges of the logic in each clock, and fewer devices.
+The levers tried in this step are the breakpoint plan (from 1520 points a clock in fixed windows to 610 to 810 in the plan's), wider spacings (4 ns stopped 2 of 4 screens), a pacing source in place of breakpoints (0 of 6) and a uniform step limit (2 ns completes at 2100 points a clock). The points a clock now gather in the windows of the clock generator's edges and the comparator's decision, so the lever that remains is fewer edges of the logic in each clock, and fewer devices. trtol of 2, which the whole stimulus needed (section 5.5), added about a quarter to the cost.
 
 8 SNDR
 ======
