@@ -176,7 +176,7 @@ def test_an_undecided_or_short_sequence_is_refused():
 
 def test_the_comparator_gives_way_to_sources_that_play_the_bits():
     text = percycle.forced(TOP, [0, 1, 1, 0], CLOCK)
-    assert "comparator" not in text and "xc VDD VSS CLK rst q qb" in text
+    assert "xc VDD VSS CLK rst q qb" in text
     q = re.search(r"^vqforced q VSS pwl\((.*)\)$", text, re.M).group(1).split()
     qb = re.search(r"^vqbforced qb VSS pwl\((.*)\)$", text, re.M).group(1).split()
     # Q rises in clock 1 and falls in clock 3, each 10 ns after CLK falls
@@ -184,6 +184,17 @@ def test_the_comparator_gives_way_to_sources_that_play_the_bits():
     assert float(q[2]) == pytest.approx(first) and q[3] == "0" and q[5] == "3.3"
     assert float(q[6]) == pytest.approx(first + 2 * CLOCK)
     assert len(q) == 10 and qb[1] == "3.3" and qb[5] == "0"
+
+
+def test_the_comparator_stays_as_the_load_of_the_second_integrator():
+    # Without it, the second OTA's common mode rang and grew through phase 1 in a
+    # forced run at a 5 ns step (doc/mod2.rst, section 6), a circuit that mod2 is not.
+    text = percycle.forced(TOP.replace("strobe q qb comparator", "strobe  q\tqb comparator"),
+                           [0, 1], CLOCK)
+    kept = [line for line in text.splitlines() if line.endswith("comparator")]
+    assert kept == ["xq VDD VSS o2p o2n strobe  qfree\tqbfree comparator"]
+    driven = [line.split()[1] for line in text.splitlines() if line.startswith("v")]
+    assert driven == ["q", "qb"]
 
 
 def test_a_top_without_one_comparator_is_refused():

@@ -112,6 +112,7 @@ EDGE_S         = 1e-9
 SETTLE_CYCLES  = 4               # reset and release before the first compared cycle
 COMPARATOR     = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(\S+)\s+"
                                 r"comparator\s*$", re.M | re.I)
+FREE           = ("qfree", "qbfree")  # the kept comparator's outputs in a forced run
 
 
 def sequence(columns, points=8, bit_point=7, vdd=VDD):
@@ -126,7 +127,12 @@ def sequence(columns, points=8, bit_point=7, vdd=VDD):
 
 
 def forced(text, bits, clock, vdd=VDD):
-    """The top cell with its comparator replaced by sources that play `bits` on Q and QB."""
+    """The top cell with its comparator's decision replaced by sources that play `bits`.
+
+    The comparator stays in place, strobed as in the closed loop, so that the second
+    integrator keeps its load and its kickback; its outputs go to nodes of their own
+    (QFREE, QBFREE), and the sources drive Q and QB.
+    """
     found = COMPARATOR.findall(text)
     if len(found) != 1:
         raise PerCycleError(f"the top cell holds {len(found)} comparator instances, not one")
@@ -144,7 +150,13 @@ def forced(text, bits, clock, vdd=VDD):
             levels[node].append(level)
     sources = (f"vqforced {q} {ground} pwl({' '.join(points[q])})\n"
                f"vqbforced {qb} {ground} pwl({' '.join(points[qb])})")
-    return COMPARATOR.sub(lambda match: sources, text)
+
+    def kept(match):
+        line, at = match.group(0), match.start()
+        (q_from, q_to), (qb_from, qb_to) = match.span(4), match.span(5)
+        return (line[:q_from - at] + FREE[0] + line[q_to - at:qb_from - at] + FREE[1]
+                + line[qb_to - at:] + "\n" + sources)
+    return COMPARATOR.sub(kept, text)
 
 
 def rows(columns, bits, points=8, sample_point=4, first=SETTLE_CYCLES):
