@@ -120,8 +120,9 @@ sndr-schematic: size
 	$(TUMSIZE) sndr $(BUILD) --corner tt --out build/sndr-schematic
 
 # The sndr bench's time-point setting against a 5 ns step limit, with one
-# forced DAC sequence on both runs (plan, section 5.5); about an hour of one core.
-PERCYCLE_CORNERS ?= tt
+# forced DAC sequence on both runs (plan, section 5.5); about 20 minutes of one
+# core a corner, the forced runs two at a time.
+PERCYCLE_CORNERS ?= tt ss_hot ff_hot
 percycle: size
 	$(foreach c,$(PERCYCLE_CORNERS),$(TUMSIZE) percycle $(BUILD) --corner $(c) \
 	    --out build/percycle/$(c) &&) true

@@ -202,12 +202,12 @@ A further review read the changed plan for the switch and clock cells, the area,
      - At the loop prototype's 2.2 to 2.7 ms for each instance and clock, the long benches of mod2 take 86 to 106 minutes on 2 cores on top of today's CI, past the hard limit of 120 minutes.
      - critical
      - One SNDR run of the mod2 schematic is timed outside CI first, and the long benches enter signoff/mod2.toml only when the projection stays below 100 minutes on 2 cores.
-     - In part. Two 820-clock runs side by side under ``taskset -c 0,1`` cost 1.98 s a clock at ss_hot on the kit's cards with the breakpoint plan of doc/mod2.rst (section 5), and the projection, about 8.8 hours on 2 cores on top of CI, keeps the sndr, swing, supply and duty rows in signoff/pending; tumsize:miss:ci_time_2_cores and tumsize:miss:cost_a_clock are listed.
+     - In part. Two 820-clock runs side by side under ``taskset -c 0,1`` cost 2.48 s a clock at ss_hot on the kit's cards with the breakpoint plan and trtol of 2 of doc/mod2.rst (``make cost`` on commit fd098ea, section 7), and the projection, about 11.0 hours on 2 cores on top of CI, keeps the sndr, swing, supply and duty rows in signoff/pending; tumsize:miss:ci_time_2_cores and tumsize:miss:cost_a_clock are listed.
    * - G2
      - A forced DAC sequence opens the loop, so integrator states drift apart by more than 0.1 % of full scale whatever the time-point setting.
      - major
      - A setting is judged on each integrator's step in each clock, less the step that the plan's ratios give from that run's own input samples, against a 5 ns reference, within 0.01 % of full scale.
-     - Covered, and unmet. ``tumsize percycle`` (``make percycle``) forces the sequence of a closed-loop run on both runs and compares them; the bench's 100 ns setting and 50, 20, 10 and 2 ns candidates all differ from the 5 ns reference by 1.6 to 4.6 mV in the second integrator against 0.33 mV (doc/mod2.rst, section 6), and tumsize:miss:timepoint_setting holds the figures.
+     - Covered. ``tumsize percycle`` (``make percycle``) forces the sequence of a closed-loop run on both runs, with the comparator kept as the second integrator's load, and compares them. The bench's setting (trtol of 2 with the breakpoint plan) agrees with the 5 ns reference within 0.042 mV at tt, ss_hot and ff_hot against 0.33 mV (doc/mod2.rst, section 6). The earlier forced runs, without the comparator, refused every setting by 1.6 to 4.6 mV, since ota2's common mode rang with its outputs bare (section 6.1).
    * - G3
      - A Dask runner loses slow runs to the default walltime and answers a changed design from a stale result file.
      - major
@@ -247,12 +247,12 @@ A further review read the plan's rules for convergence and the device budget wit
      - A 500-clock screen can pass while the long benches stop, since the stop point moves erratically with the setting.
      - critical
      - Each long bench's whole stimulus must complete at every corner where ``signoff`` runs it, with that bench's exact setting; the per-cycle comparison chooses only among settings that completed; the 500-clock run is a screen only.
-     - ``make convergence`` runs the whole 4160 clocks of benches/sndr.sp with its own setting, the breakpoint plan from a pre-run, at tt, ss_hot and ff_hot (CLOCKS=500 gives the screen) and fails on any stop. Screens of 135 to 820 clocks completed with the plan; of the 4160-clock runs of commit c84333e the tt and ss_hot runs stopped at clocks 2385 and 2476 and both fault runs earlier, and the run at ff_hot completed every clock (section 5). The per-cycle comparison ran and refused the setting (section 6).
+     - ``make convergence`` runs the whole 4160 clocks of benches/sndr.sp with its own setting, the breakpoint plan from a pre-run and trtol of 2, at tt, ss_hot and ff_hot (CLOCKS=500 gives the screen) and fails on any stop. Its runs of commit 515c3d4 completed every clock at the three corners and for both faults, at 3.10 to 3.26 Newton iterations a point, and the per-cycle comparison accepts that setting at the three corners (doc/mod2.rst, sections 5.6 and 6). At trtol of 7 the tt and ss_hot runs had stopped at clocks 2385 and 2476 (section 5.4). The swing, supply and duty benches, not built yet, must meet the same rule.
    * - H4
      - A capacitor fault run that stops prints no figure, its row fails, and the fault could be read as caught.
      - major
      - A capacitor fault counts as caught only where its run reached its last clock and printed its figure past the row; the sndr runs of both faults at tt are part of the convergence runs.
-     - ``make convergence`` plants tests/faults/small_feedback_cap.patch and small_feedback_cap_swing.patch in copies of the tree and runs the sndr stimulus at tt. With the breakpoint plan both completed 135-clock screens, and their 4160-clock runs of commit c84333e stopped at clocks 561 and 360 while the comparator decided, so neither counts as caught, and both stay in signoff/pending as tumsize:fault rows.
+     - ``make convergence`` plants tests/faults/small_feedback_cap.patch and small_feedback_cap_swing.patch in copies of the tree and runs the sndr stimulus at tt. Both runs of commit 515c3d4 reached their last clock: small_feedback_cap read 32.76 dB against the 60 dB row, and small_feedback_cap_swing a second-integrator peak of 3.07 V against the 1.6 V swing row (doc/mod2.rst, section 8). Neither counts as caught until its bench enters signoff/mod2.toml, so both stay in signoff/pending as tumsize:fault rows.
    * - H5
      - The plan's least count gives the clock generator, DAC gating and DOUT buffer 48 devices, but its budget table gave all three 30, and the committed cell held 66.
      - major

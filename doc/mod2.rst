@@ -331,7 +331,7 @@ A uniform step limit of 2 ns also completed 20 clocks at tt (2.5 iterations a po
      - 6.65
      - 1.96
 
-The ff_hot run held the Newton iterations of its screens over its whole length. Each run that stopped ran past its screens at about twice their Newton iterations a point, the sign of the runs that stopped before (section 5.1). The tt run's first 820 clocks, run alone with the same seed in section 7, held 3.40, so the iterations rose later in the run, at about 8.6 a point over its last 1565 clocks, and the cause is not found. In a 40-clock screen of small_feedback_cap both integrators swung from rail to rail, so the comparator's inputs leave VCM under the faults, but the tt and ss_hot runs stopped at the decision as well. Neither fault counts as caught, and the plan does not yet carry a run through the whole stimulus. Each run's report (build/convergence/corner/CORNER.txt and build/convergence/fault/FAULT.txt) gives the clocks completed, the points a clock, the Newton iterations a point, the CPU seconds a clock with the pre-run, and the SNDR and integrator peaks of a run that completes. At 2.1 to 2.2 CPU s a clock, the cost of the 180-clock runs above, each takes about 2.5 hours.
+The ff_hot run held the Newton iterations of its screens over its whole length. Each run that stopped ran past its screens at about twice their Newton iterations a point, the sign of the runs that stopped before (section 5.1). The tt run's first 820 clocks, run alone with the same seed in section 7, held 3.40, so the iterations rose later in the run, at about 8.6 a point over its last 1565 clocks, and the cause is not found. In a 40-clock screen of small_feedback_cap both integrators swung from rail to rail, so the comparator's inputs leave VCM under the faults, but the tt and ss_hot runs stopped at the decision as well. Neither fault counted as caught, and at that setting the plan did not carry every run through the whole stimulus. Each run's report (build/convergence/corner/CORNER.txt and build/convergence/fault/FAULT.txt) gives the clocks completed, the points a clock, the Newton iterations a point, the CPU seconds a clock with the pre-run, and the SNDR and integrator peaks of a run that completes. At 2.1 to 2.2 CPU s a clock, the cost of the 180-clock runs above, each takes about 2.5 hours.
 
 5.5 Where the runs stopped
 --------------------------
@@ -412,12 +412,90 @@ The iteration limit does not stop the runs: at itl4 of 50 the run took the same 
 
 The saved run showed a second effect of the decision, in the design itself. As the strobe rises, the comparator's input pair turns on and draws its channel charge from the outputs of the second integrator. In a 60-clock run of the bench at tt on the same netlists (no fault, nodes of the comparator and the second integrator saved at every point), both outputs fell by 0.78 to 0.81 V in common mode at every decision and came back to within 70 mV of their common mode 140 ns later, as phase 2 begins; the differential input moved by at most 0.198 V before the latch decided, and every one of the 56 decisions after the fourth clock took the sign of the input before the strobe. Under small_feedback_cap_swing the dip reached 0.72 to 1.51 V. The comparator's bench drives its inputs from ideal sources and does not show it. tumsize:miss:comparator_kickback keeps the figures; a preamplifier, a smaller input pair or a load on the integrator's outputs would lower it, each at a cost that is not yet weighed.
 
+5.6 The whole stimulus at trtol of 2
+------------------------------------
+
+``make -j5 convergence`` on commit 515c3d4, whose bench sets trtol of 2 and whose netlists are those of commit fd098ea, ran the five runs side by side under ``taskset -c 3-7``, while other work held cores 0 to 2. Every run completed all 4160 clocks. The runs are listed below, with the pre-run's CPU seconds counted in each run's clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Stop
+     - Clocks completed
+     - Accepted points a clock
+     - Newton iterations a point
+     - CPU s a clock
+   * - tt
+     - none
+     - 4160
+     - 728
+     - 3.24
+     - 2.370
+   * - ss_hot
+     - none
+     - 4160
+     - 819
+     - 3.10
+     - 2.521
+   * - ff_hot
+     - none
+     - 4160
+     - 710
+     - 3.20
+     - 2.283
+   * - small_feedback_cap, tt
+     - none
+     - 4160
+     - 779
+     - 3.26
+     - 2.537
+   * - small_feedback_cap_swing, tt
+     - none
+     - 4160
+     - 741
+     - 3.23
+     - 2.406
+
+Every run held 3.10 to 3.26 Newton iterations a point over its whole length, as its 60-clock screen of section 5.5 did, so the rise that came before every stop at trtol of 7 did not appear. Each run took 2.6 to 2.9 hours of one core. An earlier ff_hot run of the same netlists and bench, whose companions were cut off by a restart of the machine, gave the same figures to the last printed digit. The SNDR and the peaks of the runs are in section 8.
+
 6 Time-point setting
 ====================
 
-``tumsize percycle`` (``make percycle``) accepts or refuses the bench's setting by the per-cycle comparison of section 5.5 of the plan. A closed-loop run of the sndr bench gives a bit sequence, which sources then play on Q and QB in place of the comparator in two runs of the same deck, one with the bench's setting and one with a 5 ns step limit, each with its own breakpoint plan. In every clock after the fourth, each integrator's step, less the step that the plan's ratios give from that run's own input and DAC sign, must agree between the two runs within 0.01 % of full scale (0.33 mV). Both runs are read late in phase 1, where both integrators hold. tests/test_percycle.py holds a step just inside and just past the bound, the larger of two differences in either order, runs of two sequences or lengths, the comparator's replacement and the rows of a trace, and garbled and missing traces, which fail.
+``tumsize percycle`` (``make percycle``) accepts or refuses the bench's setting by the per-cycle comparison of section 5.5 of the plan. A closed-loop run of the sndr bench gives a bit sequence, which sources then play on Q and QB in two runs of the same deck, one with the bench's setting and one with a 5 ns step limit, each with its own breakpoint plan. The comparator stays in both runs, strobed as in the closed loop, with its outputs on nodes of their own, so that the second integrator keeps its load. In every clock after the fourth, each integrator's step, less the step that the plan's ratios give from that run's own input and DAC sign, must agree between the two runs within 0.01 % of full scale (0.33 mV). Both runs are read late in phase 1, where both integrators hold. tests/test_percycle.py holds a step just inside and just past the bound, the larger of two differences in either order, runs of two sequences or lengths, the comparator's replacement and the kept load, the rows of a trace, and garbled and missing traces, which fail.
 
-The comparison refuses the bench's setting. It was run at tt over 120 clocks on the netlists and bench of commit c84333e, with the forced runs' pre-runs at a 0.5 ns step limit, since at 1 ns the pre-run of the circuit without its comparator stopped at 31.5 us. These runs were made by a private script that calls the same runner with that pre-run step, which ``tumsize percycle`` sets since the next commit. Further candidates were compared with the same sequence and the same 5 ns reference, and a 2 ns run against that reference as well. The results are listed below.
+The comparison accepts the bench's setting (trtol of 2 with the breakpoint plan). ``make percycle`` ran it over 120 clocks at the three corners of the sndr bench, on the netlists and bench of commit 515c3d4 with the forced runs of commit 2f09b91 (tt alone, then ss_hot and ff_hot under ``taskset -c 0,1``), and gave the figures below, over 115 compared clocks each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Integrator 1, largest difference
+     - Integrator 2, largest difference
+     - Points a clock, bench's setting
+     - Points a clock, 5 ns
+   * - tt
+     - 0.0256 mV (clock 6)
+     - 0.0223 mV (clock 84)
+     - 735
+     - 1355
+   * - ss_hot
+     - 0.0417 mV (clock 117)
+     - 0.0085 mV (clock 117)
+     - 852
+     - 1444
+   * - ff_hot
+     - 0.0185 mV (clock 76)
+     - 0.0197 mV (clock 109)
+     - 724
+     - 1345
+
+The bound is 0.33 mV, so both integrators agree with the reference within an eighth of it at every corner. The comparison chooses only among settings that completed every convergence run (section 5.6).
+
+6.1 Forced runs without the comparator
+--------------------------------------
+
+Until commit 2f09b91 the forced runs took the comparator out of the circuit, and with it the only load on the second OTA's outputs besides Ci2. Those runs refused every setting. They were run at tt over 120 clocks on the netlists and bench of commit c84333e (ngspice's default trtol of 7), with the forced runs' pre-runs at a 0.5 ns step limit, since at 1 ns the pre-run of the circuit without its comparator stopped at 31.5 us. Further candidates were compared with the same sequence and the same 5 ns reference, and a 2 ns run against that reference as well. These runs were made by a private script that calls the same runner. The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -447,14 +525,20 @@ The comparison refuses the bench's setting. It was run at tt over 120 clocks on 
      - 1.61 mV
      - 2319
 
-The first integrator agrees with the reference within a fifth of the bound at every setting, and the second differs by 0.3 to 3.4 mV in every clock (1.7 mV on average at 100 ns), following the sign of that clock's DAC (correlation -0.95), about 0.4 % of its DAC step (Cd2 / Ci2 of VDD, 0.41 V). The difference does not fall as the step limit falls from 100 to 10 ns, and a 2 ns run differs from the 5 ns reference by half as much, so it is not the step limit's alone, and the reference itself is not settled to the bound. The cause is not found, and tumsize:miss:timepoint_setting holds the figures. Errors of the second integrator reach the output shaped by the first integrator's gain, so their weight in the SNDR is smaller than the bound supposes, but the bound is the plan's.
+In those runs the first integrator agreed with the reference within a fifth of the bound at every setting, while the second differed by 0.3 to 3.4 mV in every clock, following the sign of that clock's DAC (correlation -0.95). The difference did not fall as the step limit fell from 100 to 10 ns, and a 2 ns run differed from the 5 ns reference by half as much. ``make percycle`` on commit fd098ea (trtol of 2) refused the setting in the same way (0.0716 mV and 3.30 mV).
 
-The rows above were run with ngspice's default trtol of 7. ``make percycle`` on commit fd098ea, whose bench sets trtol of 2 (section 5.5), compared the bench's setting over the same 120 clocks at tt with both forced runs at trtol of 2: the first integrator differs by at most 0.0716 mV and the second by 3.30 mV (clock 101), so the comparison refuses this setting as well. Its runs took 745 points a clock in closed loop, 671 with the bench's setting and 1292 at the 5 ns limit, at 2.96 to 3.23 Newton iterations a point.
+Private decks that call the same runner then wrote every net of the second integrator every 5 ns (netlists and bench of commit 515c3d4, tt, one sequence of 16 and one of 40 clocks from a closed-loop run). In a forced run without the comparator at a 5 ns step limit, the common mode of o2p and o2n rang at a period of 111 to 113 ns from the end of phase 2 on, and grew through phase 1 from 0.25 to 0.37 V to 1.21 to 1.40 V peak to peak in each clock, while the summing nodes followed it through Ci2. The differential output moved with it by up to 10.5 mV peak to peak, about 2.5 % of its own value. At a 2 ns step limit it grew in the same way (period 109 to 111 ns, 0.29 to 0.42 V to 1.25 to 1.37 V), so the ringing is the circuit's and not the step's. At the bench's setting it decayed within the first fifth of phase 1 (from 0.10 to 0.14 V peak to peak to below 2 mV), since the Gear rule at steps near the ringing's period damps it. Over the 40 clocks, the bench's setting differed from the 5 ns reference by 1.70 mV on average against the clock's DAC sign, and a 2 ns run by 0.75 mV with the opposite sign.
+
+With the comparator in place, the ringing dies out. In a closed-loop run with the same output every 5 ns (16 clocks, 5 ns step limit), the outputs' common mode was thrown to 3.13 to 3.21 V as the strobe fell at the start of phase 1, and came back to within 10 mV of its level after 300 to 370 ns. The differential output then held within 0.044 mV peak to peak until the strobe rose, where the common mode dipped to 0.85 to 0.88 V (the kickback of section 5.5).
+
+tests/cases/ota_hold.sp holds this in a deck of its own. With its summing nodes floating, the folded cascode of ota2 is compensated by its output load alone, so the deck holds it with Ci2 and a common-mode kick of about 4 fC a side, once with the comparator's inputs on the outputs (strobe low, as in phase 1) and once bare, and prints the ratio of the largest common-mode deviation 1.3 to 1.8 us after the kick over that at 0.3 to 0.8 us. On the schematics at the four corners the ratio was 3.95e-4 to 5.77e-4 with the comparator, and 0.996 to 1.034 bare, and tests/test_ota_hold.py holds the ratio with the comparator below 0.01 at tt. A private sweep of the deck at tt and ss_hot, with a capacitor from each bare output to ground in place of the comparator, gave ratios of 0.223 and 0.092 at 5 fF, 0.0061 and 0.0039 at 10 fF, and below 1e-4 at 20 fF, so the loop needs about 10 fF on each output while the integrator holds.
+
+On the extracted netlists of the drawn ota2, comparator and bias (``signoff sim`` of the deck at tt and in 8 samples, with the deck listed in signoff/mod2.toml for that run only), the bare copy did not ring (ratio 6.2e-4 at tt), since the drawn outputs carry their own wiring. The ratio with the comparator read 0.020 at tt and 0.049 to 0.278 in the samples, but the waveforms that were read (tt and samples 1 and 7) hold no ringing: after the kick the common mode returns slowly and without overshoot, and in the samples it sat between 1.29 and 2.06 V, where the CMFB pairs are partly steered (design review D1). The deck's ratio therefore measures a ring only where the common mode settles fast, and it is not a sign-off row. tumsize:miss:ota2_hold_common_mode keeps the slow return and the offset of the common mode under mismatch.
 
 7 Cost of the long benches
 ==========================
 
-The cost of a clock of section 5.6 of the plan was measured with ``make cost``: two 820-clock runs of the sndr bench side by side under ``taskset -c 0,1``, first tt with ss_hot and then ff_hot with tt, on the netlists and bench of commit fd098ea (trtol of 2), while the convergence runs of section 5.6 held 5 other cores. The figures below count the pre-run's CPU seconds in the run's clocks.
+The cost of a clock of section 5.6 of the plan was measured with ``make cost``: two 820-clock runs of the sndr bench side by side under ``taskset -c 0,1``, first tt with ss_hot and then ff_hot with tt, on the netlists and bench of commit fd098ea (trtol of 2), while the earlier convergence runs of the same commit held 5 other cores. The figures below count the pre-run's CPU seconds in the run's clocks.
 
 .. list-table::
    :header-rows: 1
@@ -490,39 +574,88 @@ The cost of a clock of section 5.6 of the plan was measured with ``make cost``: 
      - 92
      - 1831 s
 
-The cost is 2.48 s a clock, at ss_hot, against the bound of 0.3 s, and every run held fewer than 5 Newton iterations a point. ss_hot costs most because its gaps are longest, so its decision span is too. The same measurement on the bench of commit c84333e, at ngspice's default trtol of 7, gave 1.874 and 1.873 s a clock at tt, 1.983 at ss_hot and 1.788 at ff_hot, with 602 to 708 points a clock, so trtol of 2 costs about a quarter more.
+The cost is 2.48 s a clock, at ss_hot, against the bound of 0.3 s, and every run held fewer than 5 Newton iterations a point. The whole-stimulus runs of section 5.6, five side by side on five cores, cost 2.28 to 2.54 s a clock. ss_hot costs most because its gaps are longest, so its decision span is too. The same measurement on the bench of commit c84333e, at ngspice's default trtol of 7, gave 1.874 and 1.873 s a clock at tt, 1.983 at ss_hot and 1.788 at ff_hot, with 602 to 708 points a clock, so trtol of 2 costs about a quarter more.
 
-``signoff`` runs the sndr and duty benches at the corners that its report lists, so the long benches hold about 31900 clocks (section 5.6 of the plan). At 2.48 s a clock that is about 22.0 hours of one core, or about 11.0 hours on 2 cores on top of today's CI, against the ceiling of 110 minutes and the 60 minutes of the specification. CI without the long benches took 2346 s (39 minutes) on a clean clone of commit 8eb8e77 under ``taskset -c 0,1`` with an empty HOME, while the convergence runs held 5 other cores, 665 s of it in ``make test`` and 1139 s in ``signoff run``. The sndr, swing, supply and duty rows stay in signoff/pending with this projection, and tumsize:miss:ci_time_2_cores and tumsize:miss:cost_a_clock are listed.
+``signoff`` runs the sndr and duty benches at the corners that its report lists, so the long benches hold about 31900 clocks (section 5.6 of the plan). At 2.48 s a clock that is about 22.0 hours of one core, or about 11.0 hours on 2 cores on top of today's CI, against the ceiling of 110 minutes and the 60 minutes of the specification. CI without the long benches took 2238 s (37 minutes) on a clean clone of commit 437a204 under ``taskset -c 0,1`` with an empty HOME, while the convergence runs of section 5.6 held 5 other cores, 659 s of it in ``make test`` and 1090 s in ``signoff run``. The sndr, swing, supply and duty rows stay in signoff/pending with this projection, and tumsize:miss:ci_time_2_cores and tumsize:miss:cost_a_clock are listed.
 
 The levers tried in this step are the breakpoint plan (from 1520 points a clock in fixed windows to 610 to 810 in the plan's), wider spacings (4 ns stopped 2 of 4 screens), a pacing source in place of breakpoints (0 of 6) and a uniform step limit (2 ns completes at 2100 points a clock). The points a clock now gather in the windows of the clock generator's edges and the comparator's decision, so the lever that remains is fewer edges of the logic in each clock, and fewer devices. trtol of 2, which the whole stimulus needed (section 5.5), added about a quarter to the cost.
 
 8 SNDR
 ======
 
-The only run of the whole stimulus that completed is the one at ff_hot of section 5.4 (commit c84333e). Its figures, from the last 4096 bits with a periodic Hann window, are listed below.
+The runs of section 5.6 give the first transistor-level SNDR of the mod2 schematic on the kit's model cards, from the last 4096 bits with a periodic Hann window. Their figures are listed below. The harmonics were read from each run's bitstream by a private script with the same window, over the three bins of each tone.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - tt
+     - ss_hot
      - ff_hot
    * - SNDR
-     - 78.35 dB
+     - 74.41 dB
+     - 74.85 dB
+     - 78.61 dB
    * - SNR
-     - 84.79 dB
+     - 84.56 dB
+     - 86.04 dB
+     - 84.62 dB
    * - THD
-     - -79.47 dB
+     - -74.85 dB
+     - -75.19 dB
+     - -79.86 dB
+   * - Third harmonic (bin 15)
+     - -74.7 dBc
+     - -75.0 dBc
+     - -79.3 dBc
+   * - Second harmonic (bin 10)
+     - -95.7 dBc
+     - -96.8 dBc
+     - -96.5 dBc
    * - Integrator 1, settled differential peak
-     - 1.084 V
+     - 1.090 V
+     - 1.088 V
+     - 1.083 V
    * - Integrator 2, settled differential peak
-     - 0.798 V
+     - 0.804 V
+     - 0.792 V
+     - 0.770 V
    * - Integrator 1, largest differential excursion
-     - 1.536 V
+     - 1.820 V
+     - 1.088 V
+     - 1.521 V
    * - Integrator 2, largest differential excursion
-     - 0.801 V
+     - 0.809 V
+     - 0.913 V
+     - 0.772 V
    * - Ones in the bitstream
      - 50.0 %
+     - 50.0 %
+     - 50.0 %
 
-The SNDR lies 3.6 dB below the behavioural model's 82 dB. The third harmonic (bin 15, -79.1 dBc) sets it, while the second lies at -91.2 dBc; both were read from the run's bitstream by a private script with the same window. The comparison that the plan asks for is at tt, whose run stopped at clock 2385, so it is not made, and the figures of both capacitor faults are not known. A capacitor fault counts as caught only where its run reached its last clock and printed its figure past the row.
+On the schematic every corner lies above the 60 dB of sndr_db and the 70 dB of its stretch row. The rows stay in signoff/pending, since the bench is not in signoff/mod2.toml (section 7) and mod2 has no layout. The SNDR at tt lies 7.6 dB below the behavioural model's 82 dB, within the 10 dB that the plan lets stand without a search for the cause, but outside the 3 dB of the loop proof (tumsize:proof:loop). The third harmonic sets it at every corner, while the SNR lies 6 to 11 dB above the SNDR. Its cause is not found. It does not follow the first integrator's excursion, which reaches 1.82 V at tt and stays at its settled peak at ss_hot, where the third harmonic is as high.
 
-The first integrator's largest excursion, 1.54 V, lies 0.45 V above its settled peak, since the DAC step on Cs1 reaches the output ahead of the OTA in phase 2. tumsize:miss:phase2_excursion keeps the case. An earlier 100-clock run on a private copy of the model cards (with the junction-side bulk resistances at zero, a diagnosis only) showed 2.19 V against 0.90 V settled.
+The first integrator's largest excursion lies 0.73 V above its settled peak at tt and 0.44 V at ff_hot, since the DAC step on Cs1 reaches the output ahead of the OTA in phase 2. tumsize:miss:phase2_excursion keeps the case. An earlier 100-clock run on a private copy of the model cards (with the junction-side bulk resistances at zero, a diagnosis only) showed 2.19 V against 0.90 V settled.
+
+Both capacitor faults ran to their last clock at tt, with the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - small_feedback_cap (Ci1 / 4)
+     - small_feedback_cap_swing (Ci2 / 4)
+   * - SNDR
+     - 32.76 dB
+     - 75.40 dB
+   * - Integrator 1, settled differential peak
+     - 3.244 V
+     - 1.089 V
+   * - Integrator 2, settled differential peak
+     - 3.244 V
+     - 3.068 V
+   * - Behavioural model, SNDR over 8 seeds
+     - 26.2 to 28.6 dB
+     - 69.2 to 72.2 dB
+
+small_feedback_cap drives both integrators to the rails and reads 27 dB below the 60 dB of sndr_typ_db, so the sndr bench sees it. small_feedback_cap_swing leaves the SNDR above every row, as the model predicted, and its second integrator's peak of 3.07 V lies past the 1.6 V of swing_v, where the model, with its output limit, reached 2.00 V. A fault counts as caught only where a sign-off row judges it, so both stay in signoff/pending until the sndr and swing benches enter signoff/mod2.toml.
