@@ -529,7 +529,7 @@ In those runs the first integrator agreed with the reference within a fifth of t
 
 Private decks that call the same runner then wrote every net of the second integrator every 5 ns (netlists and bench of commit 515c3d4, tt, one sequence of 16 and one of 40 clocks from a closed-loop run). In a forced run without the comparator at a 5 ns step limit, the common mode of o2p and o2n rang at a period of 111 to 113 ns from the end of phase 2 on, and grew through phase 1 from 0.25 to 0.37 V to 1.21 to 1.40 V peak to peak in each clock, while the summing nodes followed it through Ci2. The differential output moved with it by up to 10.5 mV peak to peak, about 2.5 % of its own value. At a 2 ns step limit it grew in the same way (period 109 to 111 ns, 0.29 to 0.42 V to 1.25 to 1.37 V), so the ringing is the circuit's and not the step's. At the bench's setting it decayed within the first fifth of phase 1 (from 0.10 to 0.14 V peak to peak to below 2 mV), since the Gear rule at steps near the ringing's period damps it. Over the 40 clocks, the bench's setting differed from the 5 ns reference by 1.70 mV on average against the clock's DAC sign, and a 2 ns run by 0.75 mV with the opposite sign.
 
-With the comparator in place, the ringing dies out. In a closed-loop run with the same output every 5 ns (16 clocks, 5 ns step limit), the outputs' common mode was thrown to 3.13 to 3.21 V as the strobe fell at the start of phase 1, and came back to within 10 mV of its level after 300 to 370 ns. The differential output then held within 0.044 mV peak to peak until the strobe rose, where the common mode dipped to 0.85 to 0.88 V (the kickback of section 5.5).
+With the comparator in place, the ringing dies out. In a closed-loop run with the same output every 5 ns (16 clocks, 5 ns step limit), the outputs' common mode was thrown to 3.13 to 3.21 V as the strobe fell at the start of phase 1, and came back to within 10 mV of its level after 300 to 370 ns. From 400 ns after the strobe fell until 20 ns before it rose, the differential output held within 0.044 mV peak to peak, and as the strobe rose the common mode dipped to 0.85 to 0.88 V (the kickback of section 5.5).
 
 tests/cases/ota_hold.sp holds this in a deck of its own. With its summing nodes floating, the folded cascode of ota2 is compensated by its output load alone, so the deck holds it with Ci2 and a common-mode kick of about 4 fC a side, once with the comparator's inputs on the outputs (strobe low, as in phase 1) and once bare, and prints the ratio of the largest common-mode deviation 1.3 to 1.8 us after the kick over that at 0.3 to 0.8 us. On the schematics at the four corners the ratio was 3.95e-4 to 5.77e-4 with the comparator, and 0.996 to 1.034 bare, and tests/test_ota_hold.py holds the ratio with the comparator below 0.01 at tt. A private sweep of the deck at tt and ss_hot, with a capacitor from each bare output to ground in place of the comparator, gave ratios of 0.223 and 0.092 at 5 fF, 0.0061 and 0.0039 at 10 fF, and below 1e-4 at 20 fF, so the loop needs about 10 fF on each output while the integrator holds.
 
