@@ -464,7 +464,7 @@ Every run held 3.10 to 3.26 Newton iterations a point over its whole length, as 
 
 ``tumsize percycle`` (``make percycle``) accepts or refuses the bench's setting by the per-cycle comparison of section 5.5 of the plan. A closed-loop run of the sndr bench gives a bit sequence, which sources then play on Q and QB in two runs of the same deck, one with the bench's setting and one with a 5 ns step limit, each with its own breakpoint plan. The comparator stays in both runs, strobed as in the closed loop, with its outputs on nodes of their own, so that the second integrator keeps its load. In every clock after the fourth, each integrator's step, less the step that the plan's ratios give from that run's own input and DAC sign, must agree between the two runs within 0.01 % of full scale (0.33 mV). Both runs are read late in phase 1, where both integrators hold. tests/test_percycle.py holds a step just inside and just past the bound, the larger of two differences in either order, runs of two sequences or lengths, the comparator's replacement and the kept load, the rows of a trace, and garbled and missing traces, which fail.
 
-The comparison accepts the bench's setting (trtol of 2 with the breakpoint plan). ``make percycle`` ran it over 120 clocks at the three corners of the sndr bench, on the netlists and bench of commit 515c3d4 with the forced runs of commit 2f09b91 (tt alone, then ss_hot and ff_hot under ``taskset -c 0,1``), and gave the figures below, over 115 compared clocks each.
+The comparison accepts the bench's setting (trtol of 2 with the breakpoint plan). ``make percycle`` ran it over 120 clocks at the three corners of the sndr bench, on the netlists and bench of commit 515c3d4 with the forced runs of commit 2f09b91 (tt on cores 0 to 2, then ss_hot and ff_hot under ``taskset -c 0,1``), and gave the figures below, over 115 compared clocks each.
 
 .. list-table::
    :header-rows: 1

@@ -188,7 +188,7 @@ def test_the_comparator_gives_way_to_sources_that_play_the_bits():
 
 def test_the_comparator_stays_as_the_load_of_the_second_integrator():
     # Without it, the second OTA's common mode rang and grew through phase 1 in a
-    # forced run at a 5 ns step (doc/mod2.rst, section 6), a circuit that mod2 is not.
+    # forced run at a 5 ns step (doc/mod2.rst, section 6.1), a circuit that mod2 is not.
     text = percycle.forced(TOP.replace("strobe q qb comparator", "strobe  q\tqb comparator"),
                            [0, 1], CLOCK)
     kept = [line for line in text.splitlines() if line.endswith("comparator")]
