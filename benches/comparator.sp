@@ -1,16 +1,24 @@
-comparator bench  decision time, offset, supply current, memory and kickback
+comparator bench  decision time, offset, supply current, memory and kick onto ota2
 * ============================================================================
 * comparator.sp  StrongARM latch with SR latch, strobed at 256 kHz
 * ============================================================================
-* Comparator xa sees ideal inputs around VDD / 2. Its offset is found first,
-* by bisection, from the second of two strobes a run, since the tail node
-* starts each strobe from where the last one left it and not from its
-* operating point. The alternating run then drives it
-* 1 mV beyond that offset, up and down on successive strobes, so that every
-* mismatch sample is tested at its own balance point. Comparator xk loads
-* the outputs of ota2, held by its feedback capacitors as in the phase that
-* the strobe ends, for the kickback onto the second integrator; the bias cell
-* feeds ota2 as in mod2.
+* Comparator xa sees ideal inputs about a common mode cm. At each of three
+* common modes, 1.30, 1.65 and 2.00 V, which hold OTA2's output common mode
+* with the kicks and the 0.2 V of the hold rows to spare, its offset is found
+* first by bisection, from the second of two strobes a run, since the tail
+* node starts each strobe from where the last one left it and not from its
+* operating point. The alternating run then drives it 1 mV beyond that
+* offset, up and down on successive strobes, so that every mismatch sample is
+* tested at its own balance point; its first strobe, down, only brings the
+* tail node to where the strobes leave it, and six strobes are judged after
+* it. A figure whose measure fails keeps a value that fails its row.
+*
+* Comparator xk loads the outputs of ota2, held by its feedback capacitor as
+* while the strobe ends phase 1, and fed by its own bias cell as in mod2. It
+* gives the common-mode kick of the strobe and of the reset on those outputs
+* and the differential residue that the next integration sees, with Ci2 at
+* 400 fF and at the 100 fF of the small_feedback_cap fault. Its strobe clkk
+* is held low through the other runs.
 
 .include ../build/mod2/spice/comparator.spice
 .include ../build/mod2/spice/ota2.spice
@@ -18,31 +26,31 @@ comparator bench  decision time, offset, supply current, memory and kickback
 
 .param vdd=3.3
 .param tclk=3.90625u
-.param vin=0 alt=0 step=1m
+.param cm=1.65 vin=0 alt=0 step=1m kick=0
 .param ci2=400f cp2=20f
 
 * ----------------------------------------------------------------------------
-* Supplies and strobe
+* Supplies and strobes
 * ----------------------------------------------------------------------------
 vddc vddc 0 {vdd}
 vddk vddk 0 {vdd}
 vddb vddb 0 {vdd}
-vcm  vcm  0 {vdd/2}
 vclk clk  0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+vclkk clkk 0 pulse(0 {kick*vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 
 * ----------------------------------------------------------------------------
 * Comparator on ideal inputs; sign is +1 and -1 on alternate periods
 * ----------------------------------------------------------------------------
-vsign sign 0 pulse(1 -1 {tclk} 1n 1n {tclk-1n} {2*tclk})
-bdp inp 0 v = {vdd/2} + 0.5 * ({vin} + {alt} * {step} * v(sign))
-bdn inn 0 v = {vdd/2} - 0.5 * ({vin} + {alt} * {step} * v(sign))
+vsign  sign  0 pulse(-1 1 {tclk} 1n 1n {tclk-1n} {2*tclk})
+bdp inp 0 v = {cm} + 0.5 * ({vin} + {alt} * {step} * v(sign))
+bdn inn 0 v = {cm} - 0.5 * ({vin} + {alt} * {step} * v(sign))
 xa vddc 0 inp inn clk qa qba comparator
 .ic v(qa)=0 v(qba)={vdd}
 
 * ----------------------------------------------------------------------------
 * Comparator on the second integrator's outputs
 * ----------------------------------------------------------------------------
-xb  vddb 0 0 vbn vbp vcn vcp vcmb fsb bias
+xb  vddb 0 0 vbn vbp vcn vcp vcm fsb bias
 x2  vddk 0 s2p s2n o2p o2n vcm vbn vbp vcn vcp ota2
 cfp o2p s2n {ci2}
 cfn o2n s2p {ci2}
@@ -50,7 +58,7 @@ csp s2p 0 {cp2}
 csn s2n 0 {cp2}
 lp  o2p s2n 1T
 ln  o2n s2p 1T
-xk vddk 0 o2p o2n clk qk qbk comparator
+xk vddk 0 o2p o2n clkk qk qbk comparator
 
 * With the trapezoidal rule, a mismatch sample at tt stopped with a collapsed
 * time step as the SR latch regenerated (node b1); Gear integration damps the
@@ -59,75 +67,145 @@ xk vddk 0 o2p o2n clk qk qbk comparator
 
 .control
 set num_threads=1
+* vectors that outlive a run are made here, in the constant plot, before
+* the first run; each run's own plot goes with the next run
 let half = 1.65
-let period = 3.90625e-6
-
-* ----------------------------------------------------------------------------
-* Offset by bisection, two strobes a run
-* ----------------------------------------------------------------------------
-let low = -0.03
-let high = 0.03
+let cmv = 0
+let low = 0
+let high = 0
 let count = 0
-while count < 12
-  let middle = (low + high) / 2
-  alterparam vin = $&middle
-  reset
-  tran 2n 7.8125u 0 20n
-  meas tran qend find v(qa) at=7.79e-6
-  if qend gt half
-    let high = middle
-  else
-    let low = middle
+let middle = 0
+let offset = 0
+let offset_mv = 0
+let decision = 0
+let errors = 0
+let idd = 0
+let ci = 0
+let cif = 0
+let strobe_mv = 0
+let reset_mv = 0
+let residue_uv = 0
+let kick_strobe = 0
+let kick_reset = 0
+let residue = 0
+let caps = vector(2)
+let caps[0] = 400e-15
+let caps[1] = 100e-15
+let index = 0
+let levels = vector(3)
+let levels[0] = 1.30
+let levels[1] = 1.65
+let levels[2] = 2.00
+let offset_worst = 0
+let decision_worst = 0
+let errors_total = 0
+
+* ----------------------------------------------------------------------------
+* At each common mode: offset by bisection, two strobes a run, then six
+* strobes at 1 mV beyond it, alternating in sign
+* ----------------------------------------------------------------------------
+let level = 0
+while level < 3
+  let cmv = levels[level]
+  alterparam cm = $&cmv
+  alterparam alt = 0
+  let low = -0.03
+  let high = 0.03
+  let count = 0
+  while count < 12
+    let middle = (low + high) / 2
+    alterparam vin = $&middle
+    reset
+    tran 2n 7.8125u 0 20n
+    meas tran qend find v(qa) at=7.79e-6
+    if qend gt half
+      let high = middle
+    else
+      let low = middle
+    end
+    let count = count + 1
   end
-  let count = count + 1
+  let offset = (low + high) / 2
+
+  alterparam vin = $&offset
+  alterparam alt = 1
+  reset
+  tran 2n 27.34375u 0 20n
+  meas tran d1 trig v(clk) val=1.65 td=5.8e-6 rise=1 targ v(qa) val=1.65 td=5.8e-6 rise=1
+  meas tran d2 trig v(clk) val=1.65 td=9.7e-6 rise=1 targ v(qa) val=1.65 td=9.7e-6 fall=1
+  meas tran d3 trig v(clk) val=1.65 td=13.6e-6 rise=1 targ v(qa) val=1.65 td=13.6e-6 rise=1
+  meas tran d4 trig v(clk) val=1.65 td=17.5e-6 rise=1 targ v(qa) val=1.65 td=17.5e-6 fall=1
+  meas tran d5 trig v(clk) val=1.65 td=21.4e-6 rise=1 targ v(qa) val=1.65 td=21.4e-6 rise=1
+  meas tran d6 trig v(clk) val=1.65 td=25.3e-6 rise=1 targ v(qa) val=1.65 td=25.3e-6 fall=1
+  meas tran q1 find v(qa) at=7.79e-6
+  meas tran q2 find v(qa) at=11.70e-6
+  meas tran q3 find v(qa) at=15.61e-6
+  meas tran q4 find v(qa) at=19.51e-6
+  meas tran q5 find v(qa) at=23.42e-6
+  meas tran q6 find v(qa) at=27.32e-6
+  let up = (q1 lt half) + (q3 lt half) + (q5 lt half)
+  let down = (q2 gt half) + (q4 gt half) + (q6 gt half)
+  let errors = 6
+  let errors = up + down
+  let decision = 1e9
+  let decision = max(max(max(d1, d2), max(d3, d4)), max(d5, d6)) * 1e9
+  let offset_mv = abs(offset) * 1000
+  echo "* common mode $&cmv V: offset $&offset_mv mV, decision $&decision ns, $&errors wrong"
+  let offset_worst = max(offset_worst, offset_mv)
+  let decision_worst = max(decision_worst, decision)
+  let errors_total = errors_total + errors
+
+  if level eq 1
+*   decided current, late in the strobe after a rise and after a fall
+    meas tran irise avg i(vddc) from=7.2e-6 to=7.75e-6
+    meas tran ifall avg i(vddc) from=11.1e-6 to=11.65e-6
+    let idd = 1e9
+    let idd = max(abs(irise), abs(ifall)) * 1e9
+  end
+  let level = level + 1
 end
-let offset = (low + high) / 2
-let offset_mv = abs(offset) * 1000
-echo "offset_mv = $&offset_mv"
 
 * ----------------------------------------------------------------------------
-* Six strobes at 1 mV beyond the offset, alternating in sign
+* Kick onto ota2 around the second strobe of xk, Ci2 400 fF and 100 fF
 * ----------------------------------------------------------------------------
-alterparam vin = $&offset
-alterparam alt = 1
-reset
-tran 2n 23.4375u 0 20n
-meas tran d1 trig v(clk) val=1.65 rise=1 targ v(qa) val=1.65 rise=1
-meas tran d2 trig v(clk) val=1.65 rise=2 targ v(qa) val=1.65 fall=1
-meas tran d3 trig v(clk) val=1.65 rise=3 targ v(qa) val=1.65 rise=2
-meas tran d4 trig v(clk) val=1.65 rise=4 targ v(qa) val=1.65 fall=2
-meas tran d5 trig v(clk) val=1.65 rise=5 targ v(qa) val=1.65 rise=3
-meas tran d6 trig v(clk) val=1.65 rise=6 targ v(qa) val=1.65 fall=3
-meas tran q1 find v(qa) at=3.88e-6
-meas tran q2 find v(qa) at=7.79e-6
-meas tran q3 find v(qa) at=11.70e-6
-meas tran q4 find v(qa) at=15.61e-6
-meas tran q5 find v(qa) at=19.51e-6
-meas tran q6 find v(qa) at=23.42e-6
-let up = (q1 lt half) + (q3 lt half) + (q5 lt half)
-let down = (q2 gt half) + (q4 gt half) + (q6 gt half)
-let errors = up + down
-let decision = max(max(max(d1, d2), max(d3, d4)), max(d5, d6)) * 1e9
+alterparam kick = 1
+while index < 2
+  let ci = caps[index]
+  alterparam ci2 = $&ci
+  reset
+  tran 2n 9.7656u 0 20n
+  let cmk = (v(o2p) + v(o2n)) / 2
+  let vod = v(o2p) - v(o2n)
+  meas tran cmbefore find cmk at=5.84e-6
+  meas tran cmhigh max cmk from=5.86e-6 to=7.80e-6
+  meas tran cmlow min cmk from=5.86e-6 to=7.80e-6
+  meas tran cmheld find cmk at=7.80e-6
+  meas tran cmhigh2 max cmk from=7.82e-6 to=9.74e-6
+  meas tran cmlow2 min cmk from=7.82e-6 to=9.74e-6
+  meas tran before find vod at=5.84e-6
+  meas tran decided find vod at=7.80e-6
+  meas tran after find vod at=9.74e-6
+  let strobe_mv = 1e9
+  let reset_mv = 1e9
+  let residue_uv = 1e9
+  let strobe_mv = max(abs(cmhigh - cmbefore), abs(cmlow - cmbefore)) * 1000
+  let reset_mv = max(abs(cmhigh2 - cmheld), abs(cmlow2 - cmheld)) * 1000
+  let residue_uv = max(abs(decided - before), abs(after - before)) * 1e6
+  let cif = ci * 1e15
+  echo "* Ci2 $&cif fF: strobe kick $&strobe_mv mV, reset kick $&reset_mv mV, residue $&residue_uv uV"
+  let kick_strobe = max(kick_strobe, strobe_mv)
+  let kick_reset = max(kick_reset, reset_mv)
+  let residue = max(residue, residue_uv)
+  let index = index + 1
+end
 
-* decided current, late in the strobe after a rise and after a fall
-meas tran irise avg i(vddc) from=3.3e-6 to=3.85e-6
-meas tran ifall avg i(vddc) from=7.2e-6 to=7.75e-6
-let idd = max(abs(irise), abs(ifall)) * 1e9
-
-* kickback onto ota2 around the fourth strobe
-let vod = v(o2p) - v(o2n)
-meas tran before find vod at=13.66e-6
-meas tran highest max vod from=13.67e-6 to=15.6e-6
-meas tran lowest min vod from=13.67e-6 to=15.6e-6
-meas tran after find vod at=15.6e-6
-let kick = max(abs(highest - before), abs(lowest - before)) * 1000
-let residual = abs(after - before) * 1e6
-
-echo "decision_ns = $&decision"
-echo "alternate_errors = $&errors"
+echo "offset_mv = $&offset_worst"
+echo "decision_ns = $&decision_worst"
+echo "alternate_errors = $&errors_total"
 echo "idd_decided_na = $&idd"
-echo "kickback_mv = $&kick"
-echo "kickback_residual_uv = $&residual"
+echo "kick_strobe_mv = $&kick_strobe"
+echo "kick_reset_mv = $&kick_reset"
+echo "kick_residue_uv = $&residue"
 quit
 .endc
 .end

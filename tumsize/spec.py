@@ -24,6 +24,7 @@ class OtaTarget:
     parasitic_ff: float
     ci_ff: float            # feedback capacitor
     cs_ff: float            # capacitors switched onto the summing node
+    own_load_ff: float = 0.0  # cap_cmim on each output inside the cell
 
 
 @dataclass(frozen=True)
@@ -195,6 +196,8 @@ def read_design(path):
             tau_max_us=_number(table, "tau_max_us", where, 1e-4, 100),
             load_ff=_number(table, "load_ff", where, 0, 1e5),
             parasitic_ff=_number(table, "parasitic_ff", where, 0, 1e5),
+            own_load_ff=(_number(table, "own_load_ff", where, 0, 1e4)
+                         if "own_load_ff" in table else 0.0),
             ci_ff=ci_ff, cs_ff=cs_ff)
     if not otas:
         raise SpecError(f"{path}: no [ota.NAME] table")

@@ -336,9 +336,10 @@ GROUP_ORDER = ("nbot", "cmfba", "cmfbb", "pair", "ptop",
 
 
 def split_pair(devices):
-    """Input pair as dummy, A, B, B, A, dummy, each half a PCell of its own."""
+    """Input pair as end, A, B, B, A, end, each half a PCell; the ends are the other two."""
     by_name = {d["name"]: d for d in devices}
     first, second = by_name["M1"], by_name["M2"]
+    ends = [d for d in devices if d["name"] not in ("M1", "M2")]
     if first["ng"] % 2 or second["ng"] % 2:
         raise PlanError("the input pair needs an even finger count for ABBA")
     halves = []
@@ -347,7 +348,9 @@ def split_pair(devices):
         half["ng"] = source["ng"] // 2
         half["name"] = f"{source['name']}{'b' if tag.endswith('2') else 'a'}"
         halves.append(half)
-    return [by_name["MD1"], *halves, by_name["MD2"]]
+    if len(ends) != 2:
+        raise PlanError(f"the input pair's row needs two end devices, not {len(ends)}")
+    return [ends[0], *halves, ends[1]]
 
 
 def rows_of(devices):
@@ -629,26 +632,48 @@ def build(name, record):
 QUIET_NETS = ("VDD", "VSS")
 
 
-def mirrored_order(nets, pairs):
-    """Nets with each differential pair mirrored about the middle of the block.
+@dataclass(frozen=True)
+class Shield:
+    """A track of a quiet net beside a pair in a channel, joined to its column."""
+    net: str
 
-    Pairs are given innermost first, so each member of a pair has the
-    mirror image of the other's neighbours. A supply net closes each side of
-    the block, and the switching nets lie beyond it.
+
+def track_order(nets, pairs):
+    """Channel tracks from the bottom: other nets, an empty place, then the pairs.
+
+    The members of a pair lie on neighbouring tracks, so that their risers
+    differ in length by one track, and a track of a quiet net runs below and
+    above each pair, so that both members see the same neighbours: their
+    partner and a quiet net. Pairs are given innermost first, as for the
+    bus, and the outermost lies lowest, nearest to the devices: the inputs
+    come last, and get the shortest risers. The other nets stay an empty
+    place (None) away from the first shield.
     """
     present = [(first, second) for first, second in pairs if first in nets and second in nets]
     if not present:
         return list(nets)
-    left, right = [], []
-    for first, second in present:
-        left.insert(0, first)
-        right.append(second)
-    paired = set(left) | set(right)
+    paired = {net for pair in present for net in pair}
     quiet = [net for net in QUIET_NETS if net in nets]
     others = [net for net in nets if net not in paired and net not in quiet]
-    head = quiet[:1]
-    tail = quiet[1:2]
-    return others + head + left + right + tail + quiet[2:]
+    shield = Shield(quiet[0]) if quiet else None
+    order = others + ([None] if others else []) + [shield]
+    for first, second in reversed(present):
+        order += [first, second, shield]
+    return order + quiet
+
+
+def column_order(nets, pairs):
+    """Bus columns with each pair mirrored about the middle, an empty column between rings.
+
+    Pairs are given innermost first, so each member of a pair has the
+    mirror image of the other's neighbours, one column away.
+    """
+    present = [(first, second) for first, second in pairs if first in nets and second in nets]
+    left, right = [], []
+    for first, second in present:
+        left = [first, None] + left
+        right = right + [None, second]
+    return left[:-1] + right[1:]
 
 
 def route_row(plan, index, terminals, channel_y0, pairs=()):
@@ -679,7 +704,10 @@ def channel(plan, risers, channel_y0, pairs=()):
     for net, _, _ in risers:
         if net not in nets:
             nets.append(net)
-    tracks = {net: channel_y0 + i * TRACK for i, net in enumerate(mirrored_order(nets, pairs))}
+    order = track_order(nets, pairs)
+    tracks = {net: channel_y0 + i * TRACK for i, net in enumerate(order) if isinstance(net, str)}
+    shields = [(item.net, channel_y0 + i * TRACK) for i, item in enumerate(order)
+               if isinstance(item, Shield)]
     starts = {}
     for net, landing, x in risers:
         for terminal in landing:
@@ -693,30 +721,49 @@ def channel(plan, risers, channel_y0, pairs=()):
         plan.square("Metal3", x, y_track, PAD)
         starts[net] = min(starts.get(net, x), x)
     plan.nets.update(nets)
-    return {"tracks": tracks, "starts": starts,
-            "top": channel_y0 + (len(nets) - 1) * TRACK + PAD}
+    return {"tracks": tracks, "starts": starts, "shields": shields,
+            "top": channel_y0 + (len(order) - 1) * TRACK + PAD}
 
 
 def bus(plan, channels, ports, x0, y0, y1, pairs=()):
     """Metal4 column for each net, joined to every track of that net."""
     order = list(ports) + sorted(plan.nets - set(ports))
-    paired = {net for pair in pairs for net in pair}
+    paired = {net for pair in pairs for net in pair} & set(order)
     if paired:
-        order = mirrored_order([net for net in order if net not in paired], ()) + \
-            mirrored_order(sorted(paired), pairs)
-    columns = {net: x0 + i * COLUMN for i, net in enumerate(order)}
+        # two empty columns keep the paired block as far from its left
+        # neighbour as its right side is from anything
+        order = [net for net in order if net not in paired] + [None, None] + \
+            column_order(paired, pairs)
+    columns = {net: x0 + i * COLUMN for i, net in enumerate(order) if net is not None}
     spans = defaultdict(list)
     for channel in channels:
         starts = dict(channel["starts"])
-        # both tracks of a pair start where the earlier one does, so that
-        # they run side by side over the same length
-        for first, second in pairs:
-            if first in starts and second in starts:
-                starts[first] = starts[second] = min(starts[first], starts[second])
+        ends = {net: columns[net] for net in channel["tracks"]}
+        # both tracks of a pair start where the earlier one does and end at
+        # the farther column, so that they run side by side over the same
+        # length and each crosses the same columns, its partner's included
+        present = [(first, second) for first, second in pairs
+                   if first in starts and second in starts]
+        for first, second in present:
+            starts[first] = starts[second] = min(starts[first], starts[second])
+            ends[first] = ends[second] = max(ends[first], ends[second])
+        # the quiet nets in the middle and the shields run as far as the pairs
+        if present:
+            low = min(starts[net] for pair in present for net in pair)
+            high = max(ends[net] for pair in present for net in pair)
+            for net in QUIET_NETS:
+                if net in starts:
+                    starts[net], ends[net] = min(starts[net], low), max(ends[net], high)
         for net, y in channel["tracks"].items():
             x = columns[net]
             plan.rect("Metal2", starts[net] - PAD // 2, y - WIRE // 2,
-                      x + PAD // 2, y + WIRE // 2)
+                      ends[net] + PAD // 2, y + WIRE // 2)
+            via_stack(plan, x, y, 2, 4)
+            spans[net].append(y)
+        for net, y in channel.get("shields", ()):
+            x = columns[net]
+            plan.rect("Metal2", min(low, x) - PAD // 2, y - WIRE // 2,
+                      max(high, x) + PAD // 2, y + WIRE // 2)
             via_stack(plan, x, y, 2, 4)
             spans[net].append(y)
     top = y1 + CHANNEL_EDGE

@@ -14,12 +14,13 @@ PORTS = ("VDD", "VSS", "INP", "INN", "CLK", "Q", "QB")
 # ----------------------------------------------------------------------------
 TEMP          = 27.0
 LENGTH        = 1.0        # every device; shorter ones leave no room for three risers
-FINGER_PAIR   = 2.0
+FINGER_PAIR   = 1.0        # smallest pair: its channel charge kicks OTA2's outputs
 FINGER_LATCH  = 2.0
 FINGER_SMALL  = 1.0
 MAX_PAIR      = 32
 LENGTH_SKEW   = 4.0        # first inverters switch late, once the latch has decided
-GM_ID_PAIR    = 10.0       # input pair at the start of integration
+TAIL          = (FINGER_LATCH, 2, LENGTH)   # finger um, fingers, length um
+COMPENSATION  = 1.0       # width of each compensation device over its input device's
 
 # nets that the layout routes as mirror images, innermost first
 PAIRS = (("dn", "dp"), ("on", "op"), ("a1", "b1"), ("a2", "b2"), ("INP", "INN"))
@@ -43,6 +44,16 @@ def _device(name, kind, drain, gate, source, bulk, finger, fingers, role, group,
 def netlist(pair_fingers, tail=(FINGER_PAIR, 1, LENGTH)):
     """StrongARM latch, two inverters on each output and a NAND SR latch.
 
+    As the strobe rises, each input device takes the charge of its channel
+    from its input, and gives it back at the reset; on OTA2's outputs, held by
+    Ci2, that moved their common mode by 0.8 V (doc/comparator.rst). MK1 and
+    MK2 carry a channel on the same inputs while the strobe is low: their
+    source and drain are the strobe itself, so they give their charge back
+    as the input devices take theirs, and take it again at the reset. They
+    are narrower than the input devices, since they switch with the strobe's
+    edge while the input channels form only as the tail and drains fall.
+    They stand at the ends of the pair's row in place of dummies.
+
     The inverters give both latch outputs the same load whatever the SR
     latch holds. A latch on the outputs themselves loads them by its state,
     and a single inverter still passes the state back through its Miller
@@ -51,11 +62,12 @@ def netlist(pair_fingers, tail=(FINGER_PAIR, 1, LENGTH)):
     """
     n, p = "n", "p"
     fp, fl, fs = FINGER_PAIR, FINGER_LATCH, FINGER_SMALL
+    fk = round(COMPENSATION * fp * pair_fingers, 2)
     return [
         _device("M1",   n, "dn",  "INP", "tail", "VSS", fp, pair_fingers, "input", "pair"),
         _device("M2",   n, "dp",  "INN", "tail", "VSS", fp, pair_fingers, "input", "pair"),
-        _device("MD1",  n, "VSS", "VSS", "VSS",  "VSS", fp, 1, "dummy", "pair"),
-        _device("MD2",  n, "VSS", "VSS", "VSS",  "VSS", fp, 1, "dummy", "pair"),
+        _device("MK1",  n, "CLK", "INP", "CLK",  "VSS", fk, 1, "kick compensation", "pair"),
+        _device("MK2",  n, "CLK", "INN", "CLK",  "VSS", fk, 1, "kick compensation", "pair"),
         _device("M3",   n, "on",  "op",  "dn",   "VSS", fl, 1, "latch", "ntail"),
         _device("M0",   n, "tail", "CLK", "VSS", "VSS", tail[0], tail[1], "tail", "ntail",
                 tail[2]),
@@ -203,24 +215,14 @@ def size_comparator(target, nmos, pmos, vdd):
     vcm = vdd / 2
     count, avt = pair_fingers(target)
 
-    # tail: the size that puts the pair nearest its gm/ID as integration starts
-    best = None
-    for finger in nmos.fingers:
-        for length in nmos.lengths:
-            if length < LENGTH:
-                continue
-            tail = (float(finger), 1, float(length))
-            devices = netlist(count, tail)
-            try:
-                start = integration(devices, nmos, vdd, vcm)
-            except (SizingError, lut.LutError):
-                continue
-            score = abs(start["pair"]["gm"] / start["pair"]["id"] - GM_ID_PAIR)
-            if best is None or score < best[0]:
-                best = (score, devices, start)
-    if best is None:
-        raise SizingError("no tail size lets the comparator pair integrate on the tables")
-    _, devices, start = best
+    # tail: twice the pair's width at the latch's length, strong enough to pull the
+    # tail node down within the strobe's edge, so that the input channels form as
+    # the compensation devices give their charge back
+    devices = netlist(count, TAIL)
+    try:
+        start = integration(devices, nmos, vdd, vcm)
+    except lut.LutError as err:
+        raise SizingError(f"comparator: {err}") from err
     try:
         current, state = balanced(devices, nmos, pmos, vdd, vcm)
     except lut.LutError as err:

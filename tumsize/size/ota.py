@@ -268,6 +268,7 @@ def size_ota(target, nmos, pmos, vdd, unit=None):
         _device("MC2",  n, "OUTP", "VCN",  "fp",   "VSS",  wf_cn, L_CASCODE_N, half_units, "bottom cascode", "nbot"),
     ]
 
+    devices += own_load(target)
     prediction = predict(target, devices, nmos, pmos, unit, vdd, fam["fold_v"], fam["source_v"],
                          half_units)
     prediction["current_ua"] = current_ua
@@ -283,10 +284,27 @@ def size_ota(target, nmos, pmos, vdd, unit=None):
         "fold_v": fam["fold_v"],
         "source_v": fam["source_v"],
         "load": {"ci_ff": target.ci_ff, "cs_ff": target.cs_ff, "load_ff": target.load_ff,
-                 "parasitic_ff": target.parasitic_ff},
+                 "parasitic_ff": target.parasitic_ff, "own_load_ff": target.own_load_ff},
         "devices": devices,
         "predicted": prediction,
     }
+
+
+def own_load(target):
+    """A cap_cmim from each output to VSS, part of the cell.
+
+    While its integrator holds, an output sees only its feedback capacitor in
+    series with a floating summing node, and the common-mode loop of the
+    folded cascode rang there (plan, section 4.1); this load makes the output
+    the loop's dominant pole whatever the modulator puts beside it.
+    """
+    if target.own_load_ff <= 0:
+        return []
+    from .bias import mim_side          # bias imports this module
+    side = mim_side(target.own_load_ff / 1e3)
+    return [{"name": name, "model": "cap_cmim", "plus": net, "minus": "VSS", "w": side,
+             "l": side, "role": "own load", "group": "mim"}
+            for name, net in (("CL1", "OUTP"), ("CL2", "OUTN"))]
 
 
 # ----------------------------------------------------------------------------
@@ -350,7 +368,8 @@ def predict(target, devices, nmos, pmos, unit, vdd, v_fold, v_source, half_units
     ci = target.ci_ff * 1e-15
     cs = (target.cs_ff + target.parasitic_ff) * 1e-15 + inp["cgg"] / 2
     beta = ci / (ci + cs)
-    c_eff = target.load_ff * 1e-15 + target.parasitic_ff * 1e-15 + (1 - beta) * ci
+    c_eff = ((target.load_ff + target.own_load_ff + target.parasitic_ff) * 1e-15
+             + (1 - beta) * ci)
     gbw = gm / (2 * math.pi * c_eff)
     tau = c_eff / (beta * gm)
     return {
