@@ -1,4 +1,4 @@
-comparator bench  decision time, offset, supply current, memory and kick onto ota2
+comparator bench  decision time, offset, supply current and memory
 * ============================================================================
 * comparator.sp  StrongARM latch with SR latch, strobed at 256 kHz
 * ============================================================================
@@ -13,30 +13,19 @@ comparator bench  decision time, offset, supply current, memory and kick onto ot
 * tail node to where the strobes leave it, and six strobes are judged after
 * it. A figure whose measure fails keeps a value that fails its row.
 *
-* Comparator xk loads the outputs of ota2, held by its feedback capacitor as
-* while the strobe ends phase 1, and fed by its own bias cell as in mod2. It
-* gives the common-mode kick of the strobe and of the reset on those outputs
-* and the differential residue that the next integration sees, with Ci2 at
-* 400 fF and at the 100 fF of the small_feedback_cap fault. Its strobe clkk
-* is held low through the other runs.
+* The kick onto ota2's outputs has a bench of its own, benches/kick.sp.
 
 .include ../build/mod2/spice/comparator.spice
-.include ../build/mod2/spice/ota2.spice
-.include ../build/mod2/spice/bias.spice
 
 .param vdd=3.3
 .param tclk=3.90625u
-.param cm=1.65 vin=0 alt=0 step=1m kick=0
-.param ci2=400f cp2=20f
+.param cm=1.65 vin=0 alt=0 step=1m
 
 * ----------------------------------------------------------------------------
-* Supplies and strobes
+* Supply and strobe
 * ----------------------------------------------------------------------------
 vddc vddc 0 {vdd}
-vddk vddk 0 {vdd}
-vddb vddb 0 {vdd}
 vclk clk  0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
-vclkk clkk 0 pulse(0 {kick*vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 
 * ----------------------------------------------------------------------------
 * Comparator on ideal inputs; sign is +1 and -1 on alternate periods
@@ -46,19 +35,6 @@ bdp inp 0 v = {cm} + 0.5 * ({vin} + {alt} * {step} * v(sign))
 bdn inn 0 v = {cm} - 0.5 * ({vin} + {alt} * {step} * v(sign))
 xa vddc 0 inp inn clk qa qba comparator
 .ic v(qa)=0 v(qba)={vdd}
-
-* ----------------------------------------------------------------------------
-* Comparator on the second integrator's outputs
-* ----------------------------------------------------------------------------
-xb  vddb 0 0 vbn vbp vcn vcp vcm fsb bias
-x2  vddk 0 s2p s2n o2p o2n vcm vbn vbp vcn vcp ota2
-cfp o2p s2n {ci2}
-cfn o2n s2p {ci2}
-csp s2p 0 {cp2}
-csn s2n 0 {cp2}
-lp  o2p s2n 1T
-ln  o2n s2p 1T
-xk vddk 0 o2p o2n clkk qk qbk comparator
 
 * With the trapezoidal rule, a mismatch sample at tt stopped with a collapsed
 * time step as the SR latch regenerated (node b1); Gear integration damps the
@@ -80,18 +56,6 @@ let offset_mv = 0
 let decision = 0
 let errors = 0
 let idd = 0
-let ci = 0
-let cif = 0
-let strobe_mv = 0
-let reset_mv = 0
-let residue_uv = 0
-let kick_strobe = 0
-let kick_reset = 0
-let residue = 0
-let caps = vector(2)
-let caps[0] = 400e-15
-let caps[1] = 100e-15
-let index = 0
 let levels = vector(3)
 let levels[0] = 1.30
 let levels[1] = 1.65
@@ -165,47 +129,10 @@ while level < 3
   let level = level + 1
 end
 
-* ----------------------------------------------------------------------------
-* Kick onto ota2 around the second strobe of xk, Ci2 400 fF and 100 fF
-* ----------------------------------------------------------------------------
-alterparam kick = 1
-while index < 2
-  let ci = caps[index]
-  alterparam ci2 = $&ci
-  reset
-  tran 2n 9.7656u 0 20n
-  let cmk = (v(o2p) + v(o2n)) / 2
-  let vod = v(o2p) - v(o2n)
-  meas tran cmbefore find cmk at=5.84e-6
-  meas tran cmhigh max cmk from=5.86e-6 to=7.80e-6
-  meas tran cmlow min cmk from=5.86e-6 to=7.80e-6
-  meas tran cmheld find cmk at=7.80e-6
-  meas tran cmhigh2 max cmk from=7.82e-6 to=9.74e-6
-  meas tran cmlow2 min cmk from=7.82e-6 to=9.74e-6
-  meas tran before find vod at=5.84e-6
-  meas tran decided find vod at=7.80e-6
-  meas tran after find vod at=9.74e-6
-  let strobe_mv = 1e9
-  let reset_mv = 1e9
-  let residue_uv = 1e9
-  let strobe_mv = max(abs(cmhigh - cmbefore), abs(cmlow - cmbefore)) * 1000
-  let reset_mv = max(abs(cmhigh2 - cmheld), abs(cmlow2 - cmheld)) * 1000
-  let residue_uv = max(abs(decided - before), abs(after - before)) * 1e6
-  let cif = ci * 1e15
-  echo "* Ci2 $&cif fF: strobe kick $&strobe_mv mV, reset kick $&reset_mv mV, residue $&residue_uv uV"
-  let kick_strobe = max(kick_strobe, strobe_mv)
-  let kick_reset = max(kick_reset, reset_mv)
-  let residue = max(residue, residue_uv)
-  let index = index + 1
-end
-
 echo "offset_mv = $&offset_worst"
 echo "decision_ns = $&decision_worst"
 echo "alternate_errors = $&errors_total"
 echo "idd_decided_na = $&idd"
-echo "kick_strobe_mv = $&kick_strobe"
-echo "kick_reset_mv = $&kick_reset"
-echo "kick_residue_uv = $&residue"
 quit
 .endc
 .end

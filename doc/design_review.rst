@@ -258,3 +258,43 @@ A further review read the plan's rules for convergence and the device budget wit
      - major
      - The clock generator with the DAC selection and DOUT gets 48 devices, and mod2 stays at 200 (196 allotted).
      - ``tumsize size mod2`` prints each cell's count (clockgen 48, bias 36, 196 in all), and tests/test_mod2.py holds the total at the budget, one device past it failing, and each cell to its entry.
+
+8 Findings of the review of the plan changes after the first transistor-level runs
+==================================================================================
+
+A further review read the plan's changes after the first transistor-level runs of mod2: the CI time on the CI machine's cores, the edge events, the OTA load rule and the comparator rows. Each finding is listed with its fix and the test or run that covers it, or the step that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - ``signoff`` plants its faults after every other check, so an sndr fault run starts when the slowest sndr run ends, and CI takes about 160 minutes on 8 cores at 1.1 s a clock.
+     - critical
+     - Both capacitor faults are caught by the swing row, whose bench reaches the integrators' peaks in about 300 clocks; the projection of plan section 5.5 adds the longest fault run in series.
+     - Not covered yet; the fault entries and the projection come with step 6 (e).
+   * - J2
+     - The floor and the breakpoints alone use up the 1.0 s a clock bound.
+     - critical
+     - Plan section 5.6 budgets each term of the cost at ss_hot and asks for windows as short as the events allow.
+     - Not covered yet; the cost breakdown comes with the second part of step 6 (c).
+   * - J3
+     - A decision row at 1 mV of input fails in a mismatch sample whose own offset is 1 mV, and in the loop the quantizer input lies within 0.1 mV of its threshold in about 2 clocks of a 4160-clock run.
+     - major
+     - The decision rows hold inputs at least 1 mV beyond the offset, and the decision event's breakpoint window covers the decision at 10 uV beyond the offset at every corner.
+     - In part. benches/comparator.sp finds the offset at input common modes of 1.30, 1.65 and 2.00 V and decides six strobes 1 mV beyond it at each, after a strobe that brings the tail node to where the strobes leave it; the rows cmp_decision_ns (100 ns) and cmp_decision_fast_ns (30 ns) hold the slowest at every corner and in 8 samples on the extracted netlist (doc/comparator.rst, section 5). The decision at 10 uV beyond the offset is not a row yet: at the bench's tolerances the comparator showed a hysteresis of about 64 uV (thresholds of -48 and +15 uV after an up and a down decision, tt, schematic), which fell to 0.2 uV with reltol of 1e-5 and a 2 ns step, so that figure needs the tighter setting, and it comes with the breakpoint plan of the second part of step 6 (c).
+   * - J4
+     - A level shift or input switches take about 5 to 6 devices, and 4 of the 200 remained.
+     - major
+     - The split of the 200 devices is a guide, and a cell that needs more takes them from another.
+     - The comparator's remedy took no device: the compensation devices MK1 and MK2 replace the two dummies of the pair, and the comparator keeps 29. The OTAs' own loads are four cap_cmim, which take the 4 spare places, so mod2 holds 200 of 200 (``tumsize size mod2``); tests/test_mod2.py holds the total at the budget, one device past it failing.
+   * - J5
+     - About 5.3 pF of cap_cmim in the clock generator's delays, charged once a clock, draw 4.4 uA, against 2.5 uA for the clock generator and every switch driver together.
+     - minor
+     - Plan section 5.3 counts the delay capacitors (21.4 uA in all), and the supply bench holds the whole current.
+     - Not covered yet; the supply bench comes with step 6 (e).

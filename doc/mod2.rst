@@ -24,8 +24,8 @@ The cells of mod2 are listed in the following table, with their schematic device
      - 36
    * - x1, x2
      - ota1, ota2
-     - integrator OTAs
-     - 24 each
+     - integrator OTAs, each with a cap_cmim load on each output
+     - 26 each
    * - xq
      - comparator
      - StrongARM latch and SR latch
@@ -45,7 +45,7 @@ The cells of mod2 are listed in the following table, with their schematic device
    * - total
      -
      -
-     - 196
+     - 200
 
 The nets vbn, vbp, vcm, o1p, o1n, o2p and o2n carry the names of the plan in the top cell.
 

@@ -29,8 +29,27 @@ def test_pair_is_sized_for_the_offset_limit(design):
     area = count * comparator.FINGER_PAIR * comparator.LENGTH
     assert count % 2 == 0
     assert target.sigmas * avt * (2 / area) ** 0.5 <= target.offset_mv
-    fewer = (count - 2) * comparator.FINGER_PAIR * comparator.LENGTH
-    assert target.sigmas * avt * (2 / fewer) ** 0.5 > target.offset_mv
+    if count > 2:
+        fewer = (count - 2) * comparator.FINGER_PAIR * comparator.LENGTH
+        assert target.sigmas * avt * (2 / fewer) ** 0.5 > target.offset_mv
+
+
+def test_two_fingers_is_the_smallest_pair():
+    """Two fingers are the least that ABBA can split, however loose the offset."""
+    loose = dataclasses.replace(read_design(ROOT / "specs" / "motion_adc.toml").comparator,
+                                offset_mv=1000.0)
+    assert comparator.pair_fingers(loose)[0] == 2
+
+
+def test_compensation_devices_mirror_the_input_devices(record):
+    """Each input carries a device as wide as its input device, switched by the strobe."""
+    by_name = {device["name"]: device for device in record["devices"]}
+    for kick, device, net in (("MK1", "M1", "INP"), ("MK2", "M2", "INN")):
+        assert by_name[kick]["g"] == by_name[device]["g"] == net
+        assert by_name[kick]["d"] == by_name[kick]["s"] == "CLK"
+        width = by_name[device]["wf"] * by_name[device]["ng"]
+        assert by_name[kick]["wf"] * by_name[kick]["ng"] == pytest.approx(
+            comparator.COMPENSATION * width)
 
 
 def test_an_offset_limit_beyond_reach_is_refused():
@@ -108,7 +127,7 @@ def test_built_netlist_follows_the_sizing(sized_build):
 def test_pair_is_abba_in_a_ring_without_a_well(record):
     plan = planmod.build("comparator", record)
     pair = next(row for row in plan.rows if row["group"] == "pair")
-    assert pair["devices"] == ["MD1", "M1a", "M2a", "M2b", "M1b", "MD2"]
+    assert pair["devices"] == ["MK1", "M1a", "M2a", "M2b", "M1b", "MK2"]
     wells = [r for r in plan.rects if r[0] == "NWell" and r[2] < pair["y"] < r[4]]
     assert wells == []
     ring = [r for r in plan.rects if r[0] == "pSD" and r[2] < pair["y"] < r[4]]
@@ -134,9 +153,9 @@ def test_a_row_of_both_polarities_is_refused(record):
 # Bench
 # ----------------------------------------------------------------------------
 @pytest.mark.slow
-def test_kickback_load_follows_the_ota2_sizing(sized_build):
+def test_kick_load_follows_the_ota2_sizing(sized_build):
     record = json.loads((sized_build / "sizing.json").read_text())["ota"]["ota2"]
-    deck = (ROOT / "benches" / "comparator.sp").read_text()
+    deck = (ROOT / "benches" / "kick.sp").read_text()
     values = dict(re.findall(r"\b(ci2|cp2)=([0-9.]+)f", deck))
     assert re.search(r"^x2 .* vbn vbp vcn vcp ota2$", deck, re.M)
     assert float(values["ci2"]) == record["load"]["ci_ff"]

@@ -19,10 +19,13 @@ def record(sized_build):
 def test_every_device_is_placed(record):
     plan = planmod.build("ota1", record)
     placed = [name for row in plan.rows for name in row["devices"]]
-    expected = {d["name"] for d in record["devices"]} - {"M1", "M2"}
+    mos = [d for d in record["devices"] if d["model"] != "cap_cmim"]
+    expected = {d["name"] for d in mos} - {"M1", "M2"}
     assert set(placed) - {"M1a", "M1b", "M2a", "M2b"} == expected
-    fingers = sum(int(p[1]["ng"]) for p in plan.pcells)
-    assert fingers == sum(d["ng"] for d in record["devices"])
+    fingers = sum(int(p[1]["ng"]) for p in plan.pcells if p[0] != "cmim")
+    assert fingers == sum(d["ng"] for d in mos)
+    loads = [p for p in plan.pcells if p[0] == "cmim"]
+    assert len(loads) == sum(d["model"] == "cap_cmim" for d in record["devices"]) == 2
 
 
 def test_input_pair_is_abba_with_dummies(record):

@@ -62,7 +62,13 @@ def test_the_built_schematic_holds_the_device_budget(cells):
     assert len(cells["bias"]["devices"]) <= 36
     assert len(cells["clockgen"]["devices"]) <= 48
     assert len(cells["comparator"]["devices"]) <= 29
-    assert len(cells["ota1"]["devices"]) + len(cells["ota2"]["devices"]) <= 48
+    # the OTAs' 48 MOS devices of the plan, and the four cap_cmim of their own
+    # loads in the places that the plan left spare (design review J4)
+    mos = [d for name in ("ota1", "ota2") for d in cells[name]["devices"]
+           if d["model"] != "cap_cmim"]
+    loads = [d for name in ("ota1", "ota2") for d in cells[name]["devices"]
+             if d["model"] == "cap_cmim"]
+    assert len(mos) <= 48 and len(loads) == 4
     assert len(cells["switches1"]["devices"]) + len(cells["switches2"]["devices"]) <= 35
 
 

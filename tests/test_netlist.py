@@ -25,7 +25,10 @@ def test_netlists_hold_every_device_once(sized_build, sizing):
         assert f".subckt {name} " + " ".join(record["ports"]) in text
         assert not re.search(r"\bm\s*=", text)
         for line, device in zip(lines, record["devices"]):
-            assert line.split()[1:5] == [device["d"], device["g"], device["s"], device["b"]]
+            if device["model"] == "cap_cmim":
+                assert line.split()[1:4] == [device["plus"], device["minus"], "cap_cmim"]
+            else:
+                assert line.split()[1:5] == [device["d"], device["g"], device["s"], device["b"]]
 
 
 def test_schematic_uses_kit_symbols(sized_build, sizing):

@@ -17,6 +17,9 @@ def test_sizes_are_drawable(tables, design):
     for target in design.otas.values():
         record = ota.size_ota(target, nmos, pmos, design.vdd)
         for device in record["devices"]:
+            if device["model"] == "cap_cmim":
+                assert device["w"] == device["l"] > 0
+                continue
             assert device["wf"] >= 0.3
             assert abs(device["wf"] * 100 - round(device["wf"] * 100)) < 1e-9
             minimum = 0.45 if device["model"] == "sg13_hv_nmos" else 0.40

@@ -20,7 +20,7 @@ FINGER_SMALL  = 1.0
 MAX_PAIR      = 32
 LENGTH_SKEW   = 4.0        # first inverters switch late, once the latch has decided
 TAIL          = (FINGER_LATCH, 2, LENGTH)   # finger um, fingers, length um
-COMPENSATION  = 1.0       # width of each compensation device over its input device's
+COMPENSATION  = 0.65        # width of each compensation device over its input device's
 
 # nets that the layout routes as mirror images, innermost first
 PAIRS = (("dn", "dp"), ("on", "op"), ("a1", "b1"), ("a2", "b2"), ("INP", "INN"))
@@ -51,7 +51,8 @@ def netlist(pair_fingers, tail=(FINGER_PAIR, 1, LENGTH)):
     source and drain are the strobe itself, so they give their charge back
     as the input devices take theirs, and take it again at the reset. They
     are narrower than the input devices, since they switch with the strobe's
-    edge while the input channels form only as the tail and drains fall.
+    edge while the input channels form only as the tail and drains fall; the
+    ratio left the least kick on the extracted layout (doc/comparator.rst).
     They stand at the ends of the pair's row in place of dummies.
 
     The inverters give both latch outputs the same load whatever the SR
