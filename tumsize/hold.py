@@ -1,12 +1,11 @@
 # ============================================================================
 # hold.py  common-mode step response of the OTAs in the hold bench
 # ============================================================================
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .startup import StartupError, read_trace
+from .startup import StartupError, read_trace, run_folder
 
 TRACE    = "hold_trace.txt"
 COPIES   = (("ota1", "cm1", "vcm1"), ("ota2", "cm2", "vcm2"))
@@ -124,13 +123,8 @@ def worst(found):
 
 def main(argv=None):
     """Print the hold figures of a run folder: [DIR], else SIGNOFF_DIR."""
-    argv = list(sys.argv[1:] if argv is None else argv)
-    if len(argv) > 1:
-        print("usage: python -m tumsize.hold [DIR]", file=sys.stderr)
-        return 1
-    directory = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("hold: error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+    directory = run_folder(argv, "hold")
+    if directory is None:
         return 1
     path = Path(directory) / TRACE
     if not path.is_file():

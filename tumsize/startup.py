@@ -172,15 +172,23 @@ def measure_bench(directory, starts=STARTS):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-def main(argv=None):
-    """Print the start-up figures of a run folder: [DIR], else SIGNOFF_DIR."""
+def run_folder(argv, program):
+    """The run folder of a post step, [DIR] or else SIGNOFF_DIR; None once it has said why not."""
     argv = list(sys.argv[1:] if argv is None else argv)
     if len(argv) > 1:
-        print("usage: python -m tumsize.startup [DIR]", file=sys.stderr)
-        return 1
+        print(f"usage: python -m tumsize.{program} [DIR]", file=sys.stderr)
+        return None
     directory = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not directory:
-        print("startup: error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{program}: error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return None
+    return directory
+
+
+def main(argv=None):
+    """Print the start-up figures of a run folder: [DIR], else SIGNOFF_DIR."""
+    directory = run_folder(argv, "startup")
+    if directory is None:
         return 1
     try:
         results = measure_bench(directory)
