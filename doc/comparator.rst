@@ -137,14 +137,14 @@ Each latch output reaches its Metal2 track through risers that start on Via1, an
 
 benches/comparator.sp strobes the comparator at 256 kHz on ideal inputs. At each of three input common modes, 1.30, 1.65 and 2.00 V, which hold ota2's output common mode with the kicks below and the 0.2 V of the hold rows to spare, the offset is found by bisection over +-30 mV, 12 runs of two strobes each, from the decision of the second strobe, since the tail node starts each strobe from where the last one left it and not from its operating point. Seven strobes then follow with the inputs 1 mV beyond that offset: the first, down, only brings the tail node to where the strobes leave it, and the six after it, up and down in turn, give the decision time (strobe edge to Q at half supply, each measured from its own strobe), the wrong decisions, and at 1.65 V the supply current averaged over 0.55 us late in a strobe after each kind of decision. The bench prints the largest offset and decision time and the sum of the wrong decisions over the three common modes, and a line for each. A figure whose measure fails keeps a value that fails its row. The integration step is limited to 20 ns, and Gear integration is used: under the trapezoidal rule one mismatch sample at tt stopped with a collapsed step as the SR latch regenerated, after the redrawn bias cell changed the random draw (doc/mod2.rst, section 5).
 
-The first strobe after the operating point decides differently from the later ones: at ss_cold on the extracted netlist of this step, with six strobes judged from the first, one strobe 1 mV beyond the offset at 1.65 V and one at 2.00 V came out wrong, both the first (private deck of the bench). The bisection reads the second strobe, so the offset is that of a comparator strobed every clock, and the alternating run now starts with a strobe that is not judged. In mod2 the first decisions after a burst starts from power-down meet the same effect; tumsize:miss:comparator_first_strobe keeps it until the duty-cycle bench holds the first samples.
+The first strobe after the operating point decides differently from the later ones: at ss_cold on the extracted netlist of an earlier sizing of this step (pair of 2 um by 1 um), with six strobes judged from the first, one strobe 1 mV beyond the offset at 1.65 V and one at 2.00 V came out wrong, both the first (private deck of the bench). The bisection reads the second strobe, so the offset is that of a comparator strobed every clock, and the alternating run now starts with a strobe that is not judged. In mod2 the first decisions after a burst starts from power-down meet the same effect; tumsize:miss:comparator_first_strobe keeps it until the duty-cycle bench holds the first samples.
 
 benches/kick.sp puts the comparator on the outputs of ota2, held by its feedback capacitors, its summing-node parasitic of 20 fF and its own load, and fed by its own bias cell as in mod2. Around the second strobe it gives the largest common-mode change of the outputs from just before the strobe until the strobe ends (the strobe's kick), from then until just before the next strobe (the reset's kick), and the differential change from just before the strobe to the end of the strobe and to the end of the clock (the residue that the next integration sees), with Ci2 at 400 fF and at the 100 fF of the small_feedback_cap fault; each figure is the larger of the two. It ran inside the comparator bench in step 4, where every bisection run also simulated ota2, its bias cell and the second comparator; on the extracted netlists at tt, a run of the combined bench had not ended after 3 minutes in a sign-off run on 6 loaded cores, and the comparator bench alone took 28 s on the same loaded machine (private runs of this step).
 
 5 Characterisation
 ==================
 
-The figures below were printed by benches/comparator.sp in the ``signoff run signoff/mod2.toml`` of ``.ci/run`` on a clean clone of commit 3ff5aea, on the extracted netlists with merged fingers, and read from ``build/signoff/mod2/spec/comparator/*/run.log``. The offset is the magnitude of the balance point of the inputs, and the decision time is the longest of the six strobes.
+The figures below were printed by benches/comparator.sp and benches/kick.sp in ``signoff run signoff/mod2.toml`` on the working tree of commit 008dbfa (issue 22), on the extracted netlists with merged fingers (the bias on Magic's netlist), and read from ``build/signoff/mod2/spec/comparator/*/run.log`` and ``.../kick/*/run.log``. The offset is the largest magnitude of the balance point over the three input common modes, the decision time the longest of the 18 judged strobes, and each kick the larger of the two Ci2.
 
 .. list-table::
    :header-rows: 1
@@ -154,41 +154,49 @@ The figures below were printed by benches/comparator.sp in the ``signoff run sig
      - Decision ns
      - Wrong decisions
      - Current once decided nA
-     - Kickback peak mV
+     - Strobe kick mV
+     - Reset kick mV
+     - Residue uV
    * - tt
-     - 3.02
-     - 16.7
+     - 3.98
+     - 11.0
      - 0
-     - 0.082
-     - 26.6
+     - 0.077
+     - 48.8
+     - 43.7
+     - 0.54
    * - ss_hot
-     - 3.11
-     - 22.5
+     - 4.55
+     - 14.7
      - 0
-     - 0.042
-     - 26.4
+     - 0.096
+     - 40.5
+     - 40.8
+     - 1.79
    * - ss_cold
-     - 2.91
-     - 15.4
+     - 4.15
+     - 10.3
      - 0
-     - 0.017
-     - 26.2
+     - 0.050
+     - 38.8
+     - 39.5
+     - 0.62
    * - ff_hot
-     - 3.19
-     - 19.0
+     - 4.65
+     - 12.1
      - 0
-     - 0.080
-     - 28.3
+     - 0.141
+     - 48.3
+     - 48.8
+     - 0.34
 
-Over the 8 mismatch samples at tt the offset lay between 0.62 and 6.92 mV, the decision time between 16.6 and 16.9 ns, the current once decided between 0.008 and 0.076 nA, and no decision was wrong. The own rows (at most 100 ns, 20 mV, 10 nA and no wrong decision, at every corner and in the 8 samples) were all met. The loop model reads 82.6 dB SNDR with an offset of 20 mV at the quantizer against 82.7 dB without it (``tumsize plan``, 8 seeds), so the offset limit is set by the room it leaves, not by the SNDR.
+Over the 8 mismatch samples at tt the offset lay between 1.18 and 10.07 mV, the decision time between 10.95 and 11.13 ns, the current once decided between 0.063 and 0.093 nA, the strobe's kick between 46.0 and 52.5 mV, the reset's between 42.5 and 46.1 mV and the residue between 0.25 and 0.83 uV, and no decision was wrong. Every comparator row (at most 100 and 30 ns, 20 mV, 10 nA, no wrong decision, 100 mV of kick and 1000 uV of residue, at every corner and in the 8 samples) was met. The loop model reads 82.6 dB SNDR with an offset of 20 mV at the quantizer against 82.7 dB without it (``tumsize plan``, 8 seeds, commit 3ff5aea), so the offset limit is set by the room it leaves, not by the SNDR.
 
-The kickback onto the outputs of ota2 peaks at 26 to 29 mV differential just after the strobe and has decayed to between 1.5 and 35 uV when the strobe ends, which is what the next integration sees. The residual is printed and is not a row.
-
-On the schematic netlists the offset stayed between 0.007 and 0.2 mV over the corners and at most 3.7 mV in the 8 samples, and the decision took 6.2 to 9.3 ns (``signoff sim --schematic`` on the working tree of commit 3ff5aea). The 3 mV of the extracted netlist come from the remaining difference of the wiring of ON and OP, 41.4 against 40.0 fF in the klayout-pex netlist of that commit, and the wiring also makes the decision slower.
+Against the comparator of step 4 (figures of the clean-clone CI run of commit 3ff5aea, from the bench of step 4 at 1.65 V only), the offset at the corners rose from about 3.0 to about 4.5 mV and under mismatch from at most 6.9 to at most 10.1 mV, with a third of the pair's area, while the decision became faster (at most 14.7 ns against 22.5 ns at ss_hot), with the wider tail.
 
 6 Prediction check
 ==================
 
-``tumsize predict build/mod2`` (``make prediction``) runs an ngspice operating point of each sized netlist at tt, each OTA in its integrator load with a DC servo and the comparator strobed with both inputs at 1.65 V, and an ``.ac`` of each OTA for its unity-gain frequency. It fails when any figure lies more than 15 % from the sizing's prediction. In the clean-clone CI run of commit 3ff5aea the 22 figures lay within 15 %, the worst being the GBW of ota2 (9.08 MHz predicted, 8.02 MHz simulated, +13.2 %). The comparator's input pair read 93.7 uS and 295 uS against 93.5 uS and 301 uS.
+``tumsize predict build/mod2`` (``make prediction``) runs an ngspice operating point of each sized netlist at tt, each OTA in its integrator load with a DC servo and the comparator strobed with both inputs at 1.65 V, and an ``.ac`` of each OTA for its unity-gain frequency. It fails when any figure lies more than 15 % from the sizing's prediction. In the clean-clone CI run of commit 3ff5aea the 22 figures lay within 15 %, the worst being the GBW of ota2 (9.08 MHz predicted, 8.02 MHz simulated, +13.2 %). The comparator's input pair read 93.7 uS and 295 uS against 93.5 uS and 301 uS. With the cells of issue 22 (``tumsize predict build/mod2`` on the working tree of commit 008dbfa) the 24 figures lay within 15 %, the worst being the gds of ota2's MP1 (+13.1 %), and the comparator's input pair read a gm of 45.75 uS against 45.73 uS predicted.
 
 The swapped_tables fault makes the OTA predictions read the PMOS table for the NMOS devices and the reverse, and the open_latch_via fault removes one Via1 of Q. ``signoff run`` caught both in that run (its faults check, 2 of 2, 76 s).

@@ -287,7 +287,7 @@ A further review read the plan's changes after the first transistor-level runs o
      - A decision row at 1 mV of input fails in a mismatch sample whose own offset is 1 mV, and in the loop the quantizer input lies within 0.1 mV of its threshold in about 2 clocks of a 4160-clock run.
      - major
      - The decision rows hold inputs at least 1 mV beyond the offset, and the decision event's breakpoint window covers the decision at 10 uV beyond the offset at every corner.
-     - In part. benches/comparator.sp finds the offset at input common modes of 1.30, 1.65 and 2.00 V and decides six strobes 1 mV beyond it at each, after a strobe that brings the tail node to where the strobes leave it; the rows cmp_decision_ns (100 ns) and cmp_decision_fast_ns (30 ns) hold the slowest at every corner and in 8 samples on the extracted netlist (doc/comparator.rst, section 5). The decision at 10 uV beyond the offset is not a row yet: at the bench's tolerances the comparator showed a hysteresis of about 64 uV (thresholds of -48 and +15 uV after an up and a down decision, tt, schematic), which fell to 0.2 uV with reltol of 1e-5 and a 2 ns step, so that figure needs the tighter setting, and it comes with the breakpoint plan of the second part of step 6 (c).
+     - In part. benches/comparator.sp finds the offset at input common modes of 1.30, 1.65 and 2.00 V and decides six strobes 1 mV beyond it at each, after a strobe that brings the tail node to where the strobes leave it; the rows cmp_decision_ns (100 ns) and cmp_decision_fast_ns (30 ns) hold the slowest at every corner and in 8 samples on the extracted netlist (doc/comparator.rst, section 5). The decision at 10 uV beyond the offset is not a row yet: at the bench's tolerances the comparator showed a hysteresis of about 64 uV (thresholds of -48 and +15 uV after an up and a down decision, tt, on the schematic of an earlier sizing of issue 22 with a pair of 2 um by 1 um), which fell to 0.2 uV with reltol of 1e-5 and a 2 ns step, so that figure needs the tighter setting, and it comes with the breakpoint plan of the second part of step 6 (c).
    * - J4
      - A level shift or input switches take about 5 to 6 devices, and 4 of the 200 remained.
      - major

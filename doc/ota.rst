@@ -214,7 +214,7 @@ The mismatch figures of the same run are listed in the following table, as the l
 
 The own rows hold the gain at 0.8 V to at least 60 dB and at 0.66 V to at least 70 dB, at every corner and in the samples at tt and at ss_hot, and all of them were met in this run (least 66.8 and 75.2 dB, both at ss_hot). The OTAs now share one mirror unit of 0.144 uA, so ota2 runs 5 units a side instead of 8 units of 0.094 uA, and its gain at every swing point went up against the run of commit 4542fd2 (75.3 to 78.4 dB at 0.66 V at ss_hot). In the clean-clone CI run of commit 7094332, whose bias cell had single-finger PMOS references, the unit spread so far under mismatch that ota1 drew 6.02 uA in one ss_hot sample and its gain at 0.66 V fell to 69.5 dB. The composite references of commit 0c8c6e6 narrowed the ota1 current over the ss_hot samples to 5.29 to 5.56 uA. The currents stay inside the budgets of 6 and 4 uA. A merged instance draws its mismatch once for the whole device where Magic's netlist draws it once a finger, so single samples differ from those of the runs on Magic's netlists, and the spread is the same in distribution only. On Magic's netlists, in the clean-clone CI run of commit 315d93e, the gain at 0.8 V at tt fell to 65.6 dB under mismatch.
 
-The own loads of issue 22 (section 1) lower the GBW in the integrator's load: in the ``signoff run signoff/mod2.toml`` on the working tree of that issue, on the extracted netlists, ota1 and ota2 read 4.33 and 4.63 MHz at tt and 3.61 and 3.87 MHz at ss_hot, with phase margins of 75.8 to 79.5 deg over the corners, against the figures of the table above. The sizing counts the loads in its settling constant, and its check against the 0.22 us target passed.
+The own loads of issue 22 (section 1) lower the GBW in the integrator's load: in the ``signoff run signoff/mod2.toml`` on the working tree of commit 008dbfa (issue 22), on the extracted netlists, ota1 and ota2 read 4.33 and 4.63 MHz at tt and 3.61 and 3.87 MHz at ss_hot, with phase margins of 75.8 to 79.5 deg over the corners, against the figures of the table above. The sizing counts the loads in its settling constant, and its check against the 0.22 us target passed.
 
 benches/hold.sp holds each OTA with its integrator's feedback capacitor, the 20 fF of its summing node and its own load, and kicks its output common mode by 4 fC, up at 0.3 us and down at 1.1 us; ``python3 -m tumsize.hold`` reads the traces. In the same run, on the extracted netlists, the common mode was back within 10 mV of its final value 81 ns (ota1) and 146 ns (ota2) after the kick at tt and at most 166 ns at ss_hot, the largest excursion after the second crossing of the final value was at most 0.06 mV, and the final value lay 5.4 to 7.2 mV above VCM over the corners. In the 8 samples at tt the settling took 141 to 150 ns, the second overshoot at most 0.06 mV, and the final value lay at most 63.0 mV from VCM. The own rows (300 ns, 1 mV and 200 mV, at every corner and in the samples) were met. tests/test_hold.py holds the reading of the traces to hand calculations: an exponential settles at the kick's length plus tau times ln(amplitude / 10 mV), and a damped cosine's second overshoot is its crest one period on.
 
