@@ -137,7 +137,7 @@ Each latch output reaches its Metal2 track through risers that start on Via1, an
 
 benches/comparator.sp strobes the comparator at 256 kHz on ideal inputs. At each of three input common modes, 1.30, 1.65 and 2.00 V, which hold ota2's output common mode with the kicks below and the 0.2 V of the hold rows to spare, the offset is found by bisection over +-30 mV, 12 runs of two strobes each, from the decision of the second strobe, since the tail node starts each strobe from where the last one left it and not from its operating point. Seven strobes then follow with the inputs 1 mV beyond that offset: the first, down, only brings the tail node to where the strobes leave it, and the six after it, up and down in turn, give the decision time (strobe edge to Q at half supply, each measured from its own strobe), the wrong decisions, and at 1.65 V the supply current averaged over 0.55 us late in a strobe after each kind of decision. The bench prints the largest offset and decision time and the sum of the wrong decisions over the three common modes, and a line for each. A figure whose measure fails keeps a value that fails its row. The integration step is limited to 20 ns, and Gear integration is used: under the trapezoidal rule one mismatch sample at tt stopped with a collapsed step as the SR latch regenerated, after the redrawn bias cell changed the random draw (doc/mod2.rst, section 5).
 
-The first strobe after the operating point decides differently from the later ones: at ss_cold on the extracted netlist of an earlier sizing of this step (pair of 2 um by 1 um), with six strobes judged from the first, one strobe 1 mV beyond the offset at 1.65 V and one at 2.00 V came out wrong, both the first (private deck of the bench). The bisection reads the second strobe, so the offset is that of a comparator strobed every clock, and the alternating run now starts with a strobe that is not judged. In mod2 the first decisions after a burst starts from power-down meet the same effect; tumsize:miss:comparator_first_strobe keeps it until the duty-cycle bench holds the first samples.
+The first strobe after the operating point decides differently from the later ones: at ss_cold on the extracted netlist of an earlier sizing of this step (pair of 2 um by 1 um), with six strobes judged from the first, one strobe 1 mV beyond the offset at 1.65 V and one at 2.00 V came out wrong, both the first (private deck of the bench). The bisection reads the second strobe, so the offset is that of a comparator strobed every clock, and the alternating run now starts with a strobe that is not judged. With the final pair of 4 um by 1 um, a private copy of the bench that judged the first strobe too decided all six strobes right at every common mode at ss_cold and tt (extracted netlist of commit cbb2deb). In mod2 the first decisions after a burst starts from power-down meet the same effect, which no row holds; tumsize:miss:comparator_first_strobe keeps it until the duty-cycle bench holds the first samples.
 
 benches/kick.sp puts the comparator on the outputs of ota2, held by its feedback capacitors, its summing-node parasitic of 20 fF and its own load, and fed by its own bias cell as in mod2. Around the second strobe it gives the largest common-mode change of the outputs from just before the strobe until the strobe ends (the strobe's kick), from then until just before the next strobe (the reset's kick), and the differential change from just before the strobe to the end of the strobe and to the end of the clock (the residue that the next integration sees), with Ci2 at 400 fF and at the 100 fF of the small_feedback_cap fault; each figure is the larger of the two. It ran inside the comparator bench in step 4, where every bisection run also simulated ota2, its bias cell and the second comparator; on the extracted netlists at tt, a run of the combined bench had not ended after 3 minutes in a sign-off run on 6 loaded cores, and the comparator bench alone took 28 s on the same loaded machine (private runs of this step).
 

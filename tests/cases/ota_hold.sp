@@ -4,10 +4,13 @@ ota_hold bench  common-mode ringing of ota2 while its integrator holds
 * ============================================================================
 * While the second integrator holds, its summing nodes float, so each output
 * sees only Ci2 and the comparator's inputs, and the output is the folded
-* cascode's only compensation. The bare copy, without the comparator, shows
-* that the bench sees a ring that does not die out. The trapezoidal rule adds
-* no damping of its own, and each copy has its own bias cell, so that the
-* ringing of one does not reach the other through the bias lines.
+* cascode's only compensation. The bare copy, without the comparator, showed
+* a ring that did not die out while ota2's outputs were bare; since ota2
+* carries a load of its own (doc/ota.rst), it shows how that load alone
+* holds the common mode, and benches/hold.sp holds it to its rows. The
+* trapezoidal rule adds no damping of its own, and each copy has its own
+* bias cell, so that the ringing of one does not reach the other through the
+* bias lines.
 
 .include ../build/mod2/spice/bias.spice
 .include ../build/mod2/spice/ota2.spice
