@@ -47,7 +47,7 @@ A netlist that does not match the schematic is still written, with its inner net
 3 Stack engine
 ==============
 
-``tumsize extract build/mod2 --engine stack`` serves a machine where klayout-pex does not run. It is chosen by name only, and a failed klayout-pex run stops the command with its reason. The engine builds the devices and nets of a cell with KLayout's LayoutToNetlist and takes the layer heights, permittivities, sheet resistances and cut resistances from the kit's ITF stack. It refuses a layout that holds a device or conductor that it does not extract, such as a MIM capacitor, a poly resistor or a top metal.
+``tumsize extract build/mod2 --engine stack`` serves a machine where klayout-pex does not run. It is chosen by name only, and a failed klayout-pex run stops the command with its reason. The engine builds the devices and nets of a cell with KLayout's LayoutToNetlist and takes the layer heights, permittivities, sheet resistances and cut resistances from the kit's ITF stack. It refuses a layout that holds a device or conductor that it does not extract, such as a MIM capacitor, a poly resistor or a top metal. Since issue 22 each OTA carries a cap_cmim load on each output, so the engine extracts no cell of mod2 but the comparator, and the comparisons of section 4 on ota1 stand for their commits only; the tests that made them are listed misses (tumsize:miss:stack_engine_mim).
 
 The capacitance of a net is the sum of three parts. Plate capacitance goes to the nearest conductor of another net below, with each layer shielding the ones beneath it, and what lies over nothing goes to the substrate. Facing edges on one layer within 2 um couple through the side plates and the coplanar-strip fringe. The edge fringe to the substrate follows Sakurai and Tamaru, reduced where an edge faces another net.
 

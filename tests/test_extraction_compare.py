@@ -73,6 +73,9 @@ def test_ota_bench_agrees_on_magic_and_merged_netlists(magic_netlists, tmp_path,
 # ----------------------------------------------------------------------------
 # Net capacitance and instance counts
 # ----------------------------------------------------------------------------
+@pytest.mark.xfail(strict=True, raises=stack.StackError,
+                   reason="listed miss: the stack engine refuses TopMetal1 and MIM shapes, and ota1 "
+                   "carries its own cap_cmim loads since issue 22 (tumsize:miss:stack_engine_mim)")
 @pytest.mark.slow
 def test_outp_capacitance_agrees_between_engines(magic_netlists, study):
     ports = extract.read_netlist_file(BUILD / "spice" / "ota1.spice").ports

@@ -20,6 +20,9 @@ def ngspice_names(text):
     return re.sub(r"\\?\$", "n", text)
 
 
+@pytest.mark.xfail(strict=True, raises=extract.ExtractError,
+                   reason="listed miss: the stack engine refuses TopMetal1 and MIM shapes, and ota1 "
+                   "carries its own cap_cmim loads since issue 22 (tumsize:miss:stack_engine_mim)")
 @pytest.mark.rc
 def test_stack_report_against_a_resistive_run_of_ota1(tmp_path, study):
     gds, schematic = BUILD / "gds" / "ota1.gds", BUILD / "spice" / "ota1.spice"

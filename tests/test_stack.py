@@ -378,6 +378,9 @@ KPEX_OUTP_FF  = 59.4
 MAGIC_OUTP_FF = 74.1
 
 
+@pytest.mark.xfail(strict=True, raises=stack.StackError,
+                   reason="listed miss: the stack engine refuses TopMetal1 and MIM shapes, and ota1 "
+                   "carries its own cap_cmim loads since issue 22 (tumsize:miss:stack_engine_mim)")
 @pytest.mark.slow
 def test_ota1(study):
     gds = BUILD / "gds" / "ota1.gds"
