@@ -535,7 +535,7 @@ tests/cases/ota_hold.sp holds this in a deck of its own. With its summing nodes 
 
 On the extracted netlists of the drawn ota2, comparator and bias (``signoff sim`` of the deck at tt and in 8 samples, with the deck listed in signoff/mod2.toml for that run only), the bare copy did not ring (ratio 6.2e-4 at tt), since the drawn outputs carry their own wiring. The ratio with the comparator read 0.020 at tt and 0.049 to 0.278 in the samples, but the waveforms that were read (tt and samples 1 and 7) hold no ringing: after the kick the common mode returns slowly and without overshoot, and in the samples it sat between 1.29 and 2.06 V, where the CMFB pairs are partly steered (design review D1). The deck's ratio therefore measures a ring only where the common mode settles fast, and it is not a sign-off row. tumsize:miss:ota2_hold_common_mode keeps the slow return and the offset of the common mode under mismatch.
 
-Issue 22 repaired both defects in the cells. Each OTA now carries a cap_cmim load of its own on each output (200 fF in ota1, 100 fF in ota2), and benches/hold.sp holds the common mode of each in hold to its own rows at every corner and in 8 samples on the extracted netlists (doc/ota.rst, section 3). The comparator has a smaller input pair (4 um by 1 um against 12 um by 1 um) with compensation devices on its inputs and shielded routing, and benches/kick.sp holds its common-mode kick on ota2's held outputs, from the strobe and from the reset, to at most 0.1 V and its differential residue to at most 1 mV (doc/comparator.rst). The deck of tests/cases/ota_hold.sp and its test stay, with its comment brought up to date; its bare copy now carries the own load. The 4160-clock sndr runs at tt and ss_hot with the new cells (netlists of commit 008dbfa) had run for three hours and not ended when issue 22 closed, so section 8 still gives the figures of commit 515c3d4.
+Issue 22 repaired both defects in the cells. Each OTA now carries a cap_cmim load of its own on each output (200 fF in ota1, 100 fF in ota2), and benches/hold.sp holds the common mode of each in hold to its own rows at every corner and in 8 samples on the extracted netlists (doc/ota.rst, section 3). The comparator has a smaller input pair (4 um by 1 um against 12 um by 1 um) with compensation devices on its inputs and shielded routing, and benches/kick.sp holds its common-mode kick on ota2's held outputs, from the strobe and from the reset, to at most 0.1 V and its differential residue to at most 1 mV (doc/comparator.rst). The deck of tests/cases/ota_hold.sp and its test stay, with its comment brought up to date; its bare copy now carries the own load. The 4160-clock sndr runs at tt and ss_hot with the new cells (netlists of commit 008dbfa) had run for three hours and not ended when the session of issue 22 stopped, with the issue left open, so section 8 still gives the figures of commit 515c3d4.
 
 7 Cost of the long benches
 ==========================
