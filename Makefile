@@ -144,11 +144,11 @@ cost: size
 # Convergence runs outside CI (plan, section 5.6)
 # ----------------------------------------------------------------------------
 # The whole sndr stimulus with the bench's own setting at every corner where
-# signoff runs the sndr bench, and both capacitor faults at tt, each planted in
-# a copy of the tree. One ngspice thread a run; `make -j5 convergence` runs
-# them side by side. CLOCKS=500 gives the quick screen, which proves little.
+# signoff may run the sndr bench (ss_cold too, finding H1), and both capacitor
+# faults at tt, each planted in a copy of the tree. One ngspice thread a run;
+# `make -j6 convergence` runs them side by side. CLOCKS=500 gives the quick screen, which proves little.
 # Each run's report names the node of a stop; the target fails on any stop.
-CONVERGENCE_CORNERS ?= tt ss_hot ff_hot
+CONVERGENCE_CORNERS ?= tt ss_hot ss_cold ff_hot
 CONVERGENCE_FAULTS  := small_feedback_cap small_feedback_cap_swing
 CLOCKS ?= 4160
 CONV    := build/convergence

@@ -10,7 +10,10 @@ clockgen bench  non-overlap gaps, leads, strobe and power-down state
 * clock give the gaps, the leads and the strobe. Each is the time from the
 * first edge to the second at half supply, so an edge out of order reads
 * negative. RST is high again from 24 us with CLK still running, and every
-* output must hold its reset state from 26 to 36 us.
+* output must hold its reset state from 26 to 36 us. The run writes every
+* logic node from the fifth clock on, and tumsize.events groups the edges of
+* the fifth and sixth clocks into events (plan section 3.3); a 1 ns step
+* limit resolves each edge.
 
 .include ../build/mod2/spice/clockgen.spice
 .include ../build/mod2/spice/switches1.spice
@@ -46,14 +49,16 @@ x2 vdd 0 vcm vcm vcm p1 p1b p1e p2 p2e dh dl dhb dlb rst vcm vcm vcm vcm vcm vcm
 cdout dout 0 50f
 
 * The operating point is the reset state; the node set starts ngspice there.
-* The 5 ns step limit resolves each edge of the phases that the bench times.
+* The run keeps its points from 15.7 us on, ahead of the fifth clock.
 .nodeset v(p1)=3.3 v(p1b)=0 v(p1e)=3.3 v(p2)=0 v(p2e)=0 v(strobe)=0
 .nodeset v(dh)=0 v(dl)=0 v(dhb)=3.3 v(dlb)=3.3
 .option method=gear
 
 .control
 set num_threads=1
-tran 1n 36u 0 5n
+set wr_singlescale
+set wr_vecnames
+tran 1n 36u 15.7u 1n
 let half = 1.65
 let t0 = 0.244e-6 + 4 * 3.90625e-6
 let t1 = t0 + 3.90625e-6 / 2
@@ -80,6 +85,13 @@ let strobe_ns = strobe_rise * 1e9
 echo "strobe_ns = $&strobe_ns"
 let phase2_ns = phase2 * 1e9
 echo "phase2_ns = $&phase2_ns"
+
+* ----------------------------------------------------------------------------
+* Every logic node of the fifth and sixth clocks, for tumsize.events
+* ----------------------------------------------------------------------------
+wrdata clockgen_trace.txt p1 p1b p1e p2 p2e dh dl dhb dlb strobe dout q qb
++ xc.gc xc.gcx xc.r1x xc.r2b xc.r2x xc.g1 xc.f1b xc.g2 xc.f2 xc.shx xc.slx
++ xq.a1 xq.a2 xq.b1 xq.b2 xq.dn xq.dp xq.nq xq.nqb xq.on xq.op xq.tail
 
 * ----------------------------------------------------------------------------
 * Reset with CLK running: no toggle, reset state held

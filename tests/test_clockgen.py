@@ -69,7 +69,8 @@ def test_two_gates_on_one_net_are_found(record):
 
 def test_device_budget_and_delay_elements(record, corner_tables):
     """At most 48 devices; each slow edge a weak device of l/w at most 4 on a
-    cap_cmim, no MOS capacitor, and minimum length everywhere else."""
+    cap_cmim, no MOS capacitor, the two gap detectors of l/w at most 4, and
+    minimum length everywhere else."""
     devices = record["devices"]
     assert len(devices) <= 48
     mos = [device for device in devices if device["model"] != "cap_cmim"]
@@ -78,13 +79,56 @@ def test_device_budget_and_delay_elements(record, corner_tables):
     assert all(device["d"] != device["s"] for device in mos)
     weak = [device for device in mos if "slow" in device["role"]]
     assert len(weak) == 4
-    assert all(device["l"] / device["w"] <= 4 for device in weak)
+    detectors = [device for device in mos if device["role"] == "gap detector"]
+    assert len(detectors) == 4
+    assert all(device["l"] / device["w"] <= 4 for device in weak + detectors)
     shortest = {"n": float(corner_tables[("n", "mos_tt")].lengths[0]),
                 "p": float(corner_tables[("p", "mos_tt")].lengths[0])}
     for device in mos:
-        if device not in weak:
+        if device not in weak + detectors:
             kind = "n" if "nmos" in device["model"] else "p"
             assert device["l"] == shortest[kind], device["name"]
+
+
+def test_fast_devices_end_their_edges_in_time(record, corner_tables):
+    """Each slow stage's fast device ends its edge within FAST_NS at every corner,
+    and one finger fewer would not."""
+    short = (float(corner_tables[("n", "mos_tt")].lengths[0]),
+             float(corner_tables[("p", "mos_tt")].lengths[0]))
+    for key, stage in record["stages"].items():
+        fingers = stage["fast_fingers"]
+        assert max(stage["fast_ns"].values()) <= clockgen.FAST_NS, key
+        if fingers > 1:
+            fewer = [clockgen.fast_delay(corner_tables, stage, corner, temp, 3.3, fingers - 1,
+                                         short) * 1e9
+                     for corner, temp in clockgen.corners_of(corner_tables)]
+            assert max(fewer) > clockgen.FAST_NS, key
+
+
+def test_fast_edge_by_hand(record, corner_tables):
+    """The fast edge of gap 1 at tt, 27 C against charge over current by hand: the
+    node's capacitance over the fingers' mean current from the table, within 1 %."""
+    stage = record["stages"]["gap1"]
+    short = (float(corner_tables[("n", "mos_tt")].lengths[0]),
+             float(corner_tables[("p", "mos_tt")].lengths[0]))
+    level = clockgen.switching_level(corner_tables, "mos_tt", 27.0, *stage["next_l"], 3.3)
+    pmos, nmos = corner_tables[("p", "mos_tt")], corner_tables[("n", "mos_tt")]
+    steps = [level * index / 4 for index in range(5)]
+    current = sum(pmos.point(clockgen.FINGER, short[1], 27.0, 0.0, max(3.3 - v, 0.05), 3.3)["id"]
+                  for v in steps) / 5 * clockgen.FINGER * stage["fast_fingers"]
+    gates = sum((nmos if kind == "n" else pmos).point(finger, length, 27.0, 0.0, 1.65,
+                                                      v if kind == "n" else 3.3 - v)["cgg"]
+                * finger for v in steps for kind, finger, length in stage["gates"]) / 5
+    capacitance = gates + (clockgen.mim_ff(stage["cap_side"]) + clockgen.WIRE_FF) * 1e-15
+    assert stage["fast_ns"]["tt 27"] == pytest.approx(capacitance * level / current * 1e9,
+                                                      rel=0.01)
+
+
+def test_fast_devices_past_their_most_are_refused(record, corner_tables):
+    stage = record["stages"]["gap1"]
+    short = (0.45, 0.4)
+    with pytest.raises(clockgen.SizingError, match="fingers"):
+        clockgen.fast_fingers(corner_tables, stage, 3.3, short, most_ns=0.01)
 
 
 def test_reset_holds_phase_one_at_the_first_gate(record):

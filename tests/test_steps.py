@@ -141,22 +141,39 @@ def test_no_edge_after_the_start_of_the_repeating_clocks_is_refused():
         steps.windows([edge("p1", 20000.0)], 0.0, 0.0)
 
 
-def test_the_decision_span_runs_from_the_strobe_to_the_next_phase_two():
+def test_the_decision_window_follows_each_rising_strobe():
     base = 4 * CLOCK / NS
     found = [edge("xdut.p2e", base + 10, rising=False), edge("xdut.strobe", base + 2200),
              edge("xdut.strobe", base + 3950, rising=False), edge("xdut.p2e", base + 2360),
-             edge("xdut.strobe", base + CLOCK / NS + 2200.4),
-             edge("xdut.p2e", base + CLOCK / NS + 2359.6)]
-    spanned = steps.spans(found, CLOCK, 4 * CLOCK)
-    assert [(round(a / NS, 1), round(b / NS, 1)) for a, b in spanned] == [(2200.0, 2360.0)]
+             edge("xdut.strobe", base + CLOCK / NS + 2200.4)]
+    windows = steps.decisions(found, CLOCK, 4 * CLOCK)
+    length = steps.DECISION_S / NS
+    assert [(round(a / NS, 1), round(b / NS, 1)) for a, b in windows] == \
+        [(2200.0, round(2200.4 + length, 1))]
 
 
-def test_a_span_without_its_start_or_end_is_refused():
+def test_the_decision_window_takes_its_length_just_inside_and_past():
+    base = 4 * CLOCK / NS
+    found = [edge("xdut.strobe", base + 2200)]
+    short = steps.decisions(found, CLOCK, 4 * CLOCK, length=23.9e-9)
+    long = steps.decisions(found, CLOCK, 4 * CLOCK, length=24.1e-9)
+    assert short[0][1] - short[0][0] == pytest.approx(23.9e-9)
+    assert long[0][1] - long[0][0] == pytest.approx(24.1e-9)
+
+
+def test_a_decision_window_across_the_end_of_the_clock_is_split():
+    base = 4 * CLOCK / NS
+    windows = steps.decisions([edge("xdut.strobe", base + CLOCK / NS - 5)], CLOCK, 4 * CLOCK)
+    assert windows[0] == (0.0, pytest.approx(steps.DECISION_S - 5e-9))
+    assert windows[-1] == (pytest.approx(CLOCK - 5e-9), CLOCK)
+
+
+def test_a_decision_window_without_a_rising_strobe_is_refused():
     base = 4 * CLOCK / NS
     with pytest.raises(steps.StepsError, match="no rising edge of xdut.strobe"):
-        steps.spans([edge("xdut.strobe", base + 2200, rising=False)], CLOCK, 4 * CLOCK)
-    with pytest.raises(steps.StepsError, match="no span closes"):
-        steps.spans([edge("xdut.strobe", base + 2200)], CLOCK, 4 * CLOCK)
+        steps.decisions([edge("xdut.strobe", base + 2200, rising=False)], CLOCK, 4 * CLOCK)
+    with pytest.raises(steps.StepsError, match="no rising edge of xdut.strobe"):
+        steps.decisions([edge("xdut.strobe", 100.0)], CLOCK, 4 * CLOCK)
 
 
 # ----------------------------------------------------------------------------
@@ -170,7 +187,7 @@ def test_breakpoints_fill_each_window_at_the_spacing():
     assert "vstepone" in text
 
 
-def test_a_span_takes_its_own_spacing_outside_the_edge_windows():
+def test_a_decision_window_takes_its_own_spacing_outside_the_edge_windows():
     text, count, _ = steps.sources([(100e-9, 104e-9)], [], CLOCK, 2e-9,
                                    spanned=[(100e-9, 120e-9)], span_spacing=4e-9)
     times = re.search(r"pwl\((.*)\) r=0", text).group(1).split()[2:-2:2]

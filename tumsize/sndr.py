@@ -188,12 +188,12 @@ def plan(text, cells, corner, out, vdd=VDD, pre_step=None):
         columns = steps.read(out / steps.TRACE, nodes)
         found = steps.edges(columns, vdd)
         repeating, once = steps.windows(found, CLOCK_S, steps.PERIODIC_FROM * CLOCK_S)
-        spanned = steps.spans(found, CLOCK_S, steps.PERIODIC_FROM * CLOCK_S)
+        spanned = steps.decisions(found, CLOCK_S, steps.PERIODIC_FROM * CLOCK_S)
         sources, count, first = steps.sources(repeating, once, CLOCK_S, spanned=spanned)
     except steps.StepsError as err:
         raise SndrError(f"pre-run: {err}") from err
     lines = [f"{start * 1e9:10.3f} {end * 1e9:10.3f} edges" for start, end in repeating]
-    lines += [f"{start * 1e9:10.3f} {end * 1e9:10.3f} span" for start, end in spanned]
+    lines += [f"{start * 1e9:10.3f} {end * 1e9:10.3f} decision" for start, end in spanned]
     (out / "windows.txt").write_text("repeating windows, ns within the clock\n" +
                                       "\n".join(lines) + "\n")
     return sources, {"pre_cpu_s": cost(log)["cpu_s"], "breakpoints_a_cycle": count,
@@ -245,7 +245,7 @@ def report(found):
     lines = [f"corner {found['corner']}: {found['done']} of {found['cycles']} clocks, "
              f"{found['cpu_s']:.0f} CPU s ({found['wall_s']:.0f} s wall) after a pre-run of "
              f"{found['pre_cpu_s']:.0f} CPU s, {found['window_ns']:.0f} ns of edge windows and {found['span_ns']:.0f} ns of "
-             f"decision span a clock with "
+             f"decision window a clock with "
              f"{found['breakpoints_a_cycle']} breakpoints, "
              f"{found['seconds_a_cycle']:.3f} CPU s a clock, {found['points_a_cycle']:.0f} "
              f"accepted points a clock, {found['iterations_a_point']:.2f} Newton iterations "

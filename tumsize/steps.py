@@ -13,9 +13,10 @@ MARGIN_S      = 4e-9           # before and after each edge of the repeating win
 ONCE_BEFORE_S = 10e-9          # around each edge before the clock settles
 ONCE_AFTER_S  = 20e-9
 SPACING_S     = 3e-9           # breakpoints inside an edge window
-SPAN_SPACING_S = 4e-9          # and inside a span, where no edge window lies
+SPAN_SPACING_S = 4e-9          # and inside a decision window, where no edge window lies
 ONCE_SPACING_S = 2e-9          # and inside a one-time window
-SPANS         = (("xdut.strobe", "xdut.p2e"),)   # the comparator's decision time
+STROBE        = "xdut.strobe"  # the comparator decides after its rising edge
+DECISION_S    = 24e-9          # window from the strobe's edge over the decision
 PRE_CLOCKS    = 8              # clocks of the pre-run
 PERIODIC_FROM = 4              # its clocks from here on set the repeating windows
 PRE_MAX_STEP  = "1n"
@@ -199,28 +200,21 @@ def windows(found, clock, periodic_from, margin=MARGIN_S, before=ONCE_BEFORE_S,
     return _merge(repeating), _merge(once)
 
 
-def spans(found, clock, periodic_from, pairs=SPANS):
-    """Repeating windows from each rising edge of one node to the next rising edge of another.
+def decisions(found, clock, periodic_from, node=STROBE, length=DECISION_S):
+    """Repeating windows from each rising edge of the strobe, DECISION_S long.
 
-    The comparator decides between its strobe and phase 2, and with its inputs far
-    from VCM (a planted capacitor fault) it can take the whole gap, so the gap is
-    covered whole.
+    The comparator decides within the window for every input 10 uV or more
+    beyond its offset at every corner (design review J3; doc/mod2.rst,
+    section 5.7); a decision closer to the offset may fall after it.
     """
-    found_spans = []
-    for first, second in pairs:
-        starts = [edge.start for edge in found
-                  if edge.node == first and edge.rising and edge.start >= periodic_from]
-        ends = [edge.start for edge in found if edge.node == second and edge.rising]
-        if not starts:
-            raise StepsError(f"no rising edge of {first} after {periodic_from * 1e6:.3f} us")
-        for start in starts:
-            end = next((time for time in ends if time > start), None)
-            if end is None:
-                continue
-            found_spans += _fold(start, end - start, clock, f"{first} to {second}")
-    if not found_spans:
-        raise StepsError("no span closes within the pre-run")
-    return _merge(found_spans)
+    starts = [edge.start for edge in found
+              if edge.node == node and edge.rising and edge.start >= periodic_from]
+    if not starts:
+        raise StepsError(f"no rising edge of {node} after {periodic_from * 1e6:.3f} us")
+    found_windows = []
+    for start in starts:
+        found_windows += _fold(start, length, clock, f"the decision after {node}")
+    return _merge(found_windows)
 
 
 def _grid(intervals, spacing):

@@ -1,6 +1,7 @@
 # ============================================================================
 # clockgen.py  non-overlapping phases, strobe and DAC selection
 # ============================================================================
+import math
 import re
 
 from .. import lut
@@ -21,9 +22,15 @@ MIM_EDGE      = 0.04       # fF/um of perimeter
 MIM_LEAST     = 3.0        # um, side of the smallest delay capacitor
 MIM_STEP      = 0.1        # um
 MIM_MOST      = 75.0       # um, 5625 um2, the kit's largest cap_cmim (MIM.g)
-OUTSIDE_P1B   = 4          # input-gate PMOS of both integrators on P1B
+OUTSIDE_P1    = 6          # bottom-plate and input-gate NMOS of both integrators on P1
+P1B_FINGERS   = 4          # the inverter that drives P1B and the fast device of gap 1
+STROBE_FINGERS = 2         # the inverter that strobes the comparator and starts lead 1
 OUTSIDE_P2    = 3          # bottom-plate NMOS of the second integrator on P2
 WIRE_FF       = 5.0        # wiring, drains and the MIM's plate on a slow node
+FAST_NS       = 2.0        # fast edge of a slow stage to the next switching level, every corner
+FAST_MOST     = 64         # fingers of a slow stage's fast device
+DETECT_FINGER = 0.5        # inverter that ends a gap: long devices, whose gain
+DETECT_LENGTH = 2.0        # sharpens the edge that the slow ramp gives
 
 
 # ----------------------------------------------------------------------------
@@ -39,8 +46,17 @@ def _p(name, drain, gate, source, length, group="logicp", finger=FINGER, fingers
     return _device(name, "p", drain, gate, source, "VDD", finger, length, fingers, role, group)
 
 
-def inverter(name, inp, out, ln, lp):
-    return [_p(f"M{name}P", out, inp, "VDD", lp), _n(f"M{name}N", out, inp, "VSS", ln)]
+def inverter(name, inp, out, ln, lp, fingers=1):
+    return [_p(f"M{name}P", out, inp, "VDD", lp, fingers=fingers),
+            _n(f"M{name}N", out, inp, "VSS", ln, fingers=fingers)]
+
+
+def detector(name, inp, out):
+    """Inverter of long devices that ends a gap on the slow ramp of its stage."""
+    return [_p(f"M{name}P", out, inp, "VDD", DETECT_LENGTH, finger=DETECT_FINGER,
+               role="gap detector"),
+            _n(f"M{name}N", out, inp, "VSS", DETECT_LENGTH, finger=DETECT_FINGER,
+               role="gap detector")]
 
 
 def nand2(name, a, b, out, ln, lp):
@@ -56,14 +72,19 @@ def nor2(name, a, b, out, ln, lp):
 
 
 def slow_stage(name, inp, out, cap, stage, ln, lp, role):
-    """Inverter whose weak device, of the stage's polarity, charges a cap_cmim."""
+    """Inverter whose weak device, of the stage's polarity, charges a cap_cmim.
+
+    The other device takes the stage's fast fingers, so that the node returns
+    within the event that starts it and makes no edge of its own.
+    """
     weak_p = stage["weak"] == "p"
     side = stage["cap_side"]
+    fast = stage.get("fast_fingers", 1)
     return [_p(f"M{name}P", out, inp, "VDD", WEAK_LENGTH if weak_p else lp,
-               finger=WEAK_FINGER if weak_p else FINGER,
+               finger=WEAK_FINGER if weak_p else FINGER, fingers=1 if weak_p else fast,
                role=f"{role}, slow rise" if weak_p else role),
             _n(f"M{name}N", out, inp, "VSS", ln if weak_p else WEAK_LENGTH,
-               finger=FINGER if weak_p else WEAK_FINGER,
+               finger=FINGER if weak_p else WEAK_FINGER, fingers=fast if weak_p else 1,
                role=role if weak_p else f"{role}, slow fall"),
             {"name": f"C{cap}", "model": "cap_cmim", "plus": out, "minus": "VSS",
              "w": side, "l": side, "role": "delay capacitor", "group": "mim"}]
@@ -117,6 +138,48 @@ def stage_delay(tables, stage, corner, temp, vdd, target=None):
             capacitance += table.point(finger, length, temp, 0.0, vdd / 2, drive)["cgg"] * finger
     capacitance = capacitance / len(levels) + (mim_ff(stage["cap_side"]) + WIRE_FF) * 1e-15
     return capacitance * swing / current
+
+
+def fast_delay(tables, stage, corner, temp, vdd, fingers, short, target=None):
+    """Delay of a slow stage's fast edge: the strong device of the other polarity,
+    `fingers` of FINGER at the shortest length, moves the node from the weak edge's
+    end rail to the switching level of the inverter that follows."""
+    kind = "p" if stage["weak"] == "n" else "n"
+    strong = tables[(kind, corner)]
+    nmos, pmos = tables[("n", corner)], tables[("p", corner)]
+    if target is None:
+        target = switching_level(tables, corner, temp, *stage["next_l"], vdd)
+    length = short[1] if kind == "p" else short[0]
+    swing = target if kind == "p" else vdd - target
+    levels = [target * index / 4 if kind == "p" else vdd - (vdd - target) * index / 4
+              for index in range(5)]
+    drains = [vdd - level if kind == "p" else level for level in levels]
+    current = sum(strong.point(FINGER, length, temp, 0.0, max(vds, 0.05), vdd)["id"]
+                  for vds in drains) / len(drains) * FINGER * fingers
+    capacitance = 0.0
+    for level in levels:
+        for gate_kind, finger, gate_length in stage["gates"]:
+            table = nmos if gate_kind == "n" else pmos
+            drive = level if gate_kind == "n" else vdd - level
+            capacitance += table.point(finger, gate_length, temp, 0.0, vdd / 2,
+                                       drive)["cgg"] * finger
+    capacitance = capacitance / len(levels) + (mim_ff(stage["cap_side"]) + WIRE_FF) * 1e-15
+    return capacitance * swing / current
+
+
+def fast_fingers(tables, stage, vdd, short, most_ns=FAST_NS):
+    """Fewest fingers of the fast device that end its edge within most_ns at every corner.
+
+    The current grows with the fingers and the node's capacitance does not,
+    since the drains are counted in WIRE_FF, so one finger's delay gives the count.
+    """
+    single = {f"{corner[4:]} {temp:g}": fast_delay(tables, stage, corner, temp, vdd, 1, short) * 1e9
+              for corner, temp in corners_of(tables)}
+    fingers = max(1, math.ceil(max(single.values()) / most_ns - 1e-9))
+    if fingers > FAST_MOST:
+        raise SizingError(f"{FAST_MOST} fingers do not end a fast edge within {most_ns} ns")
+    return {**stage, "fast_fingers": fingers,
+            "fast_ns": {key: value / fingers for key, value in single.items()}}
 
 
 def corners_of(tables):
@@ -175,30 +238,35 @@ def netlist(stages, ln, lp):
         # off while the bias cell's reset lasts
         *nor2("GC", "CLK", "RST", "gc", ln, lp),
 
-        # phase 1: early phase, strobe, then the delayed pair
+        # phase 1: early phase, strobe, then the delayed pair; P1 falls slowly
+        # from the strobe through a weak NMOS, whose ramp is shorter than a
+        # weak PMOS's for the same lead
         *nor2("R1", "gc", "f2", "P1E", ln, lp),
-        *inverter("ST", "P1E", "STROBE", ln, lp),
-        *slow_stage("D1", "P1E", "P1B", "1", lead1, ln, lp, "lead"),
-        *inverter("P1", "P1B", "P1", ln, lp),
+        *inverter("ST", "P1E", "STROBE", ln, lp, fingers=STROBE_FINGERS),
+        *slow_stage("D1", "STROBE", "P1", "1", lead1, ln, lp, "lead"),
+        *inverter("P1B", "P1", "P1B", ln, lp, fingers=P1B_FINGERS),
 
         # gap after phase 1: P1B rising releases phase 2 late
         *slow_stage("G1", "P1B", "g1", "2", gap1, ln, lp, "gap"),
-        *inverter("F1", "g1", "f1b", ln, lp),
+        *detector("F1", "g1", "f1b"),
 
         # phase 2: the early phase, and the delayed phase falling slowly
-        *nand2("R2", "gc", "f1b", "r2b", ln, lp),
+        *nand2("R2", "f1b", "gc", "r2b", ln, lp),
         *inverter("E2", "r2b", "P2E", ln, lp),
         *slow_stage("D2", "r2b", "P2", "3", lead2, ln, lp, "lead"),
 
         # gap after phase 2: P2 falling releases phase 1 late
         *slow_stage("G2", "P2", "g2", "4", gap2, ln, lp, "gap"),
-        *inverter("F2", "g2", "f2", ln, lp),
+        *detector("F2", "g2", "f2"),
 
-        # DAC selection during phase 2, and the bitstream
-        *nand2("SH", "P2", "Q", "DHB", ln, lp),
-        *inverter("SH", "DHB", "DH", ln, lp),
-        *nand2("SL", "P2", "QB", "DLB", ln, lp),
-        *inverter("SL", "DLB", "DL", ln, lp),
+        # DAC selection during the early phase 2, and the bitstream; r2b
+        # falls as phase 2 starts, so both edges of the selection fall into
+        # the events of the early phase 2, and the stack of a NOR, whose
+        # middle node cannot cross a quarter of VDD, leaves no slow edge
+        *nor2("SH", "r2b", "QB", "DH", ln, lp),
+        *inverter("SH", "DH", "DHB", ln, lp),
+        *nor2("SL", "r2b", "Q", "DL", ln, lp),
+        *inverter("SL", "DL", "DLB", ln, lp),
         *inverter("DO", "QB", "DOUT", ln, lp),
     ]
     names = [device["name"] for device in devices]
@@ -240,19 +308,26 @@ def size_clockgen(target, strobe_ns, tables, vdd):
     lp = float(tables[("p", "mos_tt")].lengths[0])
     short = (ln, lp)
     n_gate, p_gate = ("n", FINGER, ln), ("p", FINGER, lp)
-    # P1B drives the P1 inverter, the gap stage after phase 1 and, outside,
-    # the PMOS of the input gates; P2 drives the gap stage after phase 2,
-    # both DAC gates and, outside, the bottom plates of the second integrator
-    lead1_gates = [n_gate, p_gate, ("n", WEAK_FINGER, WEAK_LENGTH), p_gate]
-    lead1_gates += [p_gate] * OUTSIDE_P1B
-    lead2_gates = [n_gate, ("p", WEAK_FINGER, WEAK_LENGTH), n_gate, p_gate, n_gate, p_gate]
+    weak_p = ("p", WEAK_FINGER, WEAK_LENGTH)
+    detect = (DETECT_LENGTH, DETECT_LENGTH)
+    gap_gates = [("n", DETECT_FINGER, DETECT_LENGTH), ("p", DETECT_FINGER, DETECT_LENGTH)]
+    # the gap stages first, since their fast devices load the lead stages' nodes
+    gap1 = size_stage(tables, "n", gap_gates, detect,
+                      max(target.gap_ns, strobe_ns - target.lead_ns), vdd)
+    gap2 = size_stage(tables, "p", gap_gates, detect, target.gap_ns, vdd)
+    gap1 = fast_fingers(tables, gap1, vdd, short)
+    gap2 = fast_fingers(tables, gap2, vdd, short)
+    # P1 drives the P1B inverter and, outside, the NMOS of the input gates and
+    # bottom plates; P2 drives the gap stage after phase 2 and, outside, the
+    # bottom plates of the second integrator
+    lead1_gates = [n_gate, p_gate] * P1B_FINGERS + [n_gate] * OUTSIDE_P1
+    lead2_gates = [weak_p] + [n_gate] * gap2["fast_fingers"]
     lead2_gates += [n_gate] * OUTSIDE_P2
-    gap_gates = [n_gate, p_gate]
-    stages = {"lead1": size_stage(tables, "p", lead1_gates, short, target.lead_ns, vdd),
-              "lead2": size_stage(tables, "n", lead2_gates, short, target.lead_ns, vdd),
-              "gap1": size_stage(tables, "n", gap_gates, short,
-                                 max(target.gap_ns, strobe_ns - target.lead_ns), vdd),
-              "gap2": size_stage(tables, "p", gap_gates, short, target.gap_ns, vdd)}
+    stages = {"lead1": fast_fingers(tables, size_stage(tables, "n", lead1_gates, short,
+                                                       target.lead_ns, vdd), vdd, short),
+              "lead2": fast_fingers(tables, size_stage(tables, "n", lead2_gates, short,
+                                                       target.lead_ns, vdd), vdd, short),
+              "gap1": gap1, "gap2": gap2}
     devices = netlist(stages, ln, lp)
     strobe = {key: stages["lead1"]["delay_ns"][key] + stages["gap1"]["delay_ns"][key]
               for key in stages["gap1"]["delay_ns"]}
