@@ -54,12 +54,15 @@ The nets vbn, vbp, vcm, o1p, o1n, o2p and o2n carry the names of the plan in the
 
 CLK meets RST at the first gate of the clock generator (a NOR), where RST comes from the bias cell and is high while PD is high and until the fast-start pulse ends. While RST is high, phase 1 is held on and phase 2 off, the strobe is low, so the comparator rests in its reset, and the reset switches hold both plates of each Ci at VCM. The sampling capacitors therefore follow VCM through the fast start, and no internal node toggles while CLK runs.
 
-Each phase is a NOR or NAND of the gated clock and the delayed end of the other phase, followed by an early phase and a delayed phase. Every delay is a slow stage: an inverter whose weak device (one finger of 0.5 by 2 um, l/w of 4) charges or discharges a cap_cmim, restored by minimum-length inverters. No MOS capacitor is used, and no device of l/w above 4 sits on a node that switches.
+Each phase is a NOR or NAND of the gated clock and the delayed end of the other phase, followed by an early phase and a delayed phase. Every delay is a slow stage: an inverter whose weak device (one finger of 0.5 by 2 um, l/w of 4) charges or discharges a cap_cmim. No MOS capacitor is used, and no device of l/w above 4 sits on a node that switches.
 
-- The lead stages delay the falling edge of the delayed phase behind its early phase, so that the top plates open first.
-- The gap stages hold the other phase off after a phase ends. The strobe rises as phase 1 ends, so the gap after phase 1 also gives the comparator its decision time before the DAC selection closes.
+- The lead stages delay the falling edge of the delayed phase behind its early phase, so that the top plates open first. Both use a weak NMOS: P1 falls from the strobe, the inverse of P1E, and P2 from r2b, the inverse of P2E, and P1B is P1 inverted by four fingers. A weak PMOS, as P1B's rise had until issue 23, ramps more slowly from a quarter to three quarters of VDD for the same lead, and that ramp lies inside the event that ends phase 1.
+- The gap stages hold the other phase off after a phase ends. The strobe rises as phase 1 ends, so the gap after phase 1 also gives the comparator its decision time before the DAC selection closes. Each gap ends at an inverter of long devices (0.5 by 2 um), whose gain sharpens the edge that the slow ramp gives.
+- The other device of each slow stage, at the shortest length, takes enough fingers that the node returns to the next gate's switching level within 2 ns at every table corner (charge over the fingers' mean current, with the gates on the node counted), so the node's return falls inside the event that starts it. Until issue 23 it was one finger, and the gap stages' returns, on capacitors of 2.3 and 5.3 pF, made edges of their own 100 to 150 ns into a phase.
 
-The DAC selection (DH, DL and their complements) is a NAND of P2 with Q or QB and an inverter each, and DOUT is QB inverted. The sizing picks the smallest cap_cmim whose slow edge meets its target at the fastest table corner, from the charge that the node must move to the next gate's switching level over the weak device's current, with the gates on the node counted. The stages of the sizing are listed below.
+The DAC selection (DH, DL) is a NOR of r2b with QB or Q, with an inverter each for DHB and DLB, and DOUT is QB inverted. r2b falls as phase 2 starts and rises as it ends, so the selection closes with P2E and opens with it, ahead of P2: the DAC switches hold a rail or VCM, whose charge injection depends on the bit alone, which a 1-bit DAC turns into a gain. Until issue 23 the selection was a NAND of P2 with Q or QB; a NAND's middle node, pulled up through an NMOS whose other input is off, crept past three quarters of VDD over 18 to 25 ns at tt after each change of the bit, and that made an edge of its own, while the series PMOS of a NOR stop about a threshold above VSS, short of a quarter of VDD (private runs of the clockgen bench, below). The NAND that makes phase 2 has f1b at its top for the same reason.
+
+The sizing picks the smallest cap_cmim whose slow edge meets its target at the fastest table corner, from the charge that the node must move to the next gate's switching level over the weak device's current, with the gates on the node counted. The lead target is 5 ns at the fastest table corner (ff, -20 C), the least that cg_lead allows, since the lead's ramp sets the length of its event. The stages of the sizing (commit afc9502) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -69,26 +72,74 @@ The DAC selection (DH, DL and their complements) is a NAND of P2 with Q or QB an
      - cap_cmim
      - Target at the fastest corner
      - Hand calculation, tt 27 C
+     - Fast fingers (0.3 um)
    * - lead1
-     - PMOS 0.5/2 um
-     - 12.0 um square (218 fF)
-     - 10 ns
-     - 12.9 ns
+     - NMOS 0.5/2 um
+     - 13.2 um square (263 fF)
+     - 5 ns
+     - 6.9 ns
+     - 4
    * - lead2
      - NMOS 0.5/2 um
-     - 18.8 um square (533 fF)
-     - 10 ns
-     - 13.8 ns
+     - 13.0 um square (256 fF)
+     - 5 ns
+     - 6.9 ns
+     - 4
    * - gap1
      - NMOS 0.5/2 um
-     - 60.1 um square (5.43 pF)
+     - 59.4 um square (5.30 pF)
      - 100 ns
-     - 137.7 ns
+     - 138.2 ns
+     - 62
    * - gap2
      - PMOS 0.5/2 um
-     - 38.8 um square (2.26 pF)
+     - 39.3 um square (2.32 pF)
      - 100 ns
-     - 128.2 ns
+     - 127.4 ns
+     - 19
+
+2.1 Events
+----------
+
+Plan section 3.3 groups the logic's edges of a clock into at most six events, each within 20 ns at every corner, since each breakpoint of the long benches costs time (section 5.7). benches/clockgen.sp writes every node of the clock generator and the comparator from the fifth clock on at a 1 ns step limit, and ``python -m tumsize.events`` finds the edges as the breakpoint plan does (a crossing from a quarter to three quarters of VDD within 30 ns) and joins two edges into one event where the later starts at most 8 ns after the earlier group ends, where their breakpoint windows, each 4 ns wider on either side, merge. It prints the most events in the fifth and sixth clocks (both bits) and the length of each event, first edge's start to last edge's end. The own rows cg_events (at most 6) and cg_event_ns (at most 20 ns), each also in 8 samples, hold them; like every cg row they stay in signoff/pending as rows of an undrawn cell, and their /schematic items hold the schematics to them.
+
+``signoff sim signoff/mod2.toml clockgen --schematic --samples 8`` on commit afc9502 gave 4 events a clock at every corner and in every sample, and the lengths below. Every clockgen row was met on the schematic at every corner and in the 8 samples: gaps at least 132.2 ns, leads at least 5.87 ns (ss_cold, lead2), strobe to phase 2 at least 150.4 ns, no output toggling in power-down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Edges
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - phase 2 ends (CLK rises)
+     - gc, r2b, P2E, DH or DL, P2's ramp
+     - 11.2 ns
+     - 16.2 ns
+     - 10.2 ns
+     - 11.8 ns
+   * - phase 1 starts
+     - f2, P1E, strobe falls, the comparator's reset, P1, P1B, g1 and f1b return
+     - 11.2 ns
+     - 16.0 ns
+     - 11.7 ns
+     - 11.4 ns
+   * - phase 1 ends (CLK falls)
+     - gc, P1E, strobe, the decision, Q, QB, DOUT, P1's ramp, P1B
+     - 10.8 ns
+     - 16.5 ns
+     - 10.9 ns
+     - 13.7 ns
+   * - phase 2 starts
+     - f1b, r2b, P2E, DH or DL, P2, g2 and f2 return
+     - 8.5 ns
+     - 12.2 ns
+     - 8.9 ns
+     - 8.5 ns
+
+Each figure is the longer of the two clocks; the 8 samples at tt lay between 7.5 and 11.7 ns. The comparator decides 5 mV inputs in this bench, so its decision lies well inside the event that ends phase 1; the breakpoint plan's decision window (section 5.7) covers decisions closer to the offset. The clock generator of commit 008dbfa gave 5 events in the same bench at tt, of 19.9, 14.6, 10.0, 26.4 and 60.9 ns: the return of gap 1 made an event of its own 248 ns into the clock, and the start of phase 2 took 61 ns while P2 rose through one finger into its 533 fF.
 
 3 Switches and capacitors
 =========================
@@ -182,8 +233,8 @@ The pre-run is the bench's own circuit over 8.5 clocks at a 1 ns step limit, whi
    * - edge windows
      - each edge of clocks 4 to 8 of the pre-run, from 4 ns before to 4 ns after, folded into one clock and repeated
      - every 3 ns
-   * - decision span
-     - from each rise of STROBE to the next rise of P2E, repeated
+   * - decision window
+     - from each rise of STROBE, 24 ns long, repeated (until issue 23: to the next rise of P2E)
      - every 4 ns where no edge window lies
    * - one-time windows
      - each edge before clock 4 (the bias cell's release and the first clocks), from 10 ns before to 20 ns after
@@ -192,7 +243,7 @@ The pre-run is the bench's own circuit over 8.5 clocks at a 1 ns step limit, whi
      - the main run itself: Gear, a 100 ns step limit, rshunt of 10 Gohm
      - none
 
-Two PWL sources without load carry the breakpoints, one repeating with the clock and one for the start. ngspice restarts at each breakpoint with a first-order step of a tenth of the distance to the next, so no edge of the logic starts within a long step. The decision span covers the comparator while it decides: with its inputs far from VCM, as under a planted capacitor fault, it can take most of the gap, and the fault runs stopped there without it. In the tt run of section 7 the plan held 92 breakpoints a clock over 176 ns of edge windows and 162 ns of decision span.
+Two PWL sources without load carry the breakpoints, one repeating with the clock and one for the start. ngspice restarts at each breakpoint with a first-order step of a tenth of the distance to the next, so no edge of the logic starts within a long step. The decision window covers the comparator while it decides, for every input at least 10 uV beyond its offset (section 5.7). Until issue 23 it ran to the next start of phase 2, the whole gap, since with its inputs far from VCM, as under a planted capacitor fault, the comparator could take most of the gap, and the fault runs of that time stopped there without it; in the tt run of section 7 that plan held 92 breakpoints a clock over 176 ns of edge windows and 162 ns of decision span.
 
 The kT/C draw of each input changes in the middle of phase 2, where the input switches are open and no edge falls. ngspice changes a trrandom value once the point at its breakpoint is accepted, so a draw that changed as CLK rose, as in the first bench, stepped the input within the short step that follows the CLK edge's breakpoint, and the tt run stopped at clock 129 (508.058 us, 4.4 ns after CLK began to rise) after 5.89 Newton iterations a point over its length. The same deck with the noise at zero, or with gmin raised to 1e-10, completed 135 clocks at 2.9 iterations a point, and a draw smoothed by a 1 ns RC at the same instant stopped every pre-run at 11.96 us.
 

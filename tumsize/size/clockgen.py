@@ -25,6 +25,7 @@ MIM_MOST      = 75.0       # um, 5625 um2, the kit's largest cap_cmim (MIM.g)
 OUTSIDE_P1    = 6          # bottom-plate and input-gate NMOS of both integrators on P1
 P1B_FINGERS   = 4          # the inverter that drives P1B and the fast device of gap 1
 STROBE_FINGERS = 2         # the inverter that strobes the comparator and starts lead 1
+R2_TOP_FINGERS = 4         # the NAND of phase 2: its middle node follows r2b past 3/4 VDD quickly
 OUTSIDE_P2    = 3          # bottom-plate NMOS of the second integrator on P2
 WIRE_FF       = 5.0        # wiring, drains and the MIM's plate on a slow node
 FAST_NS       = 2.0        # fast edge of a slow stage to the next switching level, every corner
@@ -59,10 +60,11 @@ def detector(name, inp, out):
                role="gap detector")]
 
 
-def nand2(name, a, b, out, ln, lp):
+def nand2(name, a, b, out, ln, lp, top_fingers=1):
     mid = f"{name.lower()}x"
     return [_p(f"M{name}PA", out, a, "VDD", lp), _p(f"M{name}PB", out, b, "VDD", lp),
-            _n(f"M{name}NA", out, a, mid, ln), _n(f"M{name}NB", mid, b, "VSS", ln)]
+            _n(f"M{name}NA", out, a, mid, ln, fingers=top_fingers),
+            _n(f"M{name}NB", mid, b, "VSS", ln)]
 
 
 def nor2(name, a, b, out, ln, lp):
@@ -251,7 +253,7 @@ def netlist(stages, ln, lp):
         *detector("F1", "g1", "f1b"),
 
         # phase 2: the early phase, and the delayed phase falling slowly
-        *nand2("R2", "f1b", "gc", "r2b", ln, lp),
+        *nand2("R2", "f1b", "gc", "r2b", ln, lp, top_fingers=R2_TOP_FINGERS),
         *inverter("E2", "r2b", "P2E", ln, lp),
         *slow_stage("D2", "r2b", "P2", "3", lead2, ln, lp, "lead"),
 
