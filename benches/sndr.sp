@@ -83,6 +83,20 @@ save v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 tran 0.48828125u $&stop 0 100n
 let points = length(time)
 echo "accepted_points = $&points"
+* the largest differential excursion of each integrator over the clocks of
+* the spectrum, from the accepted time points, before the trace is
+* linearised to eight points a clock, which can miss a peak between them
+let from = stop - 3.90625e-6 * 4096.5
+let d1 = v(xdut.o1p) - v(xdut.o1n)
+let d2 = v(xdut.o2p) - v(xdut.o2n)
+meas tran d1top max d1 from=$&from to=$&stop
+meas tran d1bottom min d1 from=$&from to=$&stop
+meas tran d2top max d2 from=$&from to=$&stop
+meas tran d2bottom min d2 from=$&from to=$&stop
+let ex1 = (abs(d1top) + abs(d1bottom) + abs(abs(d1top) - abs(d1bottom))) / 2
+let ex2 = (abs(d2top) + abs(d2bottom) + abs(abs(d2top) - abs(d2bottom))) / 2
+echo "excursion1_v = $&ex1"
+echo "excursion2_v = $&ex2"
 linearize v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 wrdata sndr_trace.txt v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 rusage all
