@@ -128,13 +128,16 @@ percycle: size
 	    --out build/percycle/$(c) &&) true
 
 # The cost of a clock (plan, section 5.6): two 820-clock runs side by side on
-# cores 0 and 1, at each pair of corners in turn.
+# two cores (0 and 1 unless COST_CORES names others), at each pair of corners
+# in turn.
 COST_CLOCKS ?= 820
+COST_CORES  ?= 0,1
+COST_PAIRS  ?= "tt ss_hot" "ff_hot tt"
 cost: size
 	mkdir -p build/cost
-	for pair in "tt ss_hot" "ff_hot tt"; do \
+	for pair in $(COST_PAIRS); do \
 	    for corner in $$pair; do \
-	        taskset -c 0,1 $(TUMSIZE) sndr $(BUILD) --corner $$corner --cycles $(COST_CLOCKS) \
+	        taskset -c $(COST_CORES) $(TUMSIZE) sndr $(BUILD) --corner $$corner --cycles $(COST_CLOCKS) \
 	            --out build/cost/$$corner.$${pair% *}.run > build/cost/$$corner.$${pair% *}.txt 2>&1 & \
 	    done; wait; \
 	done

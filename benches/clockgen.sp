@@ -12,8 +12,10 @@ clockgen bench  non-overlap gaps, leads, strobe and power-down state
 * negative. RST is high again from 24 us with CLK still running, and every
 * output must hold its reset state from 26 to 36 us. The run writes every
 * logic node from the fifth clock on, and tumsize.events groups the edges of
-* the fifth and sixth clocks into events (plan section 3.3); a 1 ns step
-* limit resolves each edge.
+* the fifth and sixth clocks into events (plan section 3.3). A 0.5 ns step
+* limit resolves each edge; at 1 ns, mismatch sample 4 at tt stopped with a
+* collapsed step as the comparator reset (xq.dn, 16.014 us, commit fce0e29),
+* and at 0.5 and 2 ns the same sample completed.
 
 .include ../build/mod2/spice/clockgen.spice
 .include ../build/mod2/spice/switches1.spice
@@ -58,7 +60,7 @@ cdout dout 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 36u 15.7u 1n
+tran 1n 36u 15.7u 0.5n
 let half = 1.65
 let t0 = 0.244e-6 + 4 * 3.90625e-6
 let t1 = t0 + 3.90625e-6 / 2

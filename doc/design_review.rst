@@ -237,7 +237,7 @@ A further review read the plan's rules for convergence and the device budget wit
      - At 0.4 s a clock, the 24000 clocks of the long benches take 80 minutes on 2 cores on top of today's CI, and the clocks that ``signoff`` really runs (sndr and duty also at ss_cold, about 31900 in all) take 129 minutes, past CI's hard limit.
      - critical
      - A cost bound of 0.3 s a clock, derived from the clocks that ``signoff`` runs; the 60 minutes of the specification on 2 cores stay the requirement, with a listed miss while they are not met, and 110 minutes as the ceiling.
-     - In part. doc/mod2.rst (section 7) projects the 31900 clocks at the measured 2.48 s a clock (trtol of 2) to about 11.0 hours on 2 cores; tumsize:miss:ci_time_2_cores and tumsize:miss:cost_a_clock hold the figures, and the sndr rows stay in signoff/pending. The 2-core CI time stands in the closing note of each step.
+     - Replaced. Plan section 5.5 now measures CI on the CI machine's cores (8 so far) and admits a long bench only while its projection there stays below 90 minutes; the 60 minutes of the specification and the 2-core figure stand as the listed misses tumsize:miss:ci_time and tumsize:miss:ci_time_2_cores while they are not met, and the 0.3 s bound stays only as the target of tumsize:miss:cost_a_clock. doc/mod2.rst (section 7) keeps the projection of the 31900 clocks at the measured 2.48 s a clock (trtol of 2) to about 11.0 hours on 2 cores.
    * - H2
      - The cost was measured at tt, on the schematic, alone on one core, over 500 clocks; ss_hot, ff_hot, the extracted netlist, two runs sharing 2 cores or an overloaded fault run can take longer and be killed.
      - major
@@ -282,12 +282,12 @@ A further review read the plan's changes after the first transistor-level runs o
      - The floor and the breakpoints alone use up the 1.0 s a clock bound.
      - critical
      - Plan section 5.6 budgets each term of the cost at ss_hot and asks for windows as short as the events allow.
-     - Not covered yet; the cost breakdown comes with the second part of step 6 (c).
+     - In part. doc/mod2.rst (section 5.7) budgets each term at ss_hot for the clock generator of four events (issue 23): the floor 0.80 s, 35 breakpoints at about 10 ms, and the logic's own work at about 0.35 s, about 1.5 s in all, so the 1.0 s bound needs fewer devices as well; the events are held by the rows cg_events and cg_event_ns (doc/mod2.rst, section 2.1), and the measured breakdown of the cost runs stands in doc/mod2.rst, section 7.
    * - J3
      - A decision row at 1 mV of input fails in a mismatch sample whose own offset is 1 mV, and in the loop the quantizer input lies within 0.1 mV of its threshold in about 2 clocks of a 4160-clock run.
      - major
      - The decision rows hold inputs at least 1 mV beyond the offset, and the decision event's breakpoint window covers the decision at 10 uV beyond the offset at every corner.
-     - In part. benches/comparator.sp finds the offset at input common modes of 1.30, 1.65 and 2.00 V and decides six strobes 1 mV beyond it at each, after a strobe that brings the tail node to where the strobes leave it; the rows cmp_decision_ns (100 ns) and cmp_decision_fast_ns (30 ns) hold the slowest at every corner and in 8 samples on the extracted netlist (doc/comparator.rst, section 5). The decision at 10 uV beyond the offset is not a row yet: at the bench's tolerances the comparator showed a hysteresis of about 64 uV (thresholds of -48 and +15 uV after an up and a down decision, tt, on the schematic of an earlier sizing of issue 22 with a pair of 2 um by 1 um), which fell to 0.2 uV with reltol of 1e-5 and a 2 ns step, so that figure needs the tighter setting, and it comes with the breakpoint plan of the second part of step 6 (c).
+     - In part. benches/comparator.sp finds the offset at input common modes of 1.30, 1.65 and 2.00 V and decides six strobes 1 mV beyond it at each, after a strobe that brings the tail node to where the strobes leave it; the rows cmp_decision_ns (100 ns) and cmp_decision_fast_ns (30 ns) hold the slowest at every corner and in 8 samples on the extracted netlist (doc/comparator.rst, section 5). The decision at 10 uV beyond the offset is not a row yet: at the bench's tolerances the comparator showed a hysteresis of about 64 uV (thresholds of -48 and +15 uV after an up and a down decision, tt, on the schematic of an earlier sizing of issue 22 with a pair of 2 um by 1 um), which fell to 0.2 uV with reltol of 1e-5 and a 2 ns step, so that figure needs the tighter setting. The breakpoint plan of issue 23 holds a decision window of 24 ns from each rise of the strobe; private decks of the comparator's schematic at that setting decided 10 uV beyond the balance point within 7.2 ns at every corner and input common mode, and scaled to the extracted netlist's 14.7 ns at 1 mV the decision at 10 uV ends within about 19 ns (doc/mod2.rst, section 5.7). No row holds it yet.
    * - J4
      - A level shift or input switches take about 5 to 6 devices, and 4 of the 200 remained.
      - major
@@ -297,4 +297,4 @@ A further review read the plan's changes after the first transistor-level runs o
      - About 5.3 pF of cap_cmim in the clock generator's delays, charged once a clock, draw 4.4 uA, against 2.5 uA for the clock generator and every switch driver together.
      - minor
      - Plan section 5.3 counts the delay capacitors (21.4 uA in all), and the supply bench holds the whole current.
-     - Not covered yet; the supply bench comes with step 6 (e).
+     - Not covered yet; the supply bench comes with step 6 (e). By hand, the four delay capacitors of the clock generator of issue 23 hold 8.14 pF (263 fF, 5.30 pF, 256 fF and 2.32 pF), which draw 8.14 pF x 3.3 V x 256 kHz = 6.9 uA, above the 4.4 uA of the plan's budget; the gap capacitors (7.6 pF) are the lever.

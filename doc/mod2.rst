@@ -62,7 +62,7 @@ Each phase is a NOR or NAND of the gated clock and the delayed end of the other 
 
 The DAC selection (DH, DL) is a NOR of r2b with QB or Q, with an inverter each for DHB and DLB, and DOUT is QB inverted. r2b falls as phase 2 starts and rises as it ends, so the selection closes with P2E and opens with it, ahead of P2: the DAC switches hold a rail or VCM, whose charge injection depends on the bit alone, which a 1-bit DAC turns into a gain. Until issue 23 the selection was a NAND of P2 with Q or QB; a NAND's middle node, pulled up through an NMOS whose other input is off, crept past three quarters of VDD over 18 to 25 ns at tt after each change of the bit, and that made an edge of its own, while the series PMOS of a NOR stop about a threshold above VSS, short of a quarter of VDD (private runs of the clockgen bench, below). The NAND that makes phase 2 has f1b at its top for the same reason.
 
-The sizing picks the smallest cap_cmim whose slow edge meets its target at the fastest table corner, from the charge that the node must move to the next gate's switching level over the weak device's current, with the gates on the node counted. The lead target is 5 ns at the fastest table corner (ff, -20 C), the least that cg_lead allows, since the lead's ramp sets the length of its event. The stages of the sizing (commit afc9502) are listed below.
+The sizing picks the smallest cap_cmim whose slow edge meets its target at the fastest table corner, from the charge that the node must move to the next gate's switching level over the weak device's current, with the gates on the node counted. The lead target is 5 ns at the fastest table corner (ff, -20 C), the least that cg_lead allows, since the lead's ramp sets the length of its event. The stages of the sizing (commit fce0e29) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -101,9 +101,9 @@ The sizing picks the smallest cap_cmim whose slow edge meets its target at the f
 2.1 Events
 ----------
 
-Plan section 3.3 groups the logic's edges of a clock into at most six events, each within 20 ns at every corner, since each breakpoint of the long benches costs time (section 5.7). benches/clockgen.sp writes every node of the clock generator and the comparator from the fifth clock on at a 1 ns step limit, and ``python -m tumsize.events`` finds the edges as the breakpoint plan does (a crossing from a quarter to three quarters of VDD within 30 ns) and joins two edges into one event where the later starts at most 8 ns after the earlier group ends, where their breakpoint windows, each 4 ns wider on either side, merge. It prints the most events in the fifth and sixth clocks (both bits) and the length of each event, first edge's start to last edge's end. The own rows cg_events (at most 6) and cg_event_ns (at most 20 ns), each also in 8 samples, hold them; like every cg row they stay in signoff/pending as rows of an undrawn cell, and their /schematic items hold the schematics to them.
+Plan section 3.3 groups the logic's edges of a clock into at most six events, each within 20 ns at every corner, since each breakpoint of the long benches costs time (section 5.7). benches/clockgen.sp writes every node of the clock generator and the comparator from the fifth clock on at a 0.5 ns step limit (at 1 ns, mismatch sample 4 at tt stopped with a collapsed step as the comparator reset, on the netlists of commit fce0e29; at 0.5 and 2 ns it completed), and ``python -m tumsize.events`` finds the edges as the breakpoint plan does (a crossing from a quarter to three quarters of VDD within 30 ns) and joins two edges into one event where the later starts at most 8 ns after the earlier group ends, where their breakpoint windows, each 4 ns wider on either side, merge. It prints the most events in the fifth and sixth clocks (both bits) and the length of each event, first edge's start to last edge's end. The own rows cg_events (at most 6) and cg_event_ns (at most 20 ns), each also in 8 samples, hold them; like every cg row they stay in signoff/pending as rows of an undrawn cell, and their /schematic items hold the schematics to them.
 
-``signoff sim signoff/mod2.toml clockgen --schematic --samples 8`` on commit afc9502 gave 4 events a clock at every corner and in every sample, and the lengths below. Every clockgen row was met on the schematic at every corner and in the 8 samples: gaps at least 132.2 ns, leads at least 5.87 ns (ss_cold, lead2), strobe to phase 2 at least 150.4 ns, no output toggling in power-down.
+``signoff sim signoff/mod2.toml clockgen --schematic --samples 8`` on the netlists of commit fce0e29 with the bench's 0.5 ns step gave 4 events a clock at every corner and in every sample, and the lengths below, read from each run's post.log. Every clockgen row was met on the schematic at every corner and in the 8 samples: gaps at least 132.2 ns, leads at least 5.83 ns (tt, sample 5), strobe to phase 2 at least 150.9 ns, no output toggling in power-down.
 
 .. list-table::
    :header-rows: 1
@@ -116,30 +116,30 @@ Plan section 3.3 groups the logic's edges of a clock into at most six events, ea
      - ff_hot
    * - phase 2 ends (CLK rises)
      - gc, r2b, P2E, DH or DL, P2's ramp
-     - 11.2 ns
-     - 16.2 ns
-     - 10.2 ns
-     - 11.8 ns
+     - 11.0 ns
+     - 16.0 ns
+     - 10.5 ns
+     - 11.0 ns
    * - phase 1 starts
      - f2, P1E, strobe falls, the comparator's reset, P1, P1B, g1 and f1b return
+     - 11.0 ns
+     - 14.7 ns
      - 11.2 ns
-     - 16.0 ns
-     - 11.7 ns
-     - 11.4 ns
+     - 10.7 ns
    * - phase 1 ends (CLK falls)
      - gc, P1E, strobe, the decision, Q, QB, DOUT, P1's ramp, P1B
-     - 10.8 ns
-     - 16.5 ns
-     - 10.9 ns
-     - 13.7 ns
+     - 11.2 ns
+     - 16.3 ns
+     - 11.2 ns
+     - 13.9 ns
    * - phase 2 starts
      - f1b, r2b, P2E, DH or DL, P2, g2 and f2 return
+     - 7.6 ns
+     - 10.6 ns
      - 8.5 ns
-     - 12.2 ns
-     - 8.9 ns
-     - 8.5 ns
+     - 7.8 ns
 
-Each figure is the longer of the two clocks; the 8 samples at tt lay between 7.5 and 11.7 ns. The comparator decides 5 mV inputs in this bench, so its decision lies well inside the event that ends phase 1; the breakpoint plan's decision window (section 5.7) covers decisions closer to the offset. The clock generator of commit 008dbfa gave 5 events in the same bench at tt, of 19.9, 14.6, 10.0, 26.4 and 60.9 ns: the return of gap 1 made an event of its own 248 ns into the clock, and the start of phase 2 took 61 ns while P2 rose through one finger into its 533 fF.
+Each figure is the longer of the two clocks; the 8 samples at tt lay between 7.3 and 11.5 ns. The comparator decides 5 mV inputs in this bench, so its decision lies well inside the event that ends phase 1; the breakpoint plan's decision window (section 5.7) covers decisions closer to the offset. The clock generator of commit 008dbfa gave 5 events in the same bench at tt (1 ns step), of 19.9, 14.6, 10.0, 26.4 and 60.9 ns: the return of gap 1 made an event of its own 248 ns into the clock, and the start of phase 2 took 61 ns while P2 rose through one finger into its 533 fF.
 
 3 Switches and capacitors
 =========================
@@ -509,6 +509,65 @@ The saved run showed a second effect of the decision, in the design itself. As t
      - 2.406
 
 Every run held 3.10 to 3.26 Newton iterations a point over its whole length, as its 60-clock screen of section 5.5 did, so the rise that came before every stop at trtol of 7 did not appear. Each run took 2.6 to 2.9 hours of one core. An earlier ff_hot run of the same netlists and bench, whose companions were cut off by a restart of the machine, gave the same figures to the last printed digit. The SNDR and the peaks of the runs are in section 8.
+
+5.7 The plan on four events
+---------------------------
+
+Issue 23 rebuilt the clock generator's edges into four events a clock (section 2.1) and shortened the decision span to a window of 24 ns from each rise of the strobe. Plan section 5.6 gives the cost of a clock as the core's floor, about 10 ms for each breakpoint a clock, and the logic's own Newton work; each term is budgeted below at ss_hot, the dearest corner, before the runs of this section, from the figures of the plan and a 100-clock screen of the sndr bench at ss_hot on the working tree of commit afc9502 with a decision window of 20 ns (one ngspice thread, while seven other runs held the machine's other cores; 34 breakpoints a clock, 502 accepted points a clock, 3.43 Newton iterations a point).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term at ss_hot
+     - Before issue 23
+     - Budget with four events
+   * - floor: the analog core's 918 iterations a clock at 179 PSP devices
+     - 0.80 s
+     - 0.80 s (the device count did not change)
+   * - breakpoints, about 10 ms a clock each
+     - 115 a clock, about 1.15 s, most of them in the decision span of 242 ns
+     - 35 a clock, about 0.35 s (94 ns of edge windows, the decision window mostly inside the window of phase 1's end)
+   * - the logic's own Newton work
+     - 0.70 s at tt over five clusters of edges
+     - about 0.35 s, scaled by the edge windows (94 against 196 ns)
+   * - sum
+     - 2.48 s measured (section 7)
+     - about 1.5 s
+
+The budget leaves the 1.0 s bound of plan section 5.6 out of reach at 179 PSP devices: the floor and the breakpoints alone come to 1.15 s. The remaining levers are fewer devices, shorter margins about each edge (4 ns today), and the looser reltol, vntol and abstol that issue 23 asks the per-cycle comparison to screen; none of these was tried in this session.
+
+The decision window must hold the comparator's decision for every input at least 10 uV beyond its offset at every corner (design review J3). Private decks of the comparator's schematic (commit 008dbfa, unchanged since; ideal inputs at the common modes of the comparator bench, a strobe from a source with 2 ns edges, reltol of 1e-5, a 2 ns step limit and Gear, as J3 needs for a figure this close to the offset; the balance point found by 14 bisection steps over +-2 mV lay at 0.1 uV at every corner) gave the decision times below, from the strobe's rise at half supply to Q at half supply, on the second strobe after one of the other sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input beyond the balance point, common mode
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - 10 uV, 1.30 V
+     - 5.44 ns
+     - 7.17 ns
+     - 4.91 ns
+     - 6.17 ns
+   * - 10 uV, 1.65 V
+     - 4.71 ns
+     - 6.16 ns
+     - 4.23 ns
+     - 5.41 ns
+   * - 10 uV, 2.00 V
+     - 4.50 ns
+     - 5.86 ns
+     - 4.04 ns
+     - 5.16 ns
+   * - 1 mV, 1.30 V
+     - 4.25 ns
+     - 5.61 ns
+     - 3.85 ns
+     - 4.82 ns
+
+Each decade closer to the balance point adds about 0.8 ns at ss_hot. On the extracted comparator the bench of doc/comparator.rst read at most 14.7 ns at 1 mV beyond the offset (signoff run of commit 008dbfa, every corner and 8 samples), 2.6 times the schematic's figure; scaled the same way, two decades closer add about 4.1 ns, so the decision at 10 uV beyond the offset ends within about 19 ns of the strobe on the extracted netlist, and the window of 24 ns holds it with the strobe's own edge. No row holds the decision at 10 uV yet, since the comparator bench's tolerances show tens of uV of numerical hysteresis (tumsize:miss:comparator_numerical_hysteresis). Under a planted capacitor fault the comparator's inputs lie far from VCM and it may decide after the window; the fault runs below show whether the main run still completes.
 
 6 Time-point setting
 ====================

@@ -1,9 +1,14 @@
 # ============================================================================
 # test_sndr.py  bitstream and integrator peaks of the sndr bench
 # ============================================================================
+import re
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from tumsize import loop as loopmod
 from tumsize import sndr, spectrum
 
@@ -72,6 +77,94 @@ def test_an_excursion_inside_a_phase_is_kept_apart(modulated):
     assert result.peak1_v == pytest.approx(np.abs(y1[-4096:]).max(), rel=1e-6)
     expected = max(np.abs(y1[-4096:]).max(), abs(y1[-50] + 1.5))
     assert result.excursion1_v == pytest.approx(expected, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Excursions from the accepted time points
+# ----------------------------------------------------------------------------
+STUB_CLOCKS = 4100
+
+
+def pulse(node, base, peaks):
+    """PWL source of a node about base with 2 ns plateaus at each (time, offset)."""
+    points = ["0 1.65"]
+    for moment, offset in peaks:
+        points += [f"{moment:.9e} {base}", f"{moment + 1e-9:.9e} {base + offset}",
+                   f"{moment + 3e-9:.9e} {base + offset}", f"{moment + 4e-9:.9e} {base}"]
+    return f"v{node} {node} 0 pwl({' '.join(points)})"
+
+
+def stub_deck():
+    """The sndr bench's control block on a stub of mod2 whose integrator outputs
+    hold short plateaus between the points of the linearised trace: +1.6 and
+    -1.0 V on integrator 1, +0.4 and -0.9 V on integrator 2, differentially."""
+    bench = (ROOT / "benches" / "sndr.sp").read_text()
+    control = bench[bench.index(".control"):bench.index(".endc") + len(".endc")]
+    control = sndr.STOP.sub(lambda match: f"{match.group(1)}{STUB_CLOCKS}{match.group(3)}",
+                            control)
+    clock = 3.90625e-6
+    # 0.1 us into a clock, between its first and second trace points
+    first, second = clock * 4000 + 0.1e-6, clock * 4050 + 0.1e-6
+    sources = [pulse("o1p", 1.65, [(first, 0.8), (second, -0.5)]),
+               pulse("o1n", 1.65, [(first, -0.8), (second, 0.5)]),
+               pulse("o2p", 1.65, [(first, 0.2), (second, -0.45)]),
+               pulse("o2n", 1.65, [(first, -0.2), (second, 0.45)]),
+               "vdout dout 0 3.3"]
+    return ("stub of mod2 for the excursion lines of the sndr bench\n.subckt stub dout\n" +
+            "\n".join(sources) + "\n.ends\nxdut dout stub\n" + control + "\n.end\n")
+
+
+@pytest.fixture(scope="module")
+def stub_run(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder = tmp_path_factory.mktemp("stub")
+    (folder / "stub.sp").write_text(stub_deck())
+    proc = subprocess.run(["ngspice", "-b", "stub.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=300)
+    assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
+    return folder, proc.stdout
+
+
+def test_a_peak_between_trace_points_is_held_by_the_accepted_points(stub_run):
+    """The plateaus fall between two points of the linearised trace, which misses
+    them, while the accepted points give each by hand; integrator 1 takes its
+    positive peak and integrator 2 its negative one, so both orders are held."""
+    folder, log = stub_run
+    found = sndr.excursions(log)
+    assert found[1] == pytest.approx(1.6, abs=1e-6)
+    assert found[2] == pytest.approx(0.9, abs=1e-6)
+    trace = sndr.read(folder / sndr.TRACE)
+    traced = np.abs(trace["xdut.o1p"] - trace["xdut.o1n"]).max()
+    assert traced < 0.1
+
+
+def test_the_accepted_excursions_replace_the_traced_ones(modulated):
+    bits, y1, y2 = modulated
+    result = sndr.measure(columns(bits, y1, y2))
+    log = f"excursion1_v = {result.excursion1_v + 0.5}\nexcursion2_v = {result.excursion2_v}\n"
+    replaced = sndr.with_excursions(result, log)
+    assert replaced.excursion1_v == pytest.approx(result.excursion1_v + 0.5)
+    assert replaced.excursion2_v == pytest.approx(result.excursion2_v)
+    assert replaced.sndr_db == result.sndr_db
+
+
+def test_accepted_excursions_below_the_trace_are_refused(modulated):
+    bits, y1, y2 = modulated
+    result = sndr.measure(columns(bits, y1, y2))
+    log = f"excursion1_v = {result.excursion1_v * 0.999}\nexcursion2_v = {result.excursion2_v}\n"
+    with pytest.raises(sndr.SndrError, match="below the linearised trace"):
+        sndr.with_excursions(result, log)
+
+
+@pytest.mark.parametrize("log", ["excursion1_v = 1.2\n",
+                                 "excursion1_v = \nexcursion2_v = 0.5\n",
+                                 "excursion1_v = nan\nexcursion2_v = 0.5\n",
+                                 "excursion1_v = 1.2\nexcursion1_v = 1.3\nexcursion2_v = 0.5\n",
+                                 "excursion1_v = -1.2\nexcursion2_v = 0.5\n", ""])
+def test_missing_or_garbled_excursions_are_refused(log):
+    with pytest.raises(sndr.SndrError):
+        sndr.excursions(log)
 
 
 # ----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import os
 import re
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +39,7 @@ SEED           = 1             # of the kT/C sources, so that every run repeats
 
 FIGURES = ("sndr_db", "snr_db", "thd_db", "peak1_v", "peak2_v", "excursion1_v", "excursion2_v",
            "ones_pct")
+TRACE_FIGURES = tuple(name for name in FIGURES if not name.startswith("excursion"))
 
 
 class SndrError(Exception):
@@ -121,6 +122,42 @@ def shortened(text, cycles):
     if cycles < 1:
         raise SndrError(f"{cycles} clocks is not a run")
     return STOP.sub(lambda match: f"{match.group(1)}{cycles}{match.group(3)}", text), cycles
+
+
+EXCURSION = re.compile(r"^excursion([12])_v = (\S*)\s*$", re.M)
+
+
+def excursions(log_text):
+    """Each integrator's largest differential excursion from the accepted time points,
+    {1: V, 2: V}, as the bench prints it before it linearises the trace."""
+    found = {}
+    for match in EXCURSION.finditer(log_text):
+        stage = int(match.group(1))
+        try:
+            value = float(match.group(2))
+        except ValueError as err:
+            raise SndrError(f"excursion{stage}_v is not a number: {match.group(2)!r}") from err
+        if not math.isfinite(value) or value < 0:
+            raise SndrError(f"excursion{stage}_v of {value} is not an excursion")
+        if stage in found:
+            raise SndrError(f"the log prints excursion{stage}_v twice")
+        found[stage] = value
+    missing = [f"excursion{stage}_v" for stage in (1, 2) if stage not in found]
+    if missing:
+        raise SndrError(f"the log has no {', '.join(missing)}")
+    return found
+
+
+def with_excursions(result, log_text):
+    """The result with the excursions of the accepted time points, which hold at
+    least those of the linearised trace."""
+    found = excursions(log_text)
+    for stage in (1, 2):
+        traced = getattr(result, f"excursion{stage}_v")
+        if found[stage] < traced * (1 - 1e-6):
+            raise SndrError(f"excursion{stage}_v of the accepted points ({found[stage]:.4f} V) "
+                            f"lies below the linearised trace's ({traced:.4f} V)")
+    return replace(result, excursion1_v=found[1], excursion2_v=found[2])
 
 
 def cost(log_text):
@@ -237,7 +274,7 @@ def run(bench, cells, corner, out, cycles=None, windows=True, max_step=None, pre
               "iterations_a_point": found["iterations"] / found["timepoints"],
               "seconds_a_cycle": (found["cpu_s"] + planned["pre_cpu_s"]) / per, "result": None}
     if stop is None and cycles >= LENGTH:
-        report["result"] = measure(read(out / TRACE))
+        report["result"] = with_excursions(measure(read(out / TRACE)), log)
     return report
 
 
@@ -263,6 +300,7 @@ def report(found):
 
 
 def main(argv=None):
+    """The figures of the linearised trace; the deck prints the excursions itself."""
     argv = list(sys.argv[1:] if argv is None else argv)
     folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -270,7 +308,7 @@ def main(argv=None):
     except SndrError as err:
         print(f"sndr: error: {err}", file=sys.stderr)
         return 1
-    for name in FIGURES:
+    for name in TRACE_FIGURES:
         value = getattr(result, name)
         if not math.isfinite(value):
             print(f"sndr: error: {name} is not finite", file=sys.stderr)

@@ -33,10 +33,11 @@ The commands of the tool are listed in the following table.
 | `tumsize predict build/mod2` | the sizing's gm, gds, GBW and reference current against an ngspice operating point at tt; fails beyond 15 % (`make prediction`) |
 | `tumsize layout build/mod2` | build/mod2/gds/CELL.gds |
 | `tumsize extract build/mod2 [--engine stack]` | build/mod2/extracted/CELL.spice, the netlist that `signoff` simulates (the bias is simulated on Magic's netlist, doc/bias.rst) |
-| `tumsize sndr build/mod2 [--corner tt] [--cycles N]` | one run of benches/sndr.sp on the mod2 schematic with its cost a clock, and its SNDR and integrator peaks once it holds 4096 clocks (`make sndr-schematic`, outside CI); a pre-run of 8 clocks at a 1 ns step limit first finds the edges of the logic, and the run puts breakpoints every 2 ns over them |
+| `tumsize sndr build/mod2 [--corner tt] [--cycles N]` | one run of benches/sndr.sp on the mod2 schematic with its cost a clock, and its SNDR and integrator peaks once it holds 4096 clocks (`make sndr-schematic`, outside CI); a pre-run of 8 clocks at a 1 ns step limit first finds the edges of the logic, and the run puts breakpoints every 3 ns over them and every 4 ns over a 24 ns window after each strobe |
 | `tumsize percycle build/mod2 [--corner tt] [--cycles 120]` | the sndr bench's time-point setting against a 5 ns step limit, with the sequence of a closed-loop run forced on both; fails past 0.01 % of full scale in any clock (`make percycle`, outside CI) |
 | `make cost` | two 820-clock sndr runs side by side on cores 0 and 1, tt with ss_hot and then ff_hot with tt (outside CI) |
-| `make -j5 convergence [CLOCKS=500]` | the whole sndr stimulus at tt, ss_hot and ff_hot and both capacitor faults at tt, each with its clocks completed, points a clock, Newton iterations a point and CPU s a clock; fails on any stop (outside CI) |
+| `make -j6 convergence [CLOCKS=500]` | the whole sndr stimulus at tt, ss_hot, ss_cold and ff_hot and both capacitor faults at tt, each with its clocks completed, points a clock, Newton iterations a point and CPU s a clock; fails on any stop (outside CI) |
+| `python -m tumsize.events [DIR]` | the events of a clockgen bench run (its folder, else SIGNOFF_DIR): the most events in a clock and the length of each, for the rows cg_events and cg_event_ns |
 | `python -m tumsize.percycle CANDIDATE REFERENCE` | per-cycle comparison of two forced-sequence runs of a time-point setting, within 0.01 % of full scale |
 
 ## 5 Layout of the repository
