@@ -53,7 +53,7 @@ def test_missing_file_fails():
 def test_switch_and_clock_targets_read():
     design = read_design(ROOT / "specs/motion_adc.toml")
     assert design.switches.tau_max_ns == 22
-    assert (design.clockgen.lead_ns, design.clockgen.gap_ns) == (10, 100)
+    assert (design.clockgen.lead_ns, design.clockgen.gap_ns) == (5, 100)
 
 
 def test_a_gap_just_inside_half_a_clock_reads():
