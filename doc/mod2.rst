@@ -56,9 +56,11 @@ CLK meets RST at the first gate of the clock generator (a NOR), where RST comes 
 
 Each phase is a NOR or NAND of the gated clock and the delayed end of the other phase, followed by an early phase and a delayed phase. Every delay is a slow stage: an inverter whose weak device (one finger of 0.5 by 2 um, l/w of 4) charges or discharges a cap_cmim. No MOS capacitor is used, and no device of l/w above 4 sits on a node that switches.
 
-- The lead stages delay the falling edge of the delayed phase behind its early phase, so that the top plates open first. Both use a weak NMOS: P1 falls from the strobe, the inverse of P1E, and P2 from r2b, the inverse of P2E, and P1B is P1 inverted by four fingers. A weak PMOS, as P1B's rise had until issue 23, ramps more slowly from a quarter to three quarters of VDD for the same lead, and that ramp lies inside the event that ends phase 1.
+- The lead stages delay the falling edge of the delayed phase behind its early phase, so that the top plates open first. Both use a weak NMOS: P1 falls from the strobe, the inverse of P1E, and P2 from r2b, the inverse of P2E, and P1B is P1 inverted by two fingers. A weak PMOS, as P1B's rise had until issue 23, ramps more slowly from a quarter to three quarters of VDD for the same lead, and that ramp lies inside the event that ends phase 1.
 - The gap stages hold the other phase off after a phase ends. The strobe rises as phase 1 ends, so the gap after phase 1 also gives the comparator its decision time before the DAC selection closes. Each gap ends at an inverter of long devices (0.5 by 2 um), whose gain sharpens the edge that the slow ramp gives.
 - The other device of each slow stage, at the shortest length, takes enough fingers that the node returns to the next gate's switching level within 2 ns at every table corner (charge over the fingers' mean current, with the gates on the node counted), so the node's return falls inside the event that starts it. Until issue 23 it was one finger, and the gap stages' returns, on capacitors of 2.3 and 5.3 pF, made edges of their own 100 to 150 ns into a phase.
+
+The strobe's inverter has one finger and P1B's two. With two and four (commit fce0e29), the sndr bench at ss_cold took 7.0 Newton iterations a point and stopped at clock 255 (1000.390 us), 393 ns into a clock, as phase 1 started; a decision window of 200 ns in place of 24 ns stopped at clock 201 and a slow stage's fast edge of 4 ns in place of 2 ns at clock 102, both again at 393 ns, while one and two fingers completed 300 clocks at 3.41 iterations a point (private copies of the tree, one ngspice thread each). The clock generator of commit 008dbfa completed the same 300 clocks at ss_cold at 3.22.
 
 The DAC selection (DH, DL) is a NOR of r2b with QB or Q, with an inverter each for DHB and DLB, and DOUT is QB inverted. r2b falls as phase 2 starts and rises as it ends, so the selection closes with P2E and opens with it, ahead of P2: the DAC switches hold a rail or VCM, whose charge injection depends on the bit alone, which a 1-bit DAC turns into a gain. Until issue 23 the selection was a NAND of P2 with Q or QB; a NAND's middle node, pulled up through an NMOS whose other input is off, crept past three quarters of VDD over 18 to 25 ns at tt after each change of the bit, and that made an edge of its own, while the series PMOS of a NOR stop about a threshold above VSS, short of a quarter of VDD (private runs of the clockgen bench, below). The NAND that makes phase 2 has f1b at its top for the same reason.
 
@@ -103,7 +105,7 @@ The sizing picks the smallest cap_cmim whose slow edge meets its target at the f
 
 Plan section 3.3 groups the logic's edges of a clock into at most six events, each within 20 ns at every corner, since each breakpoint of the long benches costs time (section 5.7). benches/clockgen.sp writes every node of the clock generator and the comparator from the fifth clock on at a 0.5 ns step limit (at 1 ns, mismatch sample 4 at tt stopped with a collapsed step as the comparator reset, on the netlists of commit fce0e29; at 0.5 and 2 ns it completed), and ``python -m tumsize.events`` finds the edges as the breakpoint plan does (a crossing from a quarter to three quarters of VDD within 30 ns) and joins two edges into one event where the later starts at most 8 ns after the earlier group ends, where their breakpoint windows, each 4 ns wider on either side, merge. It prints the most events in the fifth and sixth clocks (both bits) and the length of each event, first edge's start to last edge's end. The own rows cg_events (at most 6) and cg_event_ns (at most 20 ns), each also in 8 samples, hold them; like every cg row they stay in signoff/pending as rows of an undrawn cell, and their /schematic items hold the schematics to them.
 
-``signoff sim signoff/mod2.toml clockgen --schematic --samples 8`` on the netlists of commit fce0e29 with the bench's 0.5 ns step gave 4 events a clock at every corner and in every sample, and the lengths below, read from each run's post.log. Every clockgen row was met on the schematic at every corner and in the 8 samples: gaps at least 132.2 ns, leads at least 5.83 ns (tt, sample 5), strobe to phase 2 at least 150.9 ns, no output toggling in power-down.
+``signoff sim signoff/mod2.toml clockgen --schematic --samples 8`` on the netlists of the commit that follows fce0e29 and af337e6 (one finger on the strobe, two on P1B) with the bench's 0.5 ns step gave 4 events a clock at every corner and in every sample, and the lengths below, read from each run's post.log. Every clockgen row was met on the schematic at every corner and in the 8 samples: gaps at least 132.1 ns, leads at least 5.83 ns (tt, sample 5), strobe to phase 2 at least 151.8 ns, no output toggling in power-down.
 
 .. list-table::
    :header-rows: 1
@@ -122,24 +124,24 @@ Plan section 3.3 groups the logic's edges of a clock into at most six events, ea
      - 11.0 ns
    * - phase 1 starts
      - f2, P1E, strobe falls, the comparator's reset, P1, P1B, g1 and f1b return
-     - 11.0 ns
-     - 14.7 ns
+     - 11.4 ns
+     - 15.8 ns
+     - 12.0 ns
      - 11.2 ns
-     - 10.7 ns
    * - phase 1 ends (CLK falls)
      - gc, P1E, strobe, the decision, Q, QB, DOUT, P1's ramp, P1B
-     - 11.2 ns
-     - 16.3 ns
-     - 11.2 ns
-     - 13.9 ns
+     - 12.2 ns
+     - 17.9 ns
+     - 12.2 ns
+     - 14.9 ns
    * - phase 2 starts
      - f1b, r2b, P2E, DH or DL, P2, g2 and f2 return
-     - 7.6 ns
-     - 10.6 ns
-     - 8.5 ns
-     - 7.8 ns
+     - 7.5 ns
+     - 10.8 ns
+     - 8.3 ns
+     - 7.5 ns
 
-Each figure is the longer of the two clocks; the 8 samples at tt lay between 7.3 and 11.5 ns. The comparator decides 5 mV inputs in this bench, so its decision lies well inside the event that ends phase 1; the breakpoint plan's decision window (section 5.7) covers decisions closer to the offset. The clock generator of commit 008dbfa gave 5 events in the same bench at tt (1 ns step), of 19.9, 14.6, 10.0, 26.4 and 60.9 ns: the return of gap 1 made an event of its own 248 ns into the clock, and the start of phase 2 took 61 ns while P2 rose through one finger into its 533 fF.
+Each figure is the longer of the two clocks; the 8 samples at tt lay between 7.4 and 12.2 ns. The comparator decides 5 mV inputs in this bench, so its decision lies well inside the event that ends phase 1; the breakpoint plan's decision window (section 5.7) covers decisions closer to the offset. The clock generator of commit 008dbfa gave 5 events in the same bench at tt (1 ns step), of 19.9, 14.6, 10.0, 26.4 and 60.9 ns: the return of gap 1 made an event of its own 248 ns into the clock, and the start of phase 2 took 61 ns while P2 rose through one finger into its 533 fF.
 
 3 Switches and capacitors
 =========================
