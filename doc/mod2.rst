@@ -64,7 +64,7 @@ The strobe's inverter has one finger and P1B's two. With two and four (commit fc
 
 The DAC selection (DH, DL) is a NOR of r2b with QB or Q, with an inverter each for DHB and DLB, and DOUT is QB inverted. r2b falls as phase 2 starts and rises as it ends, so the selection closes with P2E and opens with it, ahead of P2: the DAC switches hold a rail or VCM, whose charge injection depends on the bit alone, which a 1-bit DAC turns into a gain. Until issue 23 the selection was a NAND of P2 with Q or QB; a NAND's middle node, pulled up through an NMOS whose other input is off, crept past three quarters of VDD over 18 to 25 ns at tt after each change of the bit, and that made an edge of its own, while the series PMOS of a NOR stop about a threshold above VSS, short of a quarter of VDD (private runs of the clockgen bench, below). The NAND that makes phase 2 has f1b at its top for the same reason.
 
-The sizing picks the smallest cap_cmim whose slow edge meets its target at the fastest table corner, from the charge that the node must move to the next gate's switching level over the weak device's current, with the gates on the node counted. The lead target is 5 ns at the fastest table corner (ff, -20 C), the least that cg_lead allows, since the lead's ramp sets the length of its event. The stages of the sizing (commit fce0e29) are listed below.
+The sizing picks the smallest cap_cmim whose slow edge meets its target at the fastest table corner, from the charge that the node must move to the next gate's switching level over the weak device's current, with the gates on the node counted. The lead target is 5 ns at the fastest table corner (ff, -20 C), the least that cg_lead allows, since the lead's ramp sets the length of its event. The stages of the sizing (commit 2bed8bb) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The sizing picks the smallest cap_cmim whose slow edge meets its target at the f
 
 Plan section 3.3 groups the logic's edges of a clock into at most six events, each within 20 ns at every corner, since each breakpoint of the long benches costs time (section 5.7). benches/clockgen.sp writes every node of the clock generator and the comparator from the fifth clock on at a 0.5 ns step limit (at 1 ns, mismatch sample 4 at tt stopped with a collapsed step as the comparator reset, on the netlists of commit fce0e29; at 0.5 and 2 ns it completed), and ``python -m tumsize.events`` finds the edges as the breakpoint plan does (a crossing from a quarter to three quarters of VDD within 30 ns) and joins two edges into one event where the later starts at most 8 ns after the earlier group ends, where their breakpoint windows, each 4 ns wider on either side, merge. It prints the most events in the fifth and sixth clocks (both bits) and the length of each event, first edge's start to last edge's end. The own rows cg_events (at most 6) and cg_event_ns (at most 20 ns), each also in 8 samples, hold them; like every cg row they stay in signoff/pending as rows of an undrawn cell, and their /schematic items hold the schematics to them.
 
-``signoff sim signoff/mod2.toml clockgen --schematic --samples 8`` on the netlists of the commit that follows fce0e29 and af337e6 (one finger on the strobe, two on P1B) with the bench's 0.5 ns step gave 4 events a clock at every corner and in every sample, and the lengths below, read from each run's post.log. Every clockgen row was met on the schematic at every corner and in the 8 samples: gaps at least 132.1 ns, leads at least 5.83 ns (tt, sample 5), strobe to phase 2 at least 151.8 ns, no output toggling in power-down.
+``signoff sim signoff/mod2.toml clockgen --schematic --samples 8`` on the netlists of commit 2bed8bb (one finger on the strobe, two on P1B) with the bench's 0.5 ns step gave 4 events a clock at every corner and in every sample, and the lengths below, read from each run's post.log. Every clockgen row was met on the schematic at every corner and in the 8 samples: gaps at least 132.1 ns, leads at least 5.83 ns (tt, sample 5), strobe to phase 2 at least 151.8 ns, no output toggling in power-down.
 
 .. list-table::
    :header-rows: 1
