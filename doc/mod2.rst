@@ -647,7 +647,7 @@ tests/cases/ota_hold.sp holds this in a deck of its own. With its summing nodes 
 
 On the extracted netlists of the drawn ota2, comparator and bias (``signoff sim`` of the deck at tt and in 8 samples, with the deck listed in signoff/mod2.toml for that run only), the bare copy did not ring (ratio 6.2e-4 at tt), since the drawn outputs carry their own wiring. The ratio with the comparator read 0.020 at tt and 0.049 to 0.278 in the samples, but the waveforms that were read (tt and samples 1 and 7) hold no ringing: after the kick the common mode returns slowly and without overshoot, and in the samples it sat between 1.29 and 2.06 V, where the CMFB pairs are partly steered (design review D1). The deck's ratio therefore measures a ring only where the common mode settles fast, and it is not a sign-off row. tumsize:miss:ota2_hold_common_mode keeps the slow return and the offset of the common mode under mismatch.
 
-Issue 22 repaired both defects in the cells. Each OTA now carries a cap_cmim load of its own on each output (200 fF in ota1, 100 fF in ota2), and benches/hold.sp holds the common mode of each in hold to its own rows at every corner and in 8 samples on the extracted netlists (doc/ota.rst, section 3). The comparator has a smaller input pair (4 um by 1 um against 12 um by 1 um) with compensation devices on its inputs and shielded routing, and benches/kick.sp holds its common-mode kick on ota2's held outputs, from the strobe and from the reset, to at most 0.1 V and its differential residue to at most 1 mV (doc/comparator.rst). The deck of tests/cases/ota_hold.sp and its test stay, with its comment brought up to date; its bare copy now carries the own load. The 4160-clock sndr runs at tt and ss_hot with the new cells (netlists of commit 008dbfa) had run for three hours and not ended when the session of issue 22 stopped, with the issue left open, so section 8 still gives the figures of commit 515c3d4.
+Issue 22 repaired both defects in the cells. Each OTA now carries a cap_cmim load of its own on each output (200 fF in ota1, 100 fF in ota2), and benches/hold.sp holds the common mode of each in hold to its own rows at every corner and in 8 samples on the extracted netlists (doc/ota.rst, section 3). The comparator has a smaller input pair (4 um by 1 um against 12 um by 1 um) with compensation devices on its inputs and shielded routing, and benches/kick.sp holds its common-mode kick on ota2's held outputs, from the strobe and from the reset, to at most 0.1 V and its differential residue to at most 1 mV (doc/comparator.rst). The deck of tests/cases/ota_hold.sp and its test stay, with its comment brought up to date; its bare copy now carries the own load. The 4160-clock sndr runs at tt and ss_hot with the new cells (netlists of commit 008dbfa) completed, and section 8.1 gives their figures beside those of commit 515c3d4.
 
 7 Cost of the long benches
 ==========================
@@ -773,3 +773,85 @@ Both capacitor faults ran to their last clock at tt, with the figures below.
      - 69.2 to 72.2 dB
 
 small_feedback_cap drives both integrators to the rails and reads 27 dB below the 60 dB of sndr_typ_db, so the sndr bench sees it. small_feedback_cap_swing leaves the SNDR above every row, as the model predicted, and its second integrator's peak of 3.07 V lies past the 1.6 V of swing_v, where the model, with its output limit, reached 2.00 V. A fault counts as caught only where a sign-off row judges it, so both stay in signoff/pending until the sndr and swing benches enter signoff/mod2.toml.
+
+8.1 With the comparator and OTA loads of issue 22
+-------------------------------------------------
+
+The whole stimulus ran at tt and ss_hot on the mod2 schematic with the cells of issue 22 (netlists of commit 008dbfa, identical to views/mod2/spice of commit 7fbffaf) and the bench and breakpoint plan of that commit (trtol of 2, decision span to the next start of phase 2), each run with one ngspice thread in its own copy of the tree, ``tumsize sndr build/mod2 --cycles 4160``, side by side with other runs on the machine's other cores (from 06:28 to about 10:00 on 2026-12-26). Both completed all 4160 clocks. The figures below come from each run's report; the harmonics and OTA2's output common mode were read from each run's trace by a private script, the harmonics with the window of section 8 over three bins of each tone. The excursions here are those of the trace linearised to eight points a clock, as the bench of that commit gave them; the accepted-point figures of section 5.7's bench came later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, issue 22
+     - tt, commit 515c3d4
+     - ss_hot, issue 22
+     - ss_hot, commit 515c3d4
+   * - SNDR
+     - 77.70 dB
+     - 74.41 dB
+     - 77.28 dB
+     - 74.85 dB
+   * - SNR
+     - 80.93 dB
+     - 84.56 dB
+     - 84.57 dB
+     - 86.04 dB
+   * - THD
+     - -80.50 dB
+     - -74.85 dB
+     - -78.18 dB
+     - -75.19 dB
+   * - Third harmonic (bin 15)
+     - -79.4 dBc
+     - -74.7 dBc
+     - -78.1 dBc
+     - -75.0 dBc
+   * - Second harmonic (bin 10)
+     - -88.7 dBc
+     - -95.7 dBc
+     - -88.1 dBc
+     - -96.8 dBc
+   * - Integrator 1, settled differential peak
+     - 1.061 V
+     - 1.090 V
+     - 1.044 V
+     - 1.088 V
+   * - Integrator 2, settled differential peak
+     - 0.760 V
+     - 0.804 V
+     - 0.706 V
+     - 0.792 V
+   * - Integrator 1, largest differential excursion
+     - 1.121 V
+     - 1.820 V
+     - 1.045 V
+     - 1.088 V
+   * - Integrator 2, largest differential excursion
+     - 0.760 V
+     - 0.809 V
+     - 0.712 V
+     - 0.913 V
+   * - OTA2's output common mode, last 4096 clocks (eight points a clock)
+     - 1.654 to 1.690 V
+     - not read
+     - 1.653 to 1.679 V
+     - not read
+   * - OTA2's output common mode after the first clock
+     - 1.585 to 1.690 V
+     - not read
+     - 1.572 to 1.679 V
+     - not read
+   * - CPU s a clock, pre-run counted
+     - 2.902
+     - 2.349
+     - 3.028
+     - 2.484
+   * - Accepted points a clock, Newton iterations a point
+     - 721, 3.19
+     - 730, 3.24
+     - 813, 3.07
+     - 821, 3.10
+
+The SNDR rose by 3.3 dB at tt and 2.4 dB at ss_hot, and the third harmonic fell by 4.7 and 3.1 dB. The first integrator's excursion in phase 2 at tt fell from 1.82 V to 1.12 V, 0.06 V above its settled peak: OTA1's own load of 200 fF holds its output against the DAC step on Cs1, which tumsize:miss:phase2_excursion named. The third harmonic still sets the SNDR at both corners, and the SNR at tt fell by 3.6 dB, which issue 24 takes up with the third harmonic. The second harmonic rose to -88 dBc at both corners. OTA2's output common mode stayed within 1.57 to 1.69 V at the trace's eight points a clock over both runs, against the 0.8 V pull of the strobe and the 3.2 V of the reset that the comparator of step 4 gave (section 6.1); the trace's points lie inside the phases, so the kick itself is not in them, and benches/kick.sp holds it (doc/comparator.rst). The CPU seconds a clock are higher than those of commit 515c3d4 at about the same points and iterations a clock, since these runs shared the machine with up to twelve other runs; they are no cost figure (section 7).
+
