@@ -282,7 +282,7 @@ A further review read the plan's changes after the first transistor-level runs o
      - The floor and the breakpoints alone use up the 1.0 s a clock bound.
      - critical
      - Plan section 5.6 budgets each term of the cost at ss_hot and asks for windows as short as the events allow.
-     - In part. doc/mod2.rst (section 5.7) budgets each term at ss_hot for the clock generator of four events (issue 23): the floor 0.80 s, 35 breakpoints at about 10 ms, and the logic's own work at about 0.35 s, about 1.5 s in all, so the 1.0 s bound needs fewer devices as well; the events are held by the rows cg_events and cg_event_ns (doc/mod2.rst, section 2.1), and the measured breakdown of the cost runs stands in doc/mod2.rst, section 7.
+     - In part. doc/mod2.rst (section 5.7) budgets each term at ss_hot for the clock generator of four events (issue 23): the floor 0.80 s, 35 breakpoints at about 10 ms, and the logic's own work at about 0.35 s, about 1.5 s in all, so the 1.0 s bound needs fewer devices as well; the events are held by the rows cg_events and cg_event_ns (doc/mod2.rst, section 2.1), and ``make cost`` then measured 2.01 s a clock at ss_hot and 1.93 s at tt (two 820-clock runs side by side on 2 cores, netlists of commit 2bed8bb), 0.5 s above the budget; the split of the measured cost into its terms was not run.
    * - J3
      - A decision row at 1 mV of input fails in a mismatch sample whose own offset is 1 mV, and in the loop the quantizer input lies within 0.1 mV of its threshold in about 2 clocks of a 4160-clock run.
      - major

@@ -571,6 +571,10 @@ The decision window must hold the comparator's decision for every input at least
 
 Each decade closer to the balance point adds about 0.8 ns at ss_hot. On the extracted comparator the bench of doc/comparator.rst read at most 14.7 ns at 1 mV beyond the offset (signoff run of commit 008dbfa, every corner and 8 samples), 2.6 times the schematic's figure; scaled the same way, two decades closer add about 4.1 ns, so the decision at 10 uV beyond the offset ends within about 19 ns of the strobe on the extracted netlist, and the window of 24 ns holds it with the strobe's own edge. No row holds the decision at 10 uV yet, since the comparator bench's tolerances show tens of uV of numerical hysteresis (tumsize:miss:comparator_numerical_hysteresis). Under a planted capacitor fault the comparator's inputs lie far from VCM and it may decide after the window; the fault runs below show whether the main run still completes.
 
+After the budget, ``make cost COST_CORES=0,1 COST_PAIRS='"tt ss_hot"'`` ran the pair of tt and ss_hot on the netlists of commit 2bed8bb (tree of commit 6e0efcd), two 820-clock runs side by side on cores 0 and 1, while the two sndr runs of section 8.1 and three 300-clock screens held other cores for most of that time. ss_hot cost 2.014 CPU s a clock (496 accepted points, 3.40 Newton iterations a point, 36 breakpoints a clock) and tt 1.934 s (478 points, 3.44, 31 breakpoints), against 2.484 and 2.349 s for commit fd098ea (section 7): the points a clock fell by 40 %, and the cost by 19 %. At 1686 iterations a clock the ss_hot run took 1.19 ms an iteration, where the budget took 0.77 ms from the private breakdown on a machine with one run; no breakdown of the measured cost into its terms was run in this session, so the budget's split stands unchecked, and the sum lies 0.5 s above the budget's 1.5 s. The pair of ff_hot and tt was not run.
+
+Screens of 300 clocks, which prove little about the whole stimulus (plan section 5.6), ran on the same netlists with the bench's setting: ff_hot and both capacitor faults at tt completed at 3.36 to 3.44 Newton iterations a point (``make convergence CLOCKS=300`` for those three targets, side by side on three cores), and ss_cold completed 300 clocks at 3.41 (private copy of the tree, section 2). The whole 4160-clock convergence runs of issue 23 were started on commit 217a2a3 (strobe of two fingers, P1B of four) at tt, ss_hot, ss_cold and ff_hot and for both faults; ss_cold stopped at clock 255 (section 2), and the others were stopped after about two hours to free the cores for CI, before their end, so no whole-stimulus run of the clock generator of issue 23 has completed yet.
+
 6 Time-point setting
 ====================
 
