@@ -149,7 +149,8 @@ cost: size
 # The whole sndr stimulus with the bench's own setting at every corner where
 # signoff may run the sndr bench (ss_cold too, finding H1), and both capacitor
 # faults at tt, each planted in a copy of the tree. One ngspice thread a run;
-# `make -j6 convergence` runs them side by side. CLOCKS=500 gives the quick screen, which proves little.
+# `make -j6 convergence` runs them side by side. CLOCKS=500 gives the quick
+# screen, which proves little.
 # Each run's report names the node of a stop; the target fails on any stop.
 CONVERGENCE_CORNERS ?= tt ss_hot ss_cold ff_hot
 CONVERGENCE_FAULTS  := small_feedback_cap small_feedback_cap_swing

@@ -89,7 +89,7 @@ let phase2_ns = phase2 * 1e9
 echo "phase2_ns = $&phase2_ns"
 
 * ----------------------------------------------------------------------------
-* Every logic node of the fifth and sixth clocks, for tumsize.events
+* Every logic node from the fifth clock on, for tumsize.events
 * ----------------------------------------------------------------------------
 wrdata clockgen_trace.txt p1 p1b p1e p2 p2e dh dl dhb dlb strobe dout q qb
 + xc.gc xc.gcx xc.r1x xc.r2b xc.r2x xc.g1 xc.f1b xc.g2 xc.f2 xc.shx xc.slx

@@ -60,9 +60,9 @@ Each phase is a NOR or NAND of the gated clock and the delayed end of the other 
 - The gap stages hold the other phase off after a phase ends. The strobe rises as phase 1 ends, so the gap after phase 1 also gives the comparator its decision time before the DAC selection closes. Each gap ends at an inverter of long devices (0.5 by 2 um), whose gain sharpens the edge that the slow ramp gives.
 - The other device of each slow stage, at the shortest length, takes enough fingers that the node returns to the next gate's switching level within 2 ns at every table corner (charge over the fingers' mean current, with the gates on the node counted), so the node's return falls inside the event that starts it. Until issue 23 it was one finger, and the gap stages' returns, on capacitors of 2.3 and 5.3 pF, made edges of their own 100 to 150 ns into a phase.
 
-The strobe's inverter has one finger and P1B's two. With two and four (commit fce0e29), the sndr bench at ss_cold took 7.0 Newton iterations a point and stopped at clock 255 (1000.390 us), 393 ns into a clock, as phase 1 started; a decision window of 200 ns in place of 24 ns stopped at clock 201 and a slow stage's fast edge of 4 ns in place of 2 ns at clock 102, both again at 393 ns, while one and two fingers completed 300 clocks at 3.41 iterations a point (private copies of the tree, one ngspice thread each). The clock generator of commit 008dbfa completed the same 300 clocks at ss_cold at 3.22.
+The strobe's inverter has one finger and P1B's two. With two and four (netlists of commit fce0e29, in the convergence runs from the tree of commit 217a2a3), the sndr bench at ss_cold took 7.0 Newton iterations a point and stopped at clock 255 (1000.390 us), 390 ns into a clock, as phase 1 started; a decision window of 200 ns in place of 24 ns stopped at clock 201 and a slow stage's fast edge of 4 ns in place of 2 ns at clock 102, both 393 ns into a clock, while one and two fingers completed 300 clocks at 3.41 iterations a point (private copies of the tree, one ngspice thread each). The clock generator of commit 008dbfa completed the same 300 clocks at ss_cold at 3.22.
 
-The DAC selection (DH, DL) is a NOR of r2b with QB or Q, with an inverter each for DHB and DLB, and DOUT is QB inverted. r2b falls as phase 2 starts and rises as it ends, so the selection closes with P2E and opens with it, ahead of P2: the DAC switches hold a rail or VCM, whose charge injection depends on the bit alone, which a 1-bit DAC turns into a gain. Until issue 23 the selection was a NAND of P2 with Q or QB; a NAND's middle node, pulled up through an NMOS whose other input is off, crept past three quarters of VDD over 18 to 25 ns at tt after each change of the bit, and that made an edge of its own, while the series PMOS of a NOR stop about a threshold above VSS, short of a quarter of VDD (private runs of the clockgen bench, below). The NAND that makes phase 2 has f1b at its top for the same reason.
+The DAC selection (DH, DL) is a NOR of r2b with QB or Q, with an inverter each for DHB and DLB, and DOUT is QB inverted. r2b falls as phase 2 starts and rises as it ends, so the selection closes with P2E and opens with it, ahead of P2: the DAC switches hold a rail or VCM, whose charge injection depends on the bit alone, which for a 1-bit DAC moves its two levels and adds no distortion (reasoning; no run compares the two timings). Until issue 23 the selection was a NAND of P2 with Q or QB; a NAND's middle node, pulled up through an NMOS whose other input is off, crept past three quarters of VDD over 18 to 25 ns at tt after each change of the bit, and that made an edge of its own, while the series PMOS of a NOR stop about a threshold above VSS, short of a quarter of VDD (private runs of the clockgen bench, below). The NAND that makes phase 2 has f1b at its top for the same reason.
 
 The sizing picks the smallest cap_cmim whose slow edge meets its target at the fastest table corner, from the charge that the node must move to the next gate's switching level over the weak device's current, with the gates on the node counted. The lead target is 5 ns at the fastest table corner (ff, -20 C), the least that cg_lead allows, since the lead's ramp sets the length of its event. The stages of the sizing (commit 2bed8bb) are listed below.
 
@@ -569,7 +569,7 @@ The decision window must hold the comparator's decision for every input at least
      - 3.85 ns
      - 4.82 ns
 
-Each decade closer to the balance point adds about 0.8 ns at ss_hot. On the extracted comparator the bench of doc/comparator.rst read at most 14.7 ns at 1 mV beyond the offset (signoff run of commit 008dbfa, every corner and 8 samples), 2.6 times the schematic's figure; scaled the same way, two decades closer add about 4.1 ns, so the decision at 10 uV beyond the offset ends within about 19 ns of the strobe on the extracted netlist, and the window of 24 ns holds it with the strobe's own edge. No row holds the decision at 10 uV yet, since the comparator bench's tolerances show tens of uV of numerical hysteresis (tumsize:miss:comparator_numerical_hysteresis). Under a planted capacitor fault the comparator's inputs lie far from VCM and it may decide after the window; the fault runs below show whether the main run still completes.
+Each decade closer to the balance point adds about 0.8 ns at ss_hot. On the extracted comparator the bench of doc/comparator.rst read at most 14.7 ns at 1 mV beyond the offset (signoff run of commit 008dbfa, every corner and 8 samples), 2.6 times the schematic's figure; scaled the same way, two decades closer add about 4.1 ns, so the decision at 10 uV beyond the offset ends within about 19 ns of the strobe on the extracted netlist, and the window of 24 ns holds it with the strobe's own edge. No row holds the decision at 10 uV yet, since the comparator bench's tolerances show tens of uV of numerical hysteresis (tumsize:miss:comparator_numerical_hysteresis). Under a planted capacitor fault the comparator's inputs lie far from VCM and it may decide after the window; the fault screens below completed 300 clocks, and no whole fault run has completed with the window yet.
 
 After the budget, ``make cost COST_CORES=0,1 COST_PAIRS='"tt ss_hot"'`` ran the pair of tt and ss_hot on the netlists of commit 2bed8bb (tree of commit 6e0efcd), two 820-clock runs side by side on cores 0 and 1, while the two sndr runs of section 8.1 and three 300-clock screens held other cores for most of that time. ss_hot cost 2.014 CPU s a clock (496 accepted points, 3.40 Newton iterations a point, 36 breakpoints a clock) and tt 1.934 s (478 points, 3.44, 31 breakpoints), against 2.484 and 2.349 s for commit fd098ea (section 7): the points a clock fell by 40 %, and the cost by 19 %. At 1686 iterations a clock the ss_hot run took 1.19 ms an iteration, where the budget took 0.77 ms from the private breakdown on a machine with one run; no breakdown of the measured cost into its terms was run in this session, so the budget's split stands unchecked, and the sum lies 0.5 s above the budget's 1.5 s. The pair of ff_hot and tt was not run.
 
