@@ -24,7 +24,7 @@ The ports are listed in the following table.
      - 3.3 V and ground, VSS also ties the substrate
    * - PD
      - input
-     - power-down when high
+     - power-down when high, released by a logic edge (section 2)
    * - VBN, VBP
      - output
      - gates of the OTA sinks and sources, one unit a finger
@@ -41,7 +41,7 @@ The ports are listed in the following table.
 2 Power-down, start and fast start
 ==================================
 
-With PD high, MK1 clamps VBN to VSS, so no reference device conducts, and VBP rests a subthreshold VSG below VDD on its diode. The divider switch MV1 is open. No start-up device is used: at the release, PDB rising kicks VBN up through CK and PD falling kicks VBP down through CKP, both 0.2 pF cap_cmim capacitors, and the reference runs from there. Nothing conducts in the start path once the reference runs.
+With PD high, MK1 clamps VBN to VSS, so no reference device conducts, and VBP rests a subthreshold VSG below VDD on its diode. The divider switch MV1 is open. No start-up device is used: at the release, PDB rising kicks VBN up through CK and PD falling kicks VBP down through CKP, both 0.2 pF cap_cmim capacitors, and the reference runs from there, provided that PD falls within 10 ns, the release of benches/startup.sp, as a logic gate drives it. A slower release can leave the reference off, since the kick is lost while MK1 still clamps VBN. A release over 1 us left it off (transients of the extracted bias cell with both extracted OTAs as its loads, PD released through 1 kohm, at tt, ss_hot, ss_cold and ff_hot). Nothing conducts in the start path once the reference runs.
 
 The one-shot is the node dl, which follows PD through the rppd string RD (30 units) onto the 3 pF cap_cmim CD. It rests high in power-down without a current and falls with about 3 us of R C after the release (2.96 us in the sizing). Four minimum-length inverters restore its slow edge into dlb and RST. While RST is high, the fast-start divider (two units of rppd, one twentieth of the VCM divider) holds VCM at mid-supply through a series PMOS pair at VDD (on while PD is low and dlb is low) and an NMOS at VSS (on while RST is high), with a time constant of 0.24 us in the sizing. The bottom switch opens one gate delay before the top one, so VCM never sees one end of the fast divider alone. RST also holds each feedback capacitor of both integrators at VCM until the pulse ends (doc/mod2.rst, section 2).
 
